@@ -1,0 +1,56 @@
+.subckt driver INP INN OUTP OUTN IBD VBD ENA ENB VCC GND
+
+* reference, the same 1:16 per side as a power cell
+* its base resistor is 32 times the feed resistor plus 4.6 kohm, as in cell_bias
+xqref IBD base GND GND npn13G2 Nx=1
+xrbase IBD base GND rppd w=0.5u l=24.4u
+xbypass IBD GND cap_cmim w=36.5u l=36.5u
+
+* feed to the centre tap, two cell ballasts in parallel
+xfeed1 IBD VBD GND rppd w=1u l=1.67u
+xfeed2 IBD VBD GND rppd w=1u l=1.67u
+
+* common-emitter devices, bases fed through the input transformer centre tap
+xq1p emitp INP GND GND npn13G2 Nx=2
+xq2p emitp INP GND GND npn13G2 Nx=2
+xq3p emitp INP GND GND npn13G2 Nx=2
+xq4p emitp INP GND GND npn13G2 Nx=2
+xq5p emitp INP GND GND npn13G2 Nx=2
+xq6p emitp INP GND GND npn13G2 Nx=2
+xq7p emitp INP GND GND npn13G2 Nx=2
+xq8p emitp INP GND GND npn13G2 Nx=2
+xq1n emitn INN GND GND npn13G2 Nx=2
+xq2n emitn INN GND GND npn13G2 Nx=2
+xq3n emitn INN GND GND npn13G2 Nx=2
+xq4n emitn INN GND GND npn13G2 Nx=2
+xq5n emitn INN GND GND npn13G2 Nx=2
+xq6n emitn INN GND GND npn13G2 Nx=2
+xq7n emitn INN GND GND npn13G2 Nx=2
+xq8n emitn INN GND GND npn13G2 Nx=2
+
+* common-base devices on one shared base node
+xq9p OUTP cascode emitp GND npn13G2 Nx=8
+xq10p OUTP cascode emitp GND npn13G2 Nx=8
+xq9n OUTN cascode emitn GND npn13G2 Nx=8
+xq10n OUTN cascode emitn GND npn13G2 Nx=8
+
+* cascode base feed and bypass
+xdamp vcb cascode GND rsil w=1u l=1u
+xbypasscb cascode GND cap_cmim w=73u l=73u
+xswitch vcb ENB VCC VCC sg13_hv_pmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* power-down clamps
+xclampb VBD ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampc vcb ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wire loads
+xwinp INP GND cparasitic c=6f
+xwinn INN GND cparasitic c=6f
+xwemitp emitp GND cparasitic c=5f
+xwemitn emitn GND cparasitic c=5f
+xwoutp OUTP GND cparasitic c=4f
+xwoutn OUTN GND cparasitic c=4f
+xwcascode cascode GND cparasitic c=8f
+xwvcb vcb GND cparasitic c=5f
+xwibd IBD GND cparasitic c=10f
+.ends

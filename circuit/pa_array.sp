@@ -1,0 +1,38 @@
+.subckt pa_array I1P I1N I2P I2N I3P I3N I4P I4N O1P O1N O2P O2N O3P O3N O4P O4N IBC ENA ENB VCC GND
+
+xcell1 I1P I1N O1P O1N IBC vcb1 GND pa_cell
+xcell2 I2P I2N O2P O2N IBC vcb2 GND pa_cell
+xcell3 I3P I3N O3P O3N IBC vcb3 GND pa_cell
+xcell4 I4P I4N O4P O4N IBC vcb4 GND pa_cell
+
+* references placed beside their cells, tied on one bias line
+xref1 IBC vcb1 ENA ENB VCC GND cell_bias
+xref2 IBC vcb2 ENA ENB VCC GND cell_bias
+xref3 IBC vcb3 ENA ENB VCC GND cell_bias
+xref4 IBC vcb4 ENA ENB VCC GND cell_bias
+
+* wire loads, cell inputs and outputs
+xwi1p I1P GND cparasitic c=8f
+xwi1n I1N GND cparasitic c=8f
+xwi2p I2P GND cparasitic c=8f
+xwi2n I2N GND cparasitic c=8f
+xwi3p I3P GND cparasitic c=8f
+xwi3n I3N GND cparasitic c=8f
+xwi4p I4P GND cparasitic c=8f
+xwi4n I4N GND cparasitic c=8f
+xwo1p O1P GND cparasitic c=10f
+xwo1n O1N GND cparasitic c=10f
+xwo2p O2P GND cparasitic c=10f
+xwo2n O2N GND cparasitic c=10f
+xwo3p O3P GND cparasitic c=10f
+xwo3n O3N GND cparasitic c=10f
+xwo4p O4P GND cparasitic c=10f
+xwo4n O4N GND cparasitic c=10f
+
+* wire loads, bias line and cascode base lines
+xwibc IBC GND cparasitic c=40f
+xwvcb1 vcb1 GND cparasitic c=10f
+xwvcb2 vcb2 GND cparasitic c=10f
+xwvcb3 vcb3 GND cparasitic c=10f
+xwvcb4 vcb4 GND cparasitic c=10f
+.ends

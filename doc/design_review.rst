@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below is a case worked by hand
+through the plan that fails, with the fix taken into the design and the run that now covers it.
+Nothing was simulated in the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A combiner with an untuned secondary shows a cell 132 ohm at its best efficiency (76%) and
+       70 ohm only at 51%, so either OP1dB at slow_cold drops to 10.6 dBm or PAE at tt to 9.7%.
+     - high
+     - The combiner is sized from its coupled-inductor model with both windings shunt-tuned, for
+       70 ohm per cell at about 84% efficiency.
+     - ``ports`` prints every port impedance; ``large`` at every corner; the combiner's own deck
+       ``bench/blocks/combiner.sp`` prints its efficiency.
+   * - R2
+     - A class-A driver at 10 mA saturates near 4 dBm while the cells need 3.1 dBm at tt and
+       6.5 dBm at slow_hot, so OP1dB falls to about 8.7 dBm; more class-A current drops PAE to 9.3%.
+       A 187.5 uA mirror output would also have given the driver only 1.5 mA.
+     - high
+     - The driver is a class-AB replica of one power cell with its own 1:32 reference on IBD.
+       Compression is budgeted for driver and cells together.
+     - ``large`` at slow_hot.
+   * - R3
+     - The kit draws a 10% area error for every npn13G2 instance. One Nx=1 reference per cell against
+       four emitter instances gives an 11% spread of cell current, port resistances then spread 10 to
+       14%, and port_balance_mismatch fails in nearly every set of ten seeds.
+     - high
+     - The four references share one bias line, and each emitter side of a cell is eight separate
+       Nx=2 instances. The budget is 3.5% under mismatch.
+     - Row port_balance_mismatch (ten seeds at tt).
+   * - R4
+     - At slow_hot each active stage loses about 3.3 dB (fixed IREF, fT follows gm at 0.19 mA per
+       emitter), so a 16.5 dB line-up reaches 9.9 dB there, under the 11 dB row.
+     - high
+     - The line-up is 18.9 dB at tt, with 12 dB in the driver, which leaves 12.3 dB at slow_hot.
+       Current density is the first thing raised if it misses.
+     - Row gain at slow_hot.
+   * - R5
+     - The cascode's collector floor rises from about 0.75 V at -40 C to 0.90 V at 85 C, so slow_hot
+       leaves the least swing; a load sized at slow_cold loses about 2 dB of OP1dB at slow_hot.
+     - medium
+     - The cell load is sized at slow_hot for at least 0.5 V per collector.
+     - Row op1db at slow_hot and the crossing runs.
+   * - R6
+     - The interstage secondary, the combiner secondary with a floating load and the floating dummy
+       have no DC path, so every operating point is singular. There was no common-mode stability
+       check.
+     - medium
+     - Centre taps are grounded, the combiner midpoints and dummy go to GND through 10 kohm or more,
+       the load is 2 x 50 ohm to GND, and ``sparam`` uses four single-ended ports converted to
+       mixed mode with both differential and common-mode mu.
+     - Every bench reaching its operating point; ``sparam`` prints mu_cm_min.
+   * - R7
+     - Self-heating settles with a 5.4 ns time constant. Windows 0.44 ns apart pass a record that is
+       still 0.6 dB low, so compression can read 1.2 dB where it is 0.6 dB.
+     - medium
+     - Each drive runs 16 ns before it is measured, and windows 5 ns apart must agree within
+       0.05 dB and 1%.
+     - A tcltest case with a drifting record, which the script must refuse.
+   * - R8
+     - With the IREF path only opened in power-down, the bench's current source drives the pin to
+       junction breakdown or into VCC, and the supply current reads -100 uA or worse.
+     - medium
+     - An HV NMOS shunts IREF to GND in power-down; the bench feeds IREF from a separate host rail
+       and the figure is the VCC pin current alone.
+     - Row powerdown_current; ``powerdown`` prints the IREF pin voltage.
+   * - R9
+     - Eight drives 3.7 dB apart bias OP1dB by up to 0.6 dB and compression by up to 0.4 dB through
+       interpolation, the whole margin at slow_hot.
+     - medium
+     - One drive at -20 dBm, then seven at 1 dB steps around the input that the corner's own
+       small-signal gain puts at 11 dBm.
+     - A tcltest case with a known compression curve on that grid.
+
+Decisions taken before the review, each from a case of the same kind, are kept: a 25 ohm cell load
+(PAE under 9% at 11 dBm), a tail source under a cascode driver (1.65 V needed at -40 C), a beta
+helper on the references (two VBE, 1.8 V at -40 C) and a resistive feed of the cascode bases from
+VCC (a resistive path into a clamped node in power-down).
+
+Quiescent power, cell current density, cascode stress at peak swing, the thermal loop gain,
+power-down leakage, RF applied in power-down, EN toggled under drive and wake-up with each VBB
+bypass under 9 pF were worked through and held.

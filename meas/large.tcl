@@ -1,0 +1,138 @@
+set here [file dirname [info script]]
+source [file join $here raw.tcl]
+source [file join $here complex.tcl]
+source [file join $here tone.tcl]
+source [file join $here report.tcl]
+
+proc large_window {times step vectors stop} {
+    lassign [window_span $times $step [expr {$stop - 1e-9}] $stop] begin end
+    set window [dict create]
+    foreach name {vin vout} {
+        set phasor [tone_phasor $times [dict get $vectors $name] $begin $end 45e9]
+        dict set window $name [complex_magnitude $phasor]
+    }
+    foreach name {icc vcc} {
+        dict set window $name [window_mean $times [dict get $vectors $name] \
+            [lindex $times $begin] [lindex $times $end]]
+    }
+    return $window
+}
+
+proc large_record {plot} {
+    set label [file tail [dict get $plot path]]
+    raw_expect $plot real
+    set times [raw_vector $plot time]
+    foreach name {vin vout icc vcc} {
+        dict set vectors $name [raw_vector $plot $name]
+    }
+    set step [uniform_step $times]
+
+    # settled windows
+    set stop [lindex $times end]
+    set late [large_window $times $step $vectors $stop]
+    set early [large_window $times $step $vectors [expr {$stop - 5e-9}]]
+    foreach window [list $early $late] {
+        if {[dict get $window vin] <= 0 || [dict get $window vout] <= 0} {
+            error "$label: no 45 GHz tone on vin or vout"
+        }
+        if {[dict get $window icc] <= 0 || [dict get $window vcc] <= 0} {
+            error "$label: supply current or voltage is not positive"
+        }
+    }
+    set moved [expr {20.0 * log10([dict get $late vout] / [dict get $early vout])}]
+    if {abs($moved) > 0.05} {
+        error [format "%s refused: output fundamental moved %.3f dB between windows 5 ns apart (limit 0.05 dB)" $label $moved]
+    }
+    set moved [expr {100.0 * ([dict get $late icc] / [dict get $early icc] - 1.0)}]
+    if {abs($moved) > 1.0} {
+        error [format "%s refused: supply current moved %.2f%% between windows 5 ns apart (limit 1%%)" $label $moved]
+    }
+
+    # powers
+    set available [expr {[dict get $late vin] ** 2 / (8.0 * 100.0)}]
+    set output [expr {[dict get $late vout] ** 2 / (2.0 * 100.0)}]
+    set supply [expr {[dict get $late vcc] * [dict get $late icc]}]
+    dict create name $label \
+        pin_dbm [expr {10.0 * log10($available / 1e-3)}] \
+        pout_dbm [expr {10.0 * log10($output / 1e-3)}] \
+        gain_db [expr {10.0 * log10($output / $available)}] \
+        pae_pct [expr {100.0 * ($output - $available) / $supply}]
+}
+
+proc large_between {record next key fraction} {
+    set low [dict get $record $key]
+    expr {$low + $fraction * ([dict get $next $key] - $low)}
+}
+
+# reference is the -20 dBm record, the others may come in any order
+proc large_figures {reference records} {
+    set grid [lsort -real -index 1 [lmap record [concat [list $reference] $records] {
+        list $record [dict get $record pin_dbm]
+    }]]
+    set grid [lmap entry $grid {lindex $entry 0}]
+    if {[dict get [lindex $grid 0] name] ne [dict get $reference name]} {
+        error "[dict get $reference name] is not the lowest drive of the grid"
+    }
+    set small [dict get $reference gain_db]
+    set lines [list [report_line gain_ss_db $small]]
+
+    # output 1 dB compression
+    set found 0
+    set previous [lindex $grid 0]
+    foreach record [lrange $grid 1 end] {
+        set low [expr {$small - [dict get $previous gain_db]}]
+        set high [expr {$small - [dict get $record gain_db]}]
+        if {$low < 1.0 && $high >= 1.0} {
+            set fraction [expr {(1.0 - $low) / ($high - $low)}]
+            lappend lines [report_line op1db_dbm [large_between $previous $record pout_dbm $fraction]]
+            set found 1
+            break
+        }
+        set previous $record
+    }
+    if {!$found} {
+        set compression [expr {$small - [dict get [lindex $grid end] gain_db]}]
+        lappend lines [format "op1db_dbm is not measured because the gain stays within 1 dB of the small-signal gain over the grid (%.2f dB compression at the highest drive)." $compression]
+    }
+
+    # at 11 dBm output
+    set found 0
+    set previous [lindex $grid 0]
+    foreach record [lrange $grid 1 end] {
+        set low [dict get $previous pout_dbm]
+        set high [dict get $record pout_dbm]
+        if {$low < 11.0 && $high >= 11.0} {
+            set fraction [expr {(11.0 - $low) / ($high - $low)}]
+            set gain [large_between $previous $record gain_db $fraction]
+            lappend lines [report_line compression_db [expr {$small - $gain}]]
+            lappend lines [report_line pae_pct [large_between $previous $record pae_pct $fraction]]
+            lappend lines [report_line pin_11_dbm [large_between $previous $record pin_dbm $fraction]]
+            set found 1
+            break
+        }
+        set previous $record
+    }
+    if {!$found} {
+        set powers [lmap record $grid {dict get $record pout_dbm}]
+        lappend lines [format "compression_db, pae_pct and pin_11_dbm are not measured because the output power on the grid (%.2f to %.2f dBm) does not rise through 11 dBm." \
+            [tcl::mathfunc::min {*}$powers] [tcl::mathfunc::max {*}$powers]]
+    }
+
+    lappend lines [report_line pout_dbm [dict get [lindex $grid end] pout_dbm]]
+    return $lines
+}
+
+proc large_folder {folder} {
+    set names [lmap index {0 1 2 3 4 5 6 7} {format large_%d.raw $index}]
+    foreach path [glob -nocomplain -directory $folder large_*.raw] {
+        if {[file tail $path] ni $names} {
+            error "unexpected record [file tail $path], the grid is large_0.raw to large_7.raw"
+        }
+    }
+    set records [lmap name $names {large_record [raw_read [file join $folder $name]]}]
+    large_figures [lindex $records 0] [lrange $records 1 end]
+}
+
+if {[report_is_main]} {
+    report_run large {large_folder [report_folder $argv]}
+}
