@@ -4,25 +4,27 @@
 ven enable 0 {vdd}
 
 .control
-save v(sp) v(sn) v(outp) v(outn) v(vcc) vcc#branch
 
 * grid from the small-signal gain of this corner
+* The reference drive sits 20 dB under the 11 dBm input, not at -20 dBm, because
+* at fast_cold the gain of 35 dB puts -20 dBm above the 11 dBm point.
 ac lin 1 45e9 45e9
 let gain_ac_db = db(2*mag(v(outp)-v(outn))/mag(v(sp)-v(sn)))
 let pin_center = 11 - gain_ac_db
 print gain_ac_db
 setplot const
 let drive_dbm = ac1.pin_center + vector(8) - 4
-let drive_dbm[0] = -20
+let drive_dbm[0] = ac1.pin_center - 20
 let drive_amp = sqrt(200*exp(ln(10)*(drive_dbm - 30)/10))
 print drive_dbm
 
 * each drive runs 16 ns so that self-heating settles, and 9 to 16 ns is kept
 * reset before each drive, because an operating point started from the last
-* drive's end state can fail with nan
+* drive's end state can fail with nan, and reset drops the save list
 set filetype=ascii
 foreach k 0 1 2 3 4 5 6 7
   reset
+  save v(sp) v(sn) v(outp) v(outn) v(vcc) vcc#branch
   let amp = const.drive_amp[$k]
   alter @vsp[sin] = [ 0 $&amp 45e9 0 0 0 ]
   alter @vsn[sin] = [ 0 $&amp 45e9 0 0 180 ]

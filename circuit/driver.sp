@@ -1,4 +1,5 @@
 .subckt driver INP INN OUTP OUTN IBD VBD ENA ENB VCC GND
+* ena is not used here, every bias block takes both enables
 
 * reference, the same 1:16 per side as a power cell
 * its base resistor is 32 times the feed resistor plus 4.6 kohm, as in cell_bias

@@ -2,8 +2,8 @@
 
 * transformer, per half winding
 * lph and lsh come from the coupled-inductor model, not from a field solver
-.param lph=75p
-.param lsh=49p
+.param lph=80p
+.param lsh=100p
 .param kps=0.75
 .param fcenter=45g
 .param quality=15
@@ -11,7 +11,7 @@
 .param rsh={6.2831853*fcenter*lsh/quality}
 
 * primary tuning
-.param cpw=4.2u
+.param cpw=2u
 
 * TopMetal2 primary over a TopMetal1 secondary, 8 fF of overlap in all, half at each end
 .param cwind=4f

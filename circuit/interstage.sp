@@ -2,8 +2,8 @@
 
 * transformer, per half winding
 * lph and lsh come from the coupled-inductor model, not from a field solver
-.param lph=50p
-.param lsh=7p
+.param lph=42p
+.param lsh=16p
 .param kps=0.75
 .param fcenter=45g
 .param quality=15
@@ -21,7 +21,7 @@
 .param cline=1.5f
 
 * primary tuning
-.param cpw=5.28u
+.param cpw=5.3u
 
 * TopMetal2 primary over a TopMetal1 secondary, 8 fF of overlap in all, half at each end
 .param cwind=4f

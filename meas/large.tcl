@@ -64,7 +64,9 @@ proc large_between {record next key fraction} {
     expr {$low + $fraction * ([dict get $next $key] - $low)}
 }
 
-# reference is the -20 dBm record, the others may come in any order
+# The reference is the small-signal record and the others may come in any
+# order. Crossings are taken only between neighbouring drives of the 1 dB grid,
+# never across the wide step from the reference to the grid.
 proc large_figures {reference records} {
     set grid [lsort -real -index 1 [lmap record [concat [list $reference] $records] {
         list $record [dict get $record pin_dbm]
@@ -73,32 +75,39 @@ proc large_figures {reference records} {
     if {[dict get [lindex $grid 0] name] ne [dict get $reference name]} {
         error "[dict get $reference name] is not the lowest drive of the grid"
     }
+    set grid [lrange $grid 1 end]
     set small [dict get $reference gain_db]
     set lines [list [report_line gain_ss_db $small]]
 
     # output 1 dB compression
+    set compressions [lmap record $grid {expr {$small - [dict get $record gain_db]}}]
     set found 0
-    set previous [lindex $grid 0]
-    foreach record [lrange $grid 1 end] {
-        set low [expr {$small - [dict get $previous gain_db]}]
-        set high [expr {$small - [dict get $record gain_db]}]
+    for {set index 1} {$index < [llength $grid]} {incr index} {
+        set low [lindex $compressions [expr {$index - 1}]]
+        set high [lindex $compressions $index]
         if {$low < 1.0 && $high >= 1.0} {
             set fraction [expr {(1.0 - $low) / ($high - $low)}]
-            lappend lines [report_line op1db_dbm [large_between $previous $record pout_dbm $fraction]]
+            lappend lines [report_line op1db_dbm [large_between [lindex $grid [expr {$index - 1}]] [lindex $grid $index] pout_dbm $fraction]]
+            lappend lines [report_line op1db_lower_bound 0 0]
             set found 1
             break
         }
-        set previous $record
     }
-    if {!$found} {
-        set compression [expr {$small - [dict get [lindex $grid end] gain_db]}]
-        lappend lines [format "op1db_dbm is not measured because the gain stays within 1 dB of the small-signal gain over the grid (%.2f dB compression at the highest drive)." $compression]
+    if {!$found && [tcl::mathfunc::max {*}$compressions] < 1.0} {
+        # the gain never falls 1 dB on the grid, so the highest output is a lower bound
+        set highest [tcl::mathfunc::max {*}[lmap record $grid {dict get $record pout_dbm}]]
+        lappend lines [report_line op1db_dbm $highest]
+        lappend lines [report_line op1db_lower_bound 1 0]
+        lappend lines [format "op1db_dbm is a lower bound, the highest output on the grid, because the gain stays within 1 dB of the small-signal gain up to there (%.2f dB compression at the highest drive)." [lindex $compressions end]]
+    } elseif {!$found} {
+        lappend lines [format "op1db_dbm is not measured because the first drive of the grid is already %.2f dB compressed." [lindex $compressions 0]]
     }
 
     # at 11 dBm output
     set found 0
-    set previous [lindex $grid 0]
-    foreach record [lrange $grid 1 end] {
+    for {set index 1} {$index < [llength $grid]} {incr index} {
+        set previous [lindex $grid [expr {$index - 1}]]
+        set record [lindex $grid $index]
         set low [dict get $previous pout_dbm]
         set high [dict get $record pout_dbm]
         if {$low < 11.0 && $high >= 11.0} {
@@ -110,7 +119,6 @@ proc large_figures {reference records} {
             set found 1
             break
         }
-        set previous $record
     }
     if {!$found} {
         set powers [lmap record $grid {dict get $record pout_dbm}]

@@ -119,8 +119,9 @@ test large-curve "op1db, compression, PAE and input at 11 dBm on the plan's grid
     set result [figures [grid_lines $nominal]]
     list [near $result gain_ss_db 19 0.01] [near $result op1db_dbm 12.25 0.01] \
         [near $result compression_db 0.5333 0.01] [near $result pae_pct 12.535 0.01] \
-        [near $result pin_11_dbm -7.4667 0.01] [near $result pout_dbm 12.70 0.01] [dict size $result]
-} -result {ok ok ok ok ok ok 6}
+        [near $result pin_11_dbm -7.4667 0.01] [near $result pout_dbm 12.70 0.01] \
+        [near $result op1db_lower_bound 0 0] [dict size $result]
+} -result {ok ok ok ok ok ok ok 7}
 
 test large-shuffled "records in shuffled order give the same lines" -body {
     set sorted [grid_lines $nominal]
@@ -136,20 +137,36 @@ test large-expansion "gain expansion gives a negative compression" -body {
         [near $result pin_11_dbm -8.4545 0.01] [near $result pout_dbm 13.70 0.01]
 } -result {ok ok ok ok}
 
-test large-no-op1db "a grid without 1 dB compression prints no op1db_dbm" -body {
+test large-no-op1db "a grid without 1 dB compression prints its highest output as a lower bound" -body {
     # 11 dBm out lies 0.2/0.9 of the way from -8 dBm (10.80 out) to -7 dBm (11.70 out)
+    # the highest drive, -5 dBm, gives 19 - 0.60 - 5 = 13.40 dBm out
     set lines [grid_lines $mild]
-    list [dict exists [figures $lines] op1db_dbm] [near [figures $lines] compression_db 0.2222 0.01] \
-        [llength [lsearch -all -glob $lines "op1db_dbm is not measured*"]] \
+    set result [figures $lines]
+    list [near $result op1db_dbm 13.40 0.01] [near $result op1db_lower_bound 1 0] \
+        [near $result compression_db 0.2222 0.01] \
+        [llength [lsearch -all -glob $lines "op1db_dbm is a lower bound*"]] \
         [llength [lsearch -all -glob $lines "*=*"]]
-} -result {0 ok 1 5}
+} -result {ok ok ok 1 7}
+
+test large-compressed-grid "a grid already 1 dB compressed at its first drive prints no op1db_dbm" -body {
+    set lines [grid_lines {0 1.5 2.0 2.5 3.0 3.5 4.0 4.5}]
+    list [dict exists [figures $lines] op1db_dbm] \
+        [llength [lsearch -all -glob $lines "op1db_dbm is not measured because the first drive*"]]
+} -result {0 1}
+
+test large-no-reference-step "11 dBm is not taken between the reference and the grid" -body {
+    # at 30 dB gain the reference gives 10 dBm and the first grid drive 19 dBm
+    set lines [grid_lines $nominal {1 2 3 4 5 6 7} -gain 30.0]
+    list [dict exists [figures $lines] compression_db] \
+        [llength [lsearch -all -glob $lines "compression_db, pae_pct and pin_11_dbm are not measured*"]]
+} -result {0 1}
 
 test large-no-11dbm "a grid that never reaches 11 dBm prints none of its figures" -body {
     set lines [grid_lines $nominal {1 2 3 4 5 6 7} -gain 5.0]
     set result [figures $lines]
     list [lsort [dict keys $result]] \
         [llength [lsearch -all -glob $lines "compression_db, pae_pct and pin_11_dbm are not measured*"]]
-} -result {{gain_ss_db op1db_dbm pout_dbm} 1}
+} -result {{gain_ss_db op1db_dbm op1db_lower_bound pout_dbm} 1}
 
 # settled records only
 test large-drift-output "a fundamental that moves 0.2 dB is refused" -body {
@@ -201,7 +218,7 @@ test large-script "the script prints the figures of a shuffled folder" -body {
         [near $result compression_db 0.5333 0.01] [near $result pae_pct 12.535 0.01] \
         [near $result pin_11_dbm -7.4667 0.01] [near $result gain_ss_db 19 0.01] \
         [near $result pout_dbm 12.70 0.01]
-} -result {0 {} 6 ok ok ok ok ok ok}
+} -result {0 {} 7 ok ok ok ok ok ok}
 
 test large-script-missing "a folder without large_0.raw fails with one line" -body {
     set partial [file join $scratch partial]

@@ -74,8 +74,12 @@ echo ibc_ua = $&ibc_final
 echo ibd_ua = $&ibd_final
 echo vbb_v = $&vbb_final
 echo vbd_v = $&vbd_final
-let gate_sd = v(vcc)[n] - v(ibc)[n]
-echo ibc_vsd_v = $&gate_sd
+let icc = -i(vcc)[n]*1e3
+echo icc_on_ma = $&icc
+let ibc_vsd = v(vcc)[n] - v(ibc)[n]
+let sink_vce = v(xgen.gate)[n]
+echo ibc_vsd_v = $&ibc_vsd
+echo sink_vce_v = $&sink_vce
 
 let after = time gt 20n
 let enb_low = after*(v(enb) lt v(vcc)/2)
@@ -105,6 +109,18 @@ foreach sense vsense1 vsense2 vsense3 vsense4 vsensed
   echo collector $sense ma $&icol_ma settles_ns $&tcol
 end
 echo twake_collector_ns = $&tcell
+
+* output headroom, ibc output held at 0.97 v with the line unchanged
+let vhigh = v(vcc)[n]
+let lift = 0.97 - vbb_final
+set ibc_final = "$&ibc_final"
+alter @ven[dc] = $&vhigh
+alter vibc dc = $&lift
+op
+let ibc_high = i(vibc)*1e6
+let ibc_ratio = ibc_high/$ibc_final
+echo ibc_097_ua = $&ibc_high
+echo ibc_097_ratio = $&ibc_ratio
 .endc
 
 .end

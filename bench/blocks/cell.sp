@@ -107,8 +107,8 @@ ac lin 1 45e9 45e9
 let zin = (v(inp)-v(inn))/(-i(vsp))
 let zin_re = real(zin)
 let zin_im = imag(zin)
-echo zin_re = "$&zin_re"
-echo zin_im = "$&zin_im"
+echo zin_re = $&zin_re
+echo zin_im = $&zin_im
 let rsource = zin_re/2
 let lsource = -zin_im/2/(2*pi*45e9)
 alter rsp = $&rsource
@@ -123,11 +123,7 @@ let vout = v(outp)-v(outn)
 let pout = mag(vout)^2/(2*70)
 let pavail = 1/(8*2*$rsource)
 let gain = 10*log10(pout/pavail)
-let zin2 = (v(inp)-v(inn))/(-i(vsp))
-let yin = 1/zin2
-let gop = 10*log10(pout/(0.5*mag(v(inp)-v(inn))^2*real(yin)))
-echo gain_db = "$&gain"
-echo gain_op_db = "$&gop"
+echo gain_db = $&gain
 
 * stability, source removed, ports joined
 alter @vsp[acmag] = 0
@@ -193,10 +189,9 @@ alter rn = $rload
 
 * compression, 16 ns a drive so self-heating settles, dft over the last 1 ns
 set gain0 = 0
-set pin_prev = 0
 set pout_prev = 0
 set gain_prev = 0
-set op1db = 0
+set op1db = -999
 set drive = 0
 set pin = -20
 while $drive < 16
@@ -238,7 +233,11 @@ while $drive < 16
   set drive = "$&next"
 end
 echo gain_tran_db = $gain0
-echo op1db_dbm = $op1db
+if $op1db < -900
+  echo op1db not reached within 16 drives
+else
+  echo op1db_dbm = $op1db
+end
 .endc
 
 .end

@@ -15,14 +15,14 @@ vd4p p4p 0 dc {vdd} ac 0.5 0
 vd4n p4n 0 dc {vdd} ac 0.5 180
 
 * cell output capacitance
-ccell1p p1p 0 38f
-ccell1n p1n 0 38f
-ccell2p p2p 0 38f
-ccell2n p2n 0 38f
-ccell3p p3p 0 38f
-ccell3n p3n 0 38f
-ccell4p p4p 0 38f
-ccell4n p4n 0 38f
+ccell1p p1p 0 44f
+ccell1n p1n 0 44f
+ccell2p p2p 0 44f
+ccell2n p2n 0 44f
+ccell3p p3p 0 44f
+ccell3n p3n 0 44f
+ccell4p p4p 0 44f
+ccell4n p4n 0 44f
 
 * load, 50 ohm each side
 rloadp outp 0 50

@@ -9,13 +9,13 @@ vsn sn 0 dc 0 ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
 
-* The driver input is taken as 120.5 ohm in parallel with 110 fF differential, which is
-* 8 - j30 ohm at 45 GHz. The load returns to vbd so that no bias current flows.
+* The driver input is taken as 266 ohm in parallel with 62.6 fF differential, which is
+* 11.5 - j54.1 ohm at 45 GHz. The load returns to vbd so that no bias current flows.
 vbd vbd 0 dc 0.85
-rdriverp outp vbd 60.25
-cdriverp outp vbd 220f
-rdrivern outn vbd 60.25
-cdrivern outn vbd 220f
+rdriverp outp vbd 133
+cdriverp outp vbd 125f
+rdrivern outn vbd 133
+cdrivern outn vbd 125f
 
 .control
 set num_threads=1
@@ -32,7 +32,7 @@ let s11_48_db = s11_db[6]
 let s11_worst_db = vecmax(s11_db)
 
 let pin = real(v(inp) * conj(ip) + v(inn) * conj(in)) / 2
-let pload = (mag(v(outp))^2 + mag(v(outn))^2) / (2 * 60.25)
+let pload = (mag(v(outp))^2 + mag(v(outn))^2) / (2 * 133)
 let pavailable = mag(v(sp) - v(sn))^2 / 800
 let loss = -10 * log10(pload / pin)
 let transducer = -10 * log10(pload / pavailable)

@@ -7,26 +7,26 @@ xinterstage inp inn o1p o1n o2p o2n o3p o3n o4p o4n vcc 0 interstage
 * driver, with its output capacitance
 vdp inp 0 dc {vdd} ac 0.5 0
 vdn inn 0 dc {vdd} ac 0.5 180
-cdriverp inp 0 38f
-cdrivern inn 0 38f
+cdriverp inp 0 44f
+cdrivern inn 0 44f
 
-* cell inputs, 119 ohm in parallel with 112 fF differential
-rcell1p o1p 0 59.5
-ccell1p o1p 0 224f
-rcell1n o1n 0 59.5
-ccell1n o1n 0 224f
-rcell2p o2p 0 59.5
-ccell2p o2p 0 224f
-rcell2n o2n 0 59.5
-ccell2n o2n 0 224f
-rcell3p o3p 0 59.5
-ccell3p o3p 0 224f
-rcell3n o3n 0 59.5
-ccell3n o3n 0 224f
-rcell4p o4p 0 59.5
-ccell4p o4p 0 224f
-rcell4n o4n 0 59.5
-ccell4n o4n 0 224f
+* cell inputs, 237 ohm in parallel with 59.7 fF differential (13.96 - j55.76 ohm)
+rcell1p o1p 0 118.4
+ccell1p o1p 0 119.4f
+rcell1n o1n 0 118.4
+ccell1n o1n 0 119.4f
+rcell2p o2p 0 118.4
+ccell2p o2p 0 119.4f
+rcell2n o2n 0 118.4
+ccell2n o2n 0 119.4f
+rcell3p o3p 0 118.4
+ccell3p o3p 0 119.4f
+rcell3n o3n 0 118.4
+ccell3n o3n 0 119.4f
+rcell4p o4p 0 118.4
+ccell4p o4p 0 119.4f
+rcell4n o4n 0 118.4
+ccell4n o4n 0 119.4f
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ let zin_re = real(zin)
 let zin_im = imag(zin)
 
 let pin = -real(v(inp) * conj(i(vdp)) + v(inn) * conj(i(vdn))) / 2
-let pload = (mag(v(o1p))^2 + mag(v(o1n))^2 + mag(v(o2p))^2 + mag(v(o2n))^2 + mag(v(o3p))^2 + mag(v(o3n))^2 + mag(v(o4p))^2 + mag(v(o4n))^2) / (2 * 59.5)
+let pload = (mag(v(o1p))^2 + mag(v(o1n))^2 + mag(v(o2p))^2 + mag(v(o2n))^2 + mag(v(o3p))^2 + mag(v(o3n))^2 + mag(v(o4p))^2 + mag(v(o4n))^2) / (2 * 118.4)
 let loss_db = -10 * log10(pload / pin)
 
 * balance of the four outputs
