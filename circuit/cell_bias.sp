@@ -8,7 +8,9 @@ xrbase VBB base GND rppd w=0.5u l=24.4u
 xbypass VBB GND cap_cmim w=36.5u l=36.5u
 
 * cascode base switch
-xswitch VCB ENB VCC VCC sg13_hv_pmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* 140 ohm on at slow_hot, so the cascode bases hold under the base current of full drive and
+* settle with their 8 pf in about 1 ns
+xswitch VCB ENB VCC VCC sg13_hv_pmos w=100u l=0.4u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 
 * power-down clamps
 xclampb VBB ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

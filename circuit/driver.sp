@@ -38,7 +38,8 @@ xq10n OUTN cascode emitn GND npn13G2 Nx=8
 * cascode base feed and bypass
 xdamp vcb cascode GND rsil w=1u l=1u
 xbypasscb cascode GND cap_cmim w=73u l=73u
-xswitch vcb ENB VCC VCC sg13_hv_pmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* switch as wide as in cell_bias, for the same reason
+xswitch vcb ENB VCC VCC sg13_hv_pmos w=100u l=0.4u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 
 * power-down clamps
 xclampb VBD ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

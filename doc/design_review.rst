@@ -78,9 +78,12 @@ Nothing was simulated in the review itself.
      - Eight drives 3.7 dB apart bias OP1dB by up to 0.6 dB and compression by up to 0.4 dB through
        interpolation, the whole margin at slow_hot.
      - medium
-     - One drive at -20 dBm, then seven at 1 dB steps around the input that the corner's own
-       small-signal gain puts at 11 dBm.
-     - A tcltest case with a known compression curve on that grid.
+     - A small-signal drive, then seven at 1 dB steps around the input that the corner's own
+       small-signal gain puts at 11 dBm. Crossings are interpolated only between neighbouring
+       drives of that grid. The small-signal drive was planned at -20 dBm and now sits 20 dB under
+       the 11 dBm input, because the gain reaches 35 dB at fast_cold.
+     - A tcltest case with a known compression curve on that grid, and one where 11 dBm lies
+       between the small-signal drive and the grid, which must not be interpolated.
 
 Decisions taken before the review, each from a case of the same kind, are kept: a 25 ohm cell load
 (PAE under 9% at 11 dBm), a tail source under a cascode driver (1.65 V needed at -40 C), a beta

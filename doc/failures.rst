@@ -51,3 +51,38 @@ section ends are only about 2 fF each, and the magnetic coupling, which carries 
 same in both windings. The design was not changed to make the slip visible. The planted fault is
 another slip of the same winding, a section of winding B wound backwards (its crossover left out),
 which takes port 2 to 4.3 ohm and the spread to 91% at slow_hot.
+
+Small-signal drive of the large-signal bench at fast_cold
+----------------------------------------------------------
+
+The plan put the small-signal reference of ``large`` at -20 dBm of available input. ``sparam``
+gives 34.7 dB of gain at fast_cold, where -20 dBm would give about 15 dBm out, well above the
+11 dBm point and inside the gain expansion, so the reference would not be small-signal and the
+grid would lie below it. The reference drive now sits 20 dB under the input that the corner's own
+small-signal gain puts at 11 dBm (about -9 dBm out at every corner).
+
+Gain expansion puts OP1dB beyond the grid
+-----------------------------------------
+
+The cells are biased deep in class AB (3 mA a side against peaks above 20 mA), and the gain rises
+before it compresses. ``large`` at tt gave 24.9 dB small-signal gain, 26.2 dB at 11.4 dBm out and
+26.9 dB at 16.0 dBm out (the highest drive, 3 dB above the 11 dBm input), so the gain never falls
+1 dB under its small-signal value on the seven-drive grid. Each high drive costs 5 to 6 min of
+CPU, so following the curve to compression would take the bench well past the CI budget. The
+measurement script now prints the highest output on the grid as op1db_dbm with
+op1db_lower_bound = 1 when the gain has not fallen 1 dB there, which still decides the row
+(OP1dB is above that figure), and says so in a sentence. The datasheet gives such a figure as a
+lower bound. The full curve to saturation belongs to the model sweeps.
+
+Slow settling of the cascode bases at slow_hot
+----------------------------------------------
+
+At slow_hot every drive of ``large`` above the small-signal one was refused, because the output
+fundamental still fell by 0.06 to 0.12 dB between the windows 5 ns apart. A 40 ns run of the drive
+1 dB above the 11 dBm input fell from 4.43 dB (re 1 V) at 10 ns to 4.16 dB at 40 ns, with a time
+constant near 9 ns, and a scratch copy with self-heating turned off drifted the same way, so the
+cause was electrical. The HV PMOS switch that feeds the cascode bases (10 um wide) has 1.36 kohm on
+at slow_hot, and with the 8 pF base bypass it makes an 11 ns pole that the rectified base current
+of the cascode devices pulls down under drive. The switch in cell_bias and in the driver is now
+100 um wide in ten fingers, 139 ohm at slow_hot. Wake-up at slow_cold moved from 46.8 to 47.6 ns
+(``wakeup``), and power-down current at fast_hot from 2 nA to 8 nA (``powerdown``).
