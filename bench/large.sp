@@ -18,9 +18,11 @@ let drive_dbm[0] = ac1.pin_center - 20
 let drive_amp = sqrt(200*exp(ln(10)*(drive_dbm - 30)/10))
 print drive_dbm
 
-* each drive runs 16 ns so that self-heating settles, and 9 to 16 ns is kept
-* reset before each drive, because an operating point started from the last
-* drive's end state can fail with nan, and reset drops the save list
+* Each drive runs 16 ns so that self-heating settles, and its last 7 ns are kept.
+* The three drives above the grid centre dissipate the most and run 20 ns, because
+* at slow_hot the top one still moved 0.065 dB between windows 5 ns apart at 16 ns.
+* Each drive starts with reset, because an operating point started from the last
+* drive's end state can fail with nan. Reset drops the save list, so it is given again.
 set filetype=ascii
 foreach k 0 1 2 3 4 5 6 7
   reset
@@ -28,7 +30,11 @@ foreach k 0 1 2 3 4 5 6 7
   let amp = const.drive_amp[$k]
   alter @vsp[sin] = [ 0 $&amp 45e9 0 0 0 ]
   alter @vsn[sin] = [ 0 $&amp 45e9 0 0 180 ]
-  tran 0.25p 16n 9n 0.5p
+  if $k > 4
+    tran 0.25p 20n 13n 0.5p
+  else
+    tran 0.25p 16n 9n 0.5p
+  end
   linearize
   let vin = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
