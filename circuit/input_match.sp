@@ -2,6 +2,7 @@
 
 * transformer, per half winding
 * lph and lsh come from the coupled-inductor model, not from a field solver
+* sized for s11 from 100 ohm into the driver bases, 11.5 - j54 ohm differential at 45 GHz
 .param lph=80p
 .param lsh=100p
 .param kps=0.75

@@ -2,6 +2,7 @@
 
 * transformer, per half winding
 * lph and lsh come from the coupled-inductor model, not from a field solver
+* sized so the driver sees about 70 ohm real with four cells of 13.96 - j55.76 ohm each
 .param lph=42p
 .param lsh=16p
 .param kps=0.75

@@ -64,8 +64,8 @@ Nothing was simulated in the review itself.
      - Self-heating settles with a 5.4 ns time constant. Windows 0.44 ns apart pass a record that is
        still 0.6 dB low, so compression can read 1.2 dB where it is 0.6 dB.
      - medium
-     - Each drive runs 16 ns before it is measured, and windows 5 ns apart must agree within
-       0.05 dB and 1%.
+     - Each drive runs 16 ns before it is measured (the three highest 20 ns), and windows 5 ns
+       apart must agree within 0.05 dB and 1%.
      - A tcltest case with a drifting record, which the script must refuse.
    * - R8
      - With the IREF path only opened in power-down, the bench's current source drives the pin to

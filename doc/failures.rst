@@ -86,3 +86,25 @@ at slow_hot, and with the 8 pF base bypass it makes an 11 ns pole that the recti
 of the cascode devices pulls down under drive. The switch in cell_bias and in the driver is now
 100 um wide in ten fingers, 139 ohm at slow_hot. Wake-up at slow_cold moved from 46.8 to 47.6 ns
 (``wakeup``), and power-down current at fast_hot from 2 nA to 8 nA (``powerdown``).
+
+Self-heating at the highest drives at slow_hot
+----------------------------------------------
+
+With the cascode bases mended, ``large`` at slow_hot still refused its highest drive (3 dB above
+the grid centre, 135 mA of supply current): the output fundamental moved 0.065 dB between the
+windows 5 ns apart at 16 ns, settling with a time constant near 5 ns, which is the devices' own
+thermal time constant. The three drives above the grid centre now run 20 ns and keep their last
+7 ns. In the CI run of commit 6583783 every record at every corner passed the 0.05 dB and 1% test.
+
+Power cell stable only with its load
+------------------------------------
+
+``block_cell`` at fast_cold prints mu_tank_min = 0.968 at 63 GHz: with the load resistors of its
+tuned test load removed, the cell alone is potentially unstable, and its output resistance at
+45 GHz is negative (rout_ohm = -7163). With the resistive load the same run gives mu_min = 1.148.
+In scratch runs a series resistor between the two cascode bases lowered mu further (0.80 with
+2.3 ohm a side), so the bases share one node, and a differential rppd of about 1.4 kohm across the
+cell output raised the unloaded figure to 1.044 at a cost of about 5% of output power. That
+resistor is held back, because the combiner loads each cell from 43 to 100 GHz and ``sparam`` in
+the CI run of commit 6583783 gives mu of 1.045 or more from 1 to 100 GHz at every corner, the
+least at 1 GHz. The margin is to be checked again on the extracted array.

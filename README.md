@@ -32,9 +32,33 @@ each cell, and a current-mirror generator copies the host's 100 uA on IREF into 
 | EN | in | VCC runs, 0 V powers down |
 | IREF | in | 100 uA sourced into the pin; about 0.73 V when running, shunted to GND in power-down |
 
-## Results at the typical corner
+## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), taken from the `signoff run` that CI ran on
+commit 6583783 (`.ci/run` on a clean clone). The worst corner is the worst of tt, slow_cold,
+slow_hot, fast_hot and fast_cold.
+
+| Figure | Limit | tt | Worst corner |
+|---|---|---|---|
+| Output 1 dB compression point | at least 11 dBm | above 16.1 dBm | above 14.5 dBm (slow_hot) |
+| Small-signal gain | at least 11 dB | 24.8 dB | 14.8 dB (slow_hot) |
+| Compression at 11 dBm output | at most 1 dB | -1.48 dB | -0.76 dB (fast_cold) |
+| PAE at 11 dBm output | at least 10% (tt) | 11.5% | |
+| Quiescent supply power | at most 130 mW (tt) | 45.4 mW | |
+| Spread of the port resistances | at most 8% | 0.55% | 1.03% (slow_hot) |
+| The same, ten mismatch seeds | at most 8% (tt) | 6.11% (worst seed) | |
+| Supply current, powered down | at most 20 uA | 0.15 nA | 7.8 nA (fast_hot) |
+| Wake-up, to 3% of every collector current | at most 100 ns | 41.8 ns | 47.6 ns (slow_cold) |
+| Least mu, differential, 1 to 100 GHz | above 1 | 1.045 | 1.045 |
+| Least mu, common mode, 1 to 100 GHz | | 1.008 | 1.007 (slow_hot) |
+| Input reflection, differential, 45 GHz | | -34.5 dB | -11.8 dB (fast_cold) |
+| Model against transistors at the 11 dBm drive | at most 1 dB | not built | |
+
+The cells are biased deep in class AB, so the gain rises by up to 2 dB before it compresses and
+the compression at 11 dBm is negative. At every corner the gain was still within 1 dB of its
+small-signal value at the highest drive of the bench, so the OP1dB figures are lower bounds (the
+bench prints op1db_lower_bound = 1). The lowest PAE at 11 dBm over the corners is 9.99% at
+slow_hot, where the specification sets no row.
 
 ## Commands
 
@@ -65,3 +89,13 @@ signoff/pending lists every row of the specification that is not met yet and eve
 built yet, each with its reason. Rows keyed `slokara:spec:ROW` are read by signoff, which still runs
 and prints them. Keys with no colon are the project's own list of cells, faults and runs still to
 come. No release is cut while a row stands there.
+
+## Run times
+
+The CI run above took 36 min 22 s of wall time on 8 cores and 159 min of CPU, over the 30 min aim.
+Nearly all of it is the `large` bench, which runs eight transients of the whole amplifier at each
+corner on one core: 30.6 min at tt, 26.8 min at slow_cold, 32.1 min at slow_hot, 36.1 min at
+fast_hot and 32.3 min at fast_cold. The drives near saturation take 5 to 6 min each, because the
+relative tolerance must stay at 1e-4 (doc/failures.rst). Each other bench takes 2 to 4 s at tt
+(`sparam` 2 s, `quiescent` 3 s, `ports` 2 s, `powerdown` 4 s, `wakeup` 4 s, from one
+`signoff sim` each).
