@@ -5,6 +5,7 @@
 * the base resistor is 16 cell ballasts plus 4.6 kohm. It makes up for the ballast drop and for the base current that the cells draw from the line.
 xqref VBB base GND GND npn13G2 Nx=1
 xrbase VBB base GND rppd w=0.5u l=24.4u
+* bypass of 2 pf, because the line charges from 750 ua and wake-up grows with its capacitance
 xbypass VBB GND cap_cmim w=36.5u l=36.5u
 
 * cascode base switch
