@@ -72,7 +72,7 @@ let dev34 = (dev3 + dev4 + abs(dev3 - dev4)) / 2
 let devmax = (dev12 + dev34 + abs(dev12 - dev34)) / 2
 let re_spread_pct = 100 * devmax / re_mean
 
-* port power from the lead currents, load power from the two 50 ohm halves
+* port power from the llead currents, load power from the two 50 ohm halves
 let pin1 = real(v(p1p) * conj(i1p) + v(p1n) * conj(i1n)) / 2
 let pin2 = real(v(p2p) * conj(i2p) + v(p2n) * conj(i2n)) / 2
 let pin3 = real(v(p3p) * conj(i3p) + v(p3n) * conj(i3n)) / 2
