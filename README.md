@@ -34,9 +34,9 @@ each cell, and a current-mirror generator copies the host's 100 uA on IREF into 
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), taken from the `signoff run` that CI ran on
-commit 6583783 (`.ci/run` on a clean clone). The worst corner is the worst of tt, slow_cold,
-slow_hot, fast_hot and fast_cold.
+Figures from the schematic (no layout is drawn yet), taken from the `signoff run` of `.ci/run` on
+a clean clone of commit dd0250d (the run on 6583783 gave the same figures). The worst corner is
+the worst of tt, slow_cold, slow_hot, fast_hot and fast_cold.
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -92,10 +92,10 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-The CI run above took 36 min 22 s of wall time on 8 cores and 159 min of CPU, over the 30 min aim.
-Nearly all of it is the `large` bench, which runs eight transients of the whole amplifier at each
-corner on one core: 30.6 min at tt, 26.8 min at slow_cold, 32.1 min at slow_hot, 36.1 min at
-fast_hot and 32.3 min at fast_cold. The drives near saturation take 5 to 6 min each, because the
-relative tolerance must stay at 1e-4 (doc/failures.rst). Each other bench takes 2 to 4 s at tt
-(`sparam` 2 s, `quiescent` 3 s, `ports` 2 s, `powerdown` 4 s, `wakeup` 4 s, from one
+The CI run on commit dd0250d took 31 min 32 s of wall time on 8 cores and 136 min of CPU, just over
+the 30 min aim. Nearly all of it is the `large` bench, which runs eight transients of the whole
+amplifier at each corner on one core: 26.3 min at tt, 22.1 min at slow_cold, 27.6 min at slow_hot,
+31.3 min at fast_hot and 27.9 min at fast_cold. The drives near saturation take 4 to 6 min each,
+because the relative tolerance must stay at 1e-4 (doc/failures.rst). Each other bench takes 2 to
+4 s at tt (`sparam` 2 s, `quiescent` 3 s, `ports` 2 s, `powerdown` 4 s, `wakeup` 4 s, from one
 `signoff sim` each).
