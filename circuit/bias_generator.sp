@@ -1,30 +1,23 @@
 .subckt bias_generator IREF IBC IBD ENA ENB VCC GND
 
-* input diode and sink, 8:15
-xqin1 IREF IREF GND GND npn13G2 Nx=2
-xqin2 IREF IREF GND GND npn13G2 Nx=2
-xqin3 IREF IREF GND GND npn13G2 Nx=2
-xqin4 IREF IREF GND GND npn13G2 Nx=2
-xqsink1 gate IREF GND GND npn13G2 Nx=3
-xqsink2 gate IREF GND GND npn13G2 Nx=3
-xqsink3 gate IREF GND GND npn13G2 Nx=3
-xqsink4 gate IREF GND GND npn13G2 Nx=3
-xqsink5 gate IREF GND GND npn13G2 Nx=3
+* input mirror, 1:7.5, the sink 3% wide for its lower drain voltage
+* HV NMOS rather than npn13G2, because a large gate area matches to about 0.6% where each npn
+* instance carries a 10% area error and the ratio would need tens of them
+xnin IREF IREF GND GND sg13_hv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xnsink gate IREF GND GND sg13_hv_nmos w=309u l=2u ng=30 ad=58.71p as=61.8p pd=320.4u ps=341u
 
-* pmos diode and outputs, one 187.5 ua unit each
-* wide units keep vsg near threshold, so the sink still has 0.3 v across it at slow_cold
-xmdiode gate gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
-xmbc1 IBC gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
-xmbc2 IBC gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
-xmbc3 IBC gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
-xmbc4 IBC gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
-xmbd IBD gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
+* pmos diode and outputs, 187.5 ua units
+* The diode carries four units so that the gate line, 28 units of gate, swings in about 12 ns on
+* wake-up. Wide units keep vsg near threshold, which leaves the outputs headroom over VBB.
+xmdiode gate gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 m=4 ad=15.2p as=17.6p pd=83.8u ps=100.4u
+xmbc IBC gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 m=16 ad=15.2p as=17.6p pd=83.8u ps=100.4u
+xmbd IBD gate VCC VCC sg13_hv_pmos w=80u l=1u ng=10 m=8 ad=15.2p as=17.6p pd=83.8u ps=100.4u
 
 * power-down, gate line to vcc and iref shunted to gnd
-xpullup gate ENA VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpullup gate ENA VCC VCC sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xshunt IREF ENB GND GND sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * wire loads
-xwgate gate GND cparasitic c=20f
+xwgate gate GND cparasitic c=40f
 xwiref IREF GND cparasitic c=10f
 .ends

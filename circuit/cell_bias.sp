@@ -1,12 +1,23 @@
 .subckt cell_bias VBB VCB ENA ENB VCC GND
 * ena is not used here, every bias block takes both enables
 
-* reference, 1:16 against one side of the cell
-* the base resistor is 16 cell ballasts plus 4.6 kohm. It makes up for the ballast drop and for the base current that the cells draw from the line.
-xqref VBB base GND GND npn13G2 Nx=1
-xrbase VBB base GND rppd w=0.5u l=24.4u
-* bypass of 2 pf, because the line charges from 750 ua and wake-up grows with its capacitance
-xbypass VBB GND cap_cmim w=36.5u l=36.5u
+* references, four separate nx=1 against the sixteen emitters of one cell side
+* Four instances a cell, sixteen on the shared line, keep the common area error of the line near
+* 2.5%, which sets the current of every cell. Each carries 187.5 ua, the density of a cell device.
+* The base resistor is 16 cell ballasts plus 1.15 kohm. It makes up for the ballast drop and for
+* the base current that the cells draw from the line (2% of its current).
+xqref1 VBB base1 GND GND npn13G2 Nx=1
+xqref2 VBB base2 GND GND npn13G2 Nx=1
+xqref3 VBB base3 GND GND npn13G2 Nx=1
+xqref4 VBB base4 GND GND npn13G2 Nx=1
+xrbase1 VBB base1 GND rppd w=0.5u l=17.7u
+xrbase2 VBB base2 GND rppd w=0.5u l=17.7u
+xrbase3 VBB base3 GND rppd w=0.5u l=17.7u
+xrbase4 VBB base4 GND rppd w=0.5u l=17.7u
+
+* bypass of 2 pf in two pieces, the generator's largest mim being 30 um square
+xbypass1 VBB GND cap_cmim w=25.8u l=25.8u
+xbypass2 VBB GND cap_cmim w=25.8u l=25.8u
 
 * cascode base switch
 * 140 ohm on at slow_hot, so the cascode bases hold under the base current of full drive and

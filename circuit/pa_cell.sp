@@ -1,8 +1,12 @@
-.subckt pa_cell INP INN OUTP OUTN VBB VCB GND
+.subckt pa_cell INP INN OUTP OUTN VBB VCB EMITP EMITN BYPASSP BYPASSN GND
+* emitp, emitn, bypassp and bypassn are the ground returns of each side, brought out so that the
+* level above can put the inductance and resistance of the drawn straps in them
 
-* input dc blocks, 2 pf
-xblockp INP basep cap_cmim w=36u l=36u
-xblockn INN basen cap_cmim w=36u l=36u
+* input dc blocks, 2 pf a side in two pieces
+xblockp1 INP basep cap_cmim w=25.5u l=25.5u
+xblockp2 INP basep cap_cmim w=25.5u l=25.5u
+xblockn1 INN basen cap_cmim w=25.5u l=25.5u
+xblockn2 INN basen cap_cmim w=25.5u l=25.5u
 
 * base ballast, 500 ohm
 * kept low so the rectified base current at full drive moves the base by a few mv
@@ -11,39 +15,46 @@ xballastn VBB basen GND rppd w=1u l=1.67u
 
 * common-emitter devices
 * separate instances so the area error of each device averages out
-xq1p emitp basep GND GND npn13G2 Nx=2
-xq2p emitp basep GND GND npn13G2 Nx=2
-xq3p emitp basep GND GND npn13G2 Nx=2
-xq4p emitp basep GND GND npn13G2 Nx=2
-xq5p emitp basep GND GND npn13G2 Nx=2
-xq6p emitp basep GND GND npn13G2 Nx=2
-xq7p emitp basep GND GND npn13G2 Nx=2
-xq8p emitp basep GND GND npn13G2 Nx=2
-xq1n emitn basen GND GND npn13G2 Nx=2
-xq2n emitn basen GND GND npn13G2 Nx=2
-xq3n emitn basen GND GND npn13G2 Nx=2
-xq4n emitn basen GND GND npn13G2 Nx=2
-xq5n emitn basen GND GND npn13G2 Nx=2
-xq6n emitn basen GND GND npn13G2 Nx=2
-xq7n emitn basen GND GND npn13G2 Nx=2
-xq8n emitn basen GND GND npn13G2 Nx=2
+xq1p collp basep EMITP GND npn13G2 Nx=2
+xq2p collp basep EMITP GND npn13G2 Nx=2
+xq3p collp basep EMITP GND npn13G2 Nx=2
+xq4p collp basep EMITP GND npn13G2 Nx=2
+xq5p collp basep EMITP GND npn13G2 Nx=2
+xq6p collp basep EMITP GND npn13G2 Nx=2
+xq7p collp basep EMITP GND npn13G2 Nx=2
+xq8p collp basep EMITP GND npn13G2 Nx=2
+xq1n colln basen EMITN GND npn13G2 Nx=2
+xq2n colln basen EMITN GND npn13G2 Nx=2
+xq3n colln basen EMITN GND npn13G2 Nx=2
+xq4n colln basen EMITN GND npn13G2 Nx=2
+xq5n colln basen EMITN GND npn13G2 Nx=2
+xq6n colln basen EMITN GND npn13G2 Nx=2
+xq7n colln basen EMITN GND npn13G2 Nx=2
+xq8n colln basen EMITN GND npn13G2 Nx=2
 
 * common-base devices
 * both sides share one base node with no resistor in between because any series base resistance lowers mu
-xq9p OUTP cascode emitp GND npn13G2 Nx=8
-xq10p OUTP cascode emitp GND npn13G2 Nx=8
-xq9n OUTN cascode emitn GND npn13G2 Nx=8
-xq10n OUTN cascode emitn GND npn13G2 Nx=8
+xq9p OUTP cascode collp GND npn13G2 Nx=8
+xq10p OUTP cascode collp GND npn13G2 Nx=8
+xq9n OUTN cascode colln GND npn13G2 Nx=8
+xq10n OUTN cascode colln GND npn13G2 Nx=8
 
-* cascode base feed and bypass, 16 ohm and 8 pf
+* cascode base feed, 16 ohm
 xdamp VCB cascode GND rsil w=1u l=1u
-xbypass cascode GND cap_cmim w=73u l=73u
+
+* cascode base bypass, 8 pf in six pieces, three beside each side's cascode devices
+xbypassp1 cascode BYPASSP cap_cmim w=29.8u l=29.8u
+xbypassp2 cascode BYPASSP cap_cmim w=29.8u l=29.8u
+xbypassp3 cascode BYPASSP cap_cmim w=29.8u l=29.8u
+xbypassn1 cascode BYPASSN cap_cmim w=29.8u l=29.8u
+xbypassn2 cascode BYPASSN cap_cmim w=29.8u l=29.8u
+xbypassn3 cascode BYPASSN cap_cmim w=29.8u l=29.8u
 
 * wire loads
 xwbasep basep GND cparasitic c=6f
 xwbasen basen GND cparasitic c=6f
-xwemitp emitp GND cparasitic c=5f
-xwemitn emitn GND cparasitic c=5f
+xwcollp collp GND cparasitic c=5f
+xwcolln colln GND cparasitic c=5f
 xwoutp OUTP GND cparasitic c=4f
 xwoutn OUTN GND cparasitic c=4f
 xwcascode cascode GND cparasitic c=8f

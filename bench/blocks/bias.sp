@@ -19,7 +19,8 @@ vibc ibc_out ibc 0
 vibd ibd_out ibd 0
 
 * cells with their inputs on the grounded transformer taps and collectors fed through the sense sources
-xarray i1 i1 i2 i2 i3 i3 i4 i4 o1p o1n o2p o2n o3p o3n o4p o4n ibc ena enb vcc 0 pa_array
+xarray i1 i1 i2 i2 i3 i3 i4 i4 o1p o1n o2p o2n o3p o3n o4p o4n ibc ena enb vcc
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pa_array
 rin1 i1 0 1
 rin2 i2 0 1
 rin3 i3 0 1

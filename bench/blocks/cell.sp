@@ -9,10 +9,10 @@ vcc vcc 0 {vdd}
 vload load 0 {vdd}
 vena ena 0 {vdd}
 venb enb 0 0
-ibias vcc vbb 187.5u
+ibias vcc vbb 750u
 
 xbias vbb vcb ena enb vcc 0 cell_bias
-xcell inp inn outp outn vbb vcb 0 pa_cell
+xcell inp inn outp outn vbb vcb 0 0 0 0 0 pa_cell
 
 * source, matched to the cell input once zin is known
 vsp sp 0 dc 0 ac 0.5 sin(0 1m 45e9)
