@@ -1,7 +1,7 @@
 .subckt cell_bias VBB VCB ENA ENB VCC GND
 * ena is not used here, every bias block takes both enables
 
-* references, four separate nx=1 against the sixteen emitters of one cell side
+* references, four separate nx=1, each 1:16 against one cell side
 * Four instances a cell, sixteen on the shared line, keep the common area error of the line near
 * 2.5%, which sets the current of every cell. Each carries 187.5 ua, the density of a cell device.
 * The base resistor is 16 cell ballasts plus 1.15 kohm. It makes up for the ballast drop and for

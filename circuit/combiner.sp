@@ -2,8 +2,8 @@
 
 * windings, per half section
 * lph and lsh come from the coupled-inductor model, not from a field solver
-.param lph=40p
-.param lsh=15.4p
+.param lph=50p
+.param lsh=14p
 .param kps=0.75
 * The twins lie 2 um apart under one slab and couple as tightly as slab to twin. Note that the
 * pair then acts as one winding of Q near 26, because kab adds inductance without adding loss.
@@ -23,11 +23,11 @@
 .param rline={6.2831853*fcenter*lline/quality}
 
 * tuning
-* Primaries 2 and 3 see more capacitance through the windings than 1 and 4, so they get the
-* smaller MIM and every port keeps the same susceptance.
-.param cpouter=6.74u
-.param cpinner=6.06u
-.param csw=6.21u
+* The primaries carry no tuning of their own, so each port's own impedance stays a small inductive
+* one and a cell's current error moves its port resistance about one for one. Primaries 2 and 3
+* see more capacitance through the windings than 1 and 4, so only the outer two get a small MIM.
+.param cpouter=2.9u
+.param csw=8.2u
 .param cbw=40u
 
 * Slab on TopMetal2 (3.0 um), twins on TopMetal1 (2.0 um) below it with 2.8 um of oxide
@@ -96,10 +96,8 @@ xbypass2 ct2 GND cap_cmim w={cbw} l={cbw}
 xbypass3 ct3 GND cap_cmim w={cbw} l={cbw}
 xbypass4 ct4 GND cap_cmim w={cbw} l={cbw}
 
-* primary tuning
+* primary balance
 xtune1 end1p end1n cap_cmim w={cpouter} l={cpouter}
-xtune2 end2p end2n cap_cmim w={cpinner} l={cpinner}
-xtune3 end3p end3n cap_cmim w={cpinner} l={cpinner}
 xtune4 end4p end4n cap_cmim w={cpouter} l={cpouter}
 
 * winding A, under primaries 1 to 4

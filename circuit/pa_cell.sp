@@ -13,31 +13,52 @@ xblockn2 INN basen cap_cmim w=25.5u l=25.5u
 xballastp VBB basep GND rppd w=1u l=1.67u
 xballastn VBB basen GND rppd w=1u l=1.67u
 
-* common-emitter devices
-* separate instances so the area error of each device averages out
-xq1p collp basep EMITP GND npn13G2 Nx=2
-xq2p collp basep EMITP GND npn13G2 Nx=2
-xq3p collp basep EMITP GND npn13G2 Nx=2
-xq4p collp basep EMITP GND npn13G2 Nx=2
-xq5p collp basep EMITP GND npn13G2 Nx=2
-xq6p collp basep EMITP GND npn13G2 Nx=2
-xq7p collp basep EMITP GND npn13G2 Nx=2
-xq8p collp basep EMITP GND npn13G2 Nx=2
-xq1n colln basen EMITN GND npn13G2 Nx=2
-xq2n colln basen EMITN GND npn13G2 Nx=2
-xq3n colln basen EMITN GND npn13G2 Nx=2
-xq4n colln basen EMITN GND npn13G2 Nx=2
-xq5n colln basen EMITN GND npn13G2 Nx=2
-xq6n colln basen EMITN GND npn13G2 Nx=2
-xq7n colln basen EMITN GND npn13G2 Nx=2
-xq8n colln basen EMITN GND npn13G2 Nx=2
+* common-emitter devices, sixteen separate nx=1 a side
+* The kit draws a 10% area error for each instance whatever its nx, and a cell's current error
+* reaches its combiner port about 1.5 times over, so the side is split into as many instances as
+* its sixteen emitters allow.
+xq1p collp basep EMITP GND npn13G2 Nx=1
+xq2p collp basep EMITP GND npn13G2 Nx=1
+xq3p collp basep EMITP GND npn13G2 Nx=1
+xq4p collp basep EMITP GND npn13G2 Nx=1
+xq5p collp basep EMITP GND npn13G2 Nx=1
+xq6p collp basep EMITP GND npn13G2 Nx=1
+xq7p collp basep EMITP GND npn13G2 Nx=1
+xq8p collp basep EMITP GND npn13G2 Nx=1
+xq9p collp basep EMITP GND npn13G2 Nx=1
+xq10p collp basep EMITP GND npn13G2 Nx=1
+xq11p collp basep EMITP GND npn13G2 Nx=1
+xq12p collp basep EMITP GND npn13G2 Nx=1
+xq13p collp basep EMITP GND npn13G2 Nx=1
+xq14p collp basep EMITP GND npn13G2 Nx=1
+xq15p collp basep EMITP GND npn13G2 Nx=1
+xq16p collp basep EMITP GND npn13G2 Nx=1
+xq1n colln basen EMITN GND npn13G2 Nx=1
+xq2n colln basen EMITN GND npn13G2 Nx=1
+xq3n colln basen EMITN GND npn13G2 Nx=1
+xq4n colln basen EMITN GND npn13G2 Nx=1
+xq5n colln basen EMITN GND npn13G2 Nx=1
+xq6n colln basen EMITN GND npn13G2 Nx=1
+xq7n colln basen EMITN GND npn13G2 Nx=1
+xq8n colln basen EMITN GND npn13G2 Nx=1
+xq9n colln basen EMITN GND npn13G2 Nx=1
+xq10n colln basen EMITN GND npn13G2 Nx=1
+xq11n colln basen EMITN GND npn13G2 Nx=1
+xq12n colln basen EMITN GND npn13G2 Nx=1
+xq13n colln basen EMITN GND npn13G2 Nx=1
+xq14n colln basen EMITN GND npn13G2 Nx=1
+xq15n colln basen EMITN GND npn13G2 Nx=1
+xq16n colln basen EMITN GND npn13G2 Nx=1
 
-* common-base devices
-* both sides share one base node with no resistor in between because any series base resistance lowers mu
-xq9p OUTP cascode collp GND npn13G2 Nx=8
-xq10p OUTP cascode collp GND npn13G2 Nx=8
-xq9n OUTN cascode colln GND npn13G2 Nx=8
-xq10n OUTN cascode colln GND npn13G2 Nx=8
+* common-base devices, two nx=4 a side
+* Half the emitters of the common-emitter side, so the cascode node pole sits higher and the cell's
+* output capacitance is smaller. Both follow the cell current less, which roughly halves what the
+* cascode adds to the port spread under mismatch. Both sides share one base node with no resistor
+* in between because any series base resistance lowers mu.
+xq17p OUTP cascode collp GND npn13G2 Nx=4
+xq18p OUTP cascode collp GND npn13G2 Nx=4
+xq17n OUTN cascode colln GND npn13G2 Nx=4
+xq18n OUTN cascode colln GND npn13G2 Nx=4
 
 * cascode base feed, 16 ohm
 xdamp VCB cascode GND rsil w=1u l=1u
