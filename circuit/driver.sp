@@ -29,6 +29,8 @@ xfeed1 IBD VBD GND rppd w=1u l=1.67u
 xfeed2 IBD VBD GND rppd w=1u l=1.67u
 
 * common-emitter devices, bases fed through the input transformer centre tap
+* Eight nx=2 a side, the power cell's first split. No port sees the driver's own area error, and
+* the gain spread under mismatch stays near 0.3 dB with it, so the extra instances are not spent here.
 xq1p emitp INP GND GND npn13G2 Nx=2
 xq2p emitp INP GND GND npn13G2 Nx=2
 xq3p emitp INP GND GND npn13G2 Nx=2

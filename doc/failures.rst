@@ -108,3 +108,72 @@ cell output raised the unloaded figure to 1.044 at a cost of about 5% of output 
 resistor is held back, because the combiner loads each cell from 43 to 100 GHz and ``sparam`` in
 the CI run of commit 6583783 gives mu of 1.045 or more from 1 to 100 GHz at every corner, the
 least at 1 GHz. The margin is to be checked again on the extracted array.
+
+Gain spread of the bias chain under mismatch
+--------------------------------------------
+
+Thirty fixed mismatch seeds at slow_hot (``sparam``, commit cc14ffc) gave a gain of 10.96 to
+16.96 dB (sigma 1.54 dB), one seed under the 11 dB of the specification. With the kit's area error
+switched off outside the power cells the sigma stayed at 1.51 dB, so the spread was the common
+error of the bias chain: the IREF diode of four npn13G2 instances and the sink of five (a 6.7% ratio
+error), the four tied cell references (5%) and the driver's single reference (10%), which every cell
+or the whole driver shares and which no port row sees.
+
+The input mirror is now a pair of HV NMOS (40 um and 309 um by 2 um), whose gate areas match to
+about 0.6%, and the PMOS outputs are single wide devices. Each cell_bias holds four separate Nx=1
+references, sixteen on the shared line, and the driver eight, at 187.5 uA each as before, so IBC
+is 3 mA and IBD 1.5 mA. At commit 6d746e9 the same run gave 14.24 to 15.58 dB (sigma 0.30 dB), and
+at commit eabedb4, after the cell changes below, 14.04 to 15.16 dB. Quiescent power at tt rose from
+45.4 to 52.2 mW (``quiescent``).
+
+Port spread under mismatch
+--------------------------
+
+Thirty fixed seeds (``ports``, commit cc14ffc) put the spread of the port resistances at 1.11 to
+8.84% at tt and 2.04 to 15.0% at slow_hot, against 8%. Each attempt below was judged on the same
+thirty seeds, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Commit
+     - Change
+     - Worst of thirty seeds
+   * - 6d746e9
+     - new bias chain only
+     - 15.88% at slow_hot (11 seeds out), 10.68% at tt (4 out)
+   * - scratch
+     - primary MIMs removed, secondary retuned (14 pH to 10 pH a half section, output MIM 10 um)
+     - 14.05% at slow_hot; the outer ports then sat 5.6 to 10% under the inner ones
+   * - scratch
+     - primaries of 2 x 50 pH with no tuning, secondary 2 x 14 pH with an 8.2 um output MIM, a
+       2.9 um MIM on the two outer primaries only (spread 0.5 to 0.8% on nominal parts)
+     - 12.39% at slow_hot, 9.81% at tt, 8.11% at fast_cold
+   * - scratch
+     - as above, each common-emitter side split into sixteen Nx=1 instances
+     - 9.20% at slow_hot (1 out)
+   * - scratch
+     - as above, cascode devices four Nx=4 a side instead of two Nx=8
+     - 12.43% at slow_hot, dropped
+   * - eabedb4
+     - cascode devices two Nx=4 a side
+     - 8.21% tt, 8.84% slow_cold, 8.52% slow_hot, 7.80% fast_hot, 7.85% fast_cold, each from
+       seed 27 alone
+   * - scratch
+     - on eabedb4, primaries of 2 x 40 pH, or the secondary detuned either way, or isolation
+       resistors of 10 and 30 ohm between the cell inputs
+     - no change beyond 0.3%
+
+A regression over the 120 cells of the thirty seeds at slow_hot shows where the spread comes from.
+A port's resistance moves by 1.46 times the relative error of its cell's mean common-emitter area
+(1.82 with the cascode devices at Nx=8), and by 0.1 times that of its cascode devices. Injecting 2%
+more current at one cell's output, in phase, moves that port's resistance by 2.2%, and the same in
+quadrature by nothing, so with the tuning off the primaries the phase errors no longer matter and
+the floor is the amplitude error itself. A common-emitter side's current follows its area at a
+fixed base voltage, and a series-fed or resonant input only moves the dependence to the input
+resistance, which scales with the area too. Seed 27 draws cell 2 with a mean area 6.6% above the
+others (16 of its 32 devices above 1.1), which gives 8.2 to 8.8% at three corners. The row stays in
+signoff/pending with that figure. Fewer cascode emitters (two Nx=3 or Nx=2 a side) brought the
+regression slope to 1.35 and 1.22 but cost 0.4 and 1.3 dB of gain at slow_hot, and would put an estimated 4 to 6 mA on each cascode
+emitter at the peaks of the 11 dBm drive (24 mA a side), past the card's 3 mA.
