@@ -27,8 +27,4 @@ xswitch VCB ENB VCC VCC sg13_hv_pmos w=100u l=0.4u ng=10 ad=19p as=22p pd=103.8u
 * power-down clamps
 xclampb VBB ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclampc VCB ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* wire loads
-xwvbb VBB GND cparasitic c=5f
-xwvcb VCB GND cparasitic c=5f
 .ends

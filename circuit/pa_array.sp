@@ -12,29 +12,4 @@ xref1 IBC vcb1 ENA ENB VCC GND cell_bias
 xref2 IBC vcb2 ENA ENB VCC GND cell_bias
 xref3 IBC vcb3 ENA ENB VCC GND cell_bias
 xref4 IBC vcb4 ENA ENB VCC GND cell_bias
-
-* wire loads, cell inputs and outputs
-xwi1p I1P GND cparasitic c=8f
-xwi1n I1N GND cparasitic c=8f
-xwi2p I2P GND cparasitic c=8f
-xwi2n I2N GND cparasitic c=8f
-xwi3p I3P GND cparasitic c=8f
-xwi3n I3N GND cparasitic c=8f
-xwi4p I4P GND cparasitic c=8f
-xwi4n I4N GND cparasitic c=8f
-xwo1p O1P GND cparasitic c=10f
-xwo1n O1N GND cparasitic c=10f
-xwo2p O2P GND cparasitic c=10f
-xwo2n O2N GND cparasitic c=10f
-xwo3p O3P GND cparasitic c=10f
-xwo3n O3N GND cparasitic c=10f
-xwo4p O4P GND cparasitic c=10f
-xwo4n O4N GND cparasitic c=10f
-
-* wire loads, bias line and cascode base lines
-xwibc IBC GND cparasitic c=40f
-xwvcb1 vcb1 GND cparasitic c=10f
-xwvcb2 vcb2 GND cparasitic c=10f
-xwvcb3 vcb3 GND cparasitic c=10f
-xwvcb4 vcb4 GND cparasitic c=10f
 .ends

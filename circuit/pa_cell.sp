@@ -49,13 +49,4 @@ xbypassp3 cascode BYPASSP cap_cmim w=29.8u l=29.8u
 xbypassn1 cascode BYPASSN cap_cmim w=29.8u l=29.8u
 xbypassn2 cascode BYPASSN cap_cmim w=29.8u l=29.8u
 xbypassn3 cascode BYPASSN cap_cmim w=29.8u l=29.8u
-
-* wire loads
-xwbasep basep GND cparasitic c=6f
-xwbasen basen GND cparasitic c=6f
-xwcollp collp GND cparasitic c=5f
-xwcolln colln GND cparasitic c=5f
-xwoutp OUTP GND cparasitic c=4f
-xwoutn OUTN GND cparasitic c=4f
-xwcascode cascode GND cparasitic c=8f
 .ends
