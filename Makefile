@@ -3,8 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam large quiescent ports powerdown wakeup
 BLOCKS := block_input_match block_interstage block_combiner block_cell block_bias
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all blocks test check pending clean
+.PHONY: all blocks test layout check pending clean
 
 all:
 	@for bench in $(BENCHES); do \
@@ -17,7 +20,17 @@ blocks:
 test:
 	tclsh tests/all.tcl
 
-check: test
+layout: build/gds/pa_array.gds
+
+# magic keeps going after a Tcl error, so the copy fails when no GDS was written
+build/gds/pa_array.gds: layout/pa_array.tcl layout/npn_cell.py layout/resistor_block.py
+	rm -rf build/layout
+	mkdir -p build/layout build/gds
+	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/pa_array.tcl < /dev/null > magic.log 2>&1
+	cp build/layout/pa_array.gds $@
+
+check: test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
