@@ -5,10 +5,12 @@
 * third of the length because the devices tap the strap along its run. Resistance is the
 * strap's squares at the kit's sheet resistance. Both are the strap's inductor model, as in the
 * transformers, because the kit has none.
-.param lemitter=3p
-.param remitter=0.1
-.param lbypass=3p
-.param rbypass=0.1
+* emitter: two rows in parallel, each 32.6 um of Metal3 both ways (a third) and 17.15 um of Metal4
+.param lemitter=5.1p
+.param remitter=0.49
+* bypass: 47 um of the 31 um Metal5 plate both ways from the port (a third), high for a plate
+.param lbypass=3.5p
+.param rbypass=0.022
 
 * cell 1
 le1p E1P strap_e1p {lemitter}

@@ -177,9 +177,11 @@ proc ce_row {y ballasts} {
     track $upper_line -$track_end $track_end
     track $line -$track_end $track_end
 
-    # emitter straps on Metal3, p above the emitter line and n below, each to its own end bar
-    rect m3 -49.2 [expr {$y + 1.05}] 44.3 [expr {$y + 3.3}]
-    rect m3 -44.3 [expr {$y - 3.3}] 49.2 [expr {$y - 1.05}]
+    # emitter straps on Metal3, p above the emitter line and n below
+    rect m3 -44.3 [expr {$y + 1.05}] 44.3 [expr {$y + 3.3}]
+    rect m3 -44.3 [expr {$y - 3.3}] 44.3 [expr {$y - 1.05}]
+    stack -2.05 [expr {$y + 1.15}] -0.3 [expr {$y + 3.2}] m3 m4
+    stack 0.3 [expr {$y - 3.2}] 2.05 [expr {$y - 1.15}] m3 m4
 
     foreach device $placed {
         lassign $device nx role x
@@ -230,9 +232,11 @@ foreach y $row_y first {1 0} {
 }
 lassign $row_y y1 y2
 
-# emitter end bars, p at the left and n at the right
-rect m3 -49.2 [expr {$y1 - 3.3}] -47.2 [expr {$y2 + 3.3}]
-rect m3 47.2 [expr {$y1 - 3.3}] 49.2 [expr {$y2 + 3.3}]
+# emitter straps of both rows joined between the references, p left of the centre and n right
+# The ports sit halfway, so that both rows see the same return.
+set emitter_y [expr {($y1 + $y2) / 2.0}]
+rect m4 -2.15 [expr {$y1 + 1.05}] -0.2 [expr {$y2 + 3.3}]
+rect m4 0.2 [expr {$y1 - 3.3}] 2.15 [expr {$y2 - 1.05}]
 
 # cascode rows, flipped so that collectors face the common-emitter rows and bases the bypass
 set cascode_per_row $cascode_count
@@ -460,13 +464,12 @@ set cell 1
 foreach centre $centres mirror {0 0 1 1} {
     set s [expr {$mirror ? -1 : 1}]
     foreach {side sign} {P -1 N 1} {
-        set x [expr {$centre + $s * $sign}]
         pin I$cell$side m6 [expr {$centre + $s * $sign * 36.15}] 0.5
         pin O$cell$side m7 [expr {$centre + $s * $sign * 5.0}] [expr {$top_y - 0.5}]
-        pin E$cell$side m3 [expr {$centre + $s * $sign * 48.2}] $y1
+        pin E$cell$side m4 [expr {$centre + $s * $sign * 1.175}] $emitter_y
     }
-    pin B${cell}P m5 [expr {$centre - $s * 46.75}] [expr {$cap_y + 15.5}]
-    pin B${cell}N m5 [expr {$centre - $s * 46.75}] [expr {$cap_y + 47.5}]
+    pin B${cell}P m5 $centre [expr {$cap_y + 0.3}]
+    pin B${cell}N m5 $centre [expr {$top_y - 0.8}]
     incr cell
 }
 pin IBC m2 -190.0 [expr {[lindex [shift $south_line $y1] 0] + 0.6}]
