@@ -150,19 +150,42 @@ proc shift {track dy} {
 set ce_row {{2 dummy} {2 p} {2 n} {2 n} {2 p} {1 ref} {1 ref} {2 p} {2 n} {2 n} {2 p} {2 dummy}}
 
 # tracks below a row (bases) and above it (collectors), relative to the emitter line
+# The two sides' tracks stand 3 um apart, and a ground track parts the upper row's collectors
+# from the cascode outputs, because coupling there costs gain and common-mode stability.
 set south_gnd {-5.0 -4.0}
-set south_base(n) {-6.8 -5.8}
-set south_base(p) {-8.6 -7.6}
-set south_line {-24.2 -23.2}
+set south_base(n) {-7.5 -6.5}
+set south_base(p) {-11.5 -10.5}
+set south_line {-27.1 -26.1}
 set north_line {4.3 5.3}
-set north_coll(p) {6.0 7.5}
-set north_coll(n) {8.1 9.6}
+set north_coll(p) {8.0 9.5}
+set north_coll(n) {13.0 14.5}
+set north_shield {17.0 18.0}
 
-set row_y {89.2 123.5}
+set row_y {92.1 134.7}
 set track_end 46.0
+set base_riser(p) -36.15
+set base_riser(n) 36.15
 
-proc ce_row {y ballasts} {
-    global ce_row south_gnd south_base south_line north_line north_coll track_end base_resistor ballast
+# extent of the stubs of one role in a placed row, widened to reach the given x
+proc span {placed role args} {
+    set low 1e9
+    set high -1e9
+    foreach device $placed {
+        lassign $device nx kind x
+        if {$kind ne $role} continue
+        set low [expr {min($low, $x - 1.0)}]
+        set high [expr {max($high, $x + 1.85 * ($nx - 1) + 1.0)}]
+    }
+    foreach x $args {
+        set low [expr {min($low, $x - 1.0)}]
+        set high [expr {max($high, $x + 1.0)}]
+    }
+    return [list $low $high]
+}
+
+proc ce_row {y ballasts shield} {
+    global ce_row south_gnd south_base south_line north_line north_shield north_coll
+    global track_end base_resistor ballast base_riser
     set placed [place_row $ce_row $y 0]
     set gnd [shift $south_gnd $y]
     set line [shift $south_line $y]
@@ -170,18 +193,22 @@ proc ce_row {y ballasts} {
     foreach side {p n} {
         set base($side) [shift $south_base($side) $y]
         set coll($side) [shift $north_coll($side) $y]
-        track $base($side) -$track_end $track_end
-        track $coll($side) -$track_end $track_end
+        set ballast_x [expr {$side eq "p" ? -28.75 : 28.75}]
+        track $base($side) {*}[span $placed $side $base_riser($side) $ballast_x]
+        track $coll($side) {*}[span $placed $side]
     }
     track $gnd -$track_end $track_end
+    if {$shield} {
+        track [shift $north_shield $y] -$track_end $track_end
+    }
     track $upper_line -$track_end $track_end
     track $line -$track_end $track_end
 
     # emitter straps on Metal3, p above the emitter line and n below
     rect m3 -44.3 [expr {$y + 1.05}] 44.3 [expr {$y + 3.3}]
     rect m3 -44.3 [expr {$y - 3.3}] 44.3 [expr {$y - 1.05}]
-    stack -2.05 [expr {$y + 1.15}] -0.3 [expr {$y + 3.2}] m3 m4
-    stack 0.3 [expr {$y - 3.2}] 2.05 [expr {$y - 1.15}] m3 m4
+    stack -7.5 [expr {$y + 1.15}] -3.75 [expr {$y + 3.2}] m3 m4
+    stack 3.75 [expr {$y - 3.2}] 7.5 [expr {$y - 1.15}] m3 m4
 
     foreach device $placed {
         lassign $device nx role x
@@ -228,15 +255,15 @@ proc ce_row {y ballasts} {
 }
 
 foreach y $row_y first {1 0} {
-    ce_row $y $first
+    ce_row $y $first [expr {!$first}]
 }
 lassign $row_y y1 y2
 
-# emitter straps of both rows joined between the references, p left of the centre and n right
+# emitter straps of both rows joined beside the references, p left of the centre and n right
 # The ports sit halfway, so that both rows see the same return.
 set emitter_y [expr {($y1 + $y2) / 2.0}]
-rect m4 -2.15 [expr {$y1 + 1.05}] -0.2 [expr {$y2 + 3.3}]
-rect m4 0.2 [expr {$y1 - 3.3}] 2.15 [expr {$y2 - 1.05}]
+rect m4 -7.6 [expr {$y1 + 1.05}] -3.65 [expr {$y2 + 3.3}]
+rect m4 3.65 [expr {$y1 - 3.3}] 7.6 [expr {$y2 - 1.05}]
 
 # cascode rows, flipped so that collectors face the common-emitter rows and bases the bypass
 set cascode_per_row $cascode_count
@@ -250,20 +277,22 @@ for {set i 0} {$i < $cascode_per_row} {incr i} {
 }
 lappend cascode_row {1 dummy}
 
-set out_track(n) {-9.8 -7.3}
+set out_track(n) {-11.3 -8.8}
 set out_track(p) {-6.8 -4.3}
+set out_x(p) -12.9
+set out_x(n) 12.9
 set cascode_gnd {4.0 5.0}
 set cascode_track {5.6 8.1}
 set cb_y {}
 for {set r 0} {$r < $cascode_rows} {incr r} {
-    lappend cb_y [expr {$y2 + 20.0 + 18.5 * $r}]
+    lappend cb_y [expr {$y2 + 30.3 + 20.0 * $r}]
 }
 
 foreach yc $cb_y {
     set placed [place_row $cascode_row $yc 1]
     foreach side {p n} {
         set out($side) [shift $out_track($side) $yc]
-        track $out($side) -44.0 44.0
+        track $out($side) {*}[span $placed $side $out_x($side)]
     }
     set gnd [shift $cascode_gnd $yc]
     set cas [shift $cascode_track $yc]
@@ -296,7 +325,8 @@ set cb_last [lindex $cb_y end]
 # outputs, on TopMetal2 over the cascode rows and the bypass to the top edge
 set cap_y [expr {$cb_last + 9.5}]
 set top_y [expr {$cap_y + 63.5}]
-foreach {side x} {p -5.0 n 5.0} {
+foreach side {p n} {
+    set x $out_x($side)
     foreach yc $cb_y {
         lassign [shift $out_track($side) $yc] low high
         stack [expr {$x - 1.4}] [expr {$low + 0.1}] [expr {$x + 1.4}] [expr {$high - 0.1}] m2 m7
@@ -393,6 +423,7 @@ foreach x {-15.5 15.5} {
     foreach y $row_y {
         lappend tracks [shift $south_gnd $y]
     }
+    lappend tracks [shift $north_shield $y2]
     foreach yc $cb_y {
         lappend tracks [shift $cascode_gnd $yc]
     }
@@ -465,8 +496,8 @@ foreach centre $centres mirror {0 0 1 1} {
     set s [expr {$mirror ? -1 : 1}]
     foreach {side sign} {P -1 N 1} {
         pin I$cell$side m6 [expr {$centre + $s * $sign * 36.15}] 0.5
-        pin O$cell$side m7 [expr {$centre + $s * $sign * 5.0}] [expr {$top_y - 0.5}]
-        pin E$cell$side m4 [expr {$centre + $s * $sign * 1.175}] $emitter_y
+        pin O$cell$side m7 [expr {$centre + $s * $sign * 12.9}] [expr {$top_y - 0.5}]
+        pin E$cell$side m4 [expr {$centre + $s * $sign * 5.625}] $emitter_y
     }
     pin B${cell}P m5 $centre [expr {$cap_y + 0.3}]
     pin B${cell}N m5 $centre [expr {$top_y - 0.8}]
