@@ -150,8 +150,7 @@ proc shift {track dy} {
 set ce_row {{2 dummy} {2 p} {2 n} {2 n} {2 p} {1 ref} {1 ref} {2 p} {2 n} {2 n} {2 p} {2 dummy}}
 
 # tracks below a row (bases) and above it (collectors), relative to the emitter line
-# The two sides' tracks stand 3 um apart, and a ground track parts the upper row's collectors
-# from the cascode outputs, because coupling there costs gain and common-mode stability.
+# The two sides' tracks stand 3 um apart, because coupling between them costs gain.
 set south_gnd {-5.0 -4.0}
 set south_base(n) {-7.5 -6.5}
 set south_base(p) {-11.5 -10.5}
@@ -159,7 +158,6 @@ set south_line {-27.1 -26.1}
 set north_line {4.3 5.3}
 set north_coll(p) {8.0 9.5}
 set north_coll(n) {13.0 14.5}
-set north_shield {17.0 18.0}
 
 set row_y {92.1 134.7}
 set track_end 46.0
@@ -183,8 +181,8 @@ proc span {placed role args} {
     return [list $low $high]
 }
 
-proc ce_row {y ballasts shield} {
-    global ce_row south_gnd south_base south_line north_line north_shield north_coll
+proc ce_row {y ballasts} {
+    global ce_row south_gnd south_base south_line north_line north_coll
     global track_end base_resistor ballast base_riser
     set placed [place_row $ce_row $y 0]
     set gnd [shift $south_gnd $y]
@@ -198,9 +196,6 @@ proc ce_row {y ballasts shield} {
         track $coll($side) {*}[span $placed $side]
     }
     track $gnd -$track_end $track_end
-    if {$shield} {
-        track [shift $north_shield $y] -$track_end $track_end
-    }
     track $upper_line -$track_end $track_end
     track $line -$track_end $track_end
 
@@ -255,7 +250,7 @@ proc ce_row {y ballasts shield} {
 }
 
 foreach y $row_y first {1 0} {
-    ce_row $y $first [expr {!$first}]
+    ce_row $y $first
 }
 lassign $row_y y1 y2
 
@@ -265,7 +260,7 @@ set emitter_y [expr {($y1 + $y2) / 2.0}]
 rect m4 -7.6 [expr {$y1 + 1.05}] -3.65 [expr {$y2 + 3.3}]
 rect m4 3.65 [expr {$y1 - 3.3}] 7.6 [expr {$y2 - 1.05}]
 
-# cascode rows, flipped so that collectors face the common-emitter rows and bases the bypass
+# cascode rows, bases toward the common-emitter rows so that the emitter risers cross no output
 set cascode_per_row $cascode_count
 while {[row_extent [concat {{1 dummy}} [lrepeat [expr {2 * $cascode_per_row}] [list $cascode_nx p]] {{1 dummy}}]] > 82.0} {
     set cascode_per_row [expr {$cascode_per_row / 2}]
@@ -277,19 +272,19 @@ for {set i 0} {$i < $cascode_per_row} {incr i} {
 }
 lappend cascode_row {1 dummy}
 
-set out_track(n) {-11.3 -8.8}
-set out_track(p) {-6.8 -4.3}
+set out_track(p) {4.3 6.8}
+set out_track(n) {8.8 11.3}
 set out_x(p) -12.9
 set out_x(n) 12.9
-set cascode_gnd {4.0 5.0}
-set cascode_track {5.6 8.1}
+set cascode_gnd {-5.0 -4.0}
+set cascode_track {-8.1 -5.6}
 set cb_y {}
 for {set r 0} {$r < $cascode_rows} {incr r} {
-    lappend cb_y [expr {$y2 + 30.3 + 20.0 * $r}]
+    lappend cb_y [expr {$y2 + 23.6 + 20.4 * $r}]
 }
 
 foreach yc $cb_y {
-    set placed [place_row $cascode_row $yc 1]
+    set placed [place_row $cascode_row $yc 0]
     foreach side {p n} {
         set out($side) [shift $out_track($side) $yc]
         track $out($side) {*}[span $placed $side $out_x($side)]
@@ -303,16 +298,16 @@ foreach yc $cb_y {
         set right [expr {$x + 1.85 * ($nx - 1)}]
         set centre [expr {($x + $right) / 2.0}]
         if {$role eq "dummy"} {
-            short_dummy $nx $x $yc 1
-            stub [expr {$centre - 0.5}] [expr {$centre + 0.5}] [expr {$yc + 1.02}] $gnd
+            short_dummy $nx $x $yc 0
+            stub [expr {$centre - 0.5}] [expr {$centre + 0.5}] [expr {$yc - 1.02}] $gnd
             continue
         }
-        stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc - 1.02}] $out($role)
-        stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc + 1.02}] $cas
+        stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc + 1.02}] $out($role)
+        stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc - 1.02}] $cas
 
         # emitters down to the collector tracks of both common-emitter rows
-        stack [expr {$x - 0.7}] [expr {$yc - 0.5}] [expr {$right + 0.7}] [expr {$yc + 0.5}] m2 m3
-        set tracks [list [list [expr {$yc - 0.6}] [expr {$yc + 0.6}]]]
+        stack [expr {$x - 0.7}] [expr {$yc - 0.6}] [expr {$right + 0.7}] [expr {$yc + 0.2}] m2 m3
+        set tracks [list [list [expr {$yc - 0.7}] [expr {$yc + 0.3}]]]
         foreach y $row_y {
             lappend tracks [shift $north_coll($role) $y]
         }
@@ -323,7 +318,7 @@ set cb_first [lindex $cb_y 0]
 set cb_last [lindex $cb_y end]
 
 # outputs, on TopMetal2 over the cascode rows and the bypass to the top edge
-set cap_y [expr {$cb_last + 9.5}]
+set cap_y [expr {$cb_last + 12.8}]
 set top_y [expr {$cap_y + 63.5}]
 foreach side {p n} {
     set x $out_x($side)
@@ -362,11 +357,12 @@ foreach cx {-31.5 31.5} {
 
 # cascode-base damping resistor beside the first cascode row
 lassign [shift $cascode_track $cb_first] low high
-set damp_y [expr {$cb_first + 6.85}]
+set damp_y [expr {$low + 1.25}]
 place $damping 45.5 $damp_y
 rect m2 43.5 [expr {$damp_y + 0.5}] 45.93 $high
-rect m2 45.07 [expr {$cb_first + 4.4}] 45.93 [expr {$damp_y - 0.7}]
-stack 45.1 [expr {$cb_first + 4.5}] 45.9 [expr {$cb_first + 5.3}] m2 m4
+rect m2 45.07 [expr {$low - 1.7}] 45.93 [expr {$damp_y - 0.7}]
+stack 45.1 [expr {$low - 1.6}] 45.9 [expr {$low - 0.8}] m2 m4
+set damp_riser_top [expr {$low - 0.7}]
 
 # input dc blocks, two pieces a side, and the bias-line bypass between them
 foreach {side cx} {p -36.15 n 36.15} {
@@ -423,7 +419,6 @@ foreach x {-15.5 15.5} {
     foreach y $row_y {
         lappend tracks [shift $south_gnd $y]
     }
-    lappend tracks [shift $north_shield $y2]
     foreach yc $cb_y {
         lappend tracks [shift $cascode_gnd $yc]
     }
@@ -456,7 +451,7 @@ to_bus [expr {$sx - 6.5}] [expr {$sx - 5.5}] $bus(enb) [expr {$sy - 5.15}]
 set vcb_line {76.0 77.5}
 rect m3 [expr {$sx + 4.2}] 76.0 46.1 77.5
 stack 45.1 76.1 45.9 77.4 m3 m4
-rect m4 45.0 76.0 46.0 [expr {$cb_first + 5.4}]
+rect m4 45.0 76.0 46.0 $damp_riser_top
 
 # power-down clamps on the bias line and on the cascode-base line
 foreach {target cx} {line 8.0 vcb 19.0} {
