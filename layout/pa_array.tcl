@@ -1,6 +1,5 @@
-# cascode devices of one cell side
-set cascode_count 2
-set cascode_nx 8
+# cascode devices of one cell side: count and Nx
+lassign {2 8} cascode_count cascode_nx
 
 set pitch 100.0
 set here [file normalize [file dirname [info script]]]
@@ -254,6 +253,11 @@ foreach y $row_y first {1 0} {
 }
 lassign $row_y y1 y2
 
+# collectors of the lower row joined to those of the upper row
+foreach {role x} {p -26.0 n -11.0 n 11.0 p 26.0} {
+    riser $x 3.0 [list [shift $north_coll($role) $y1] [shift $north_coll($role) $y2]]
+}
+
 # emitter straps of both rows joined beside the references, p left of the centre and n right
 # The ports sit halfway, so that both rows see the same return.
 set emitter_y [expr {($y1 + $y2) / 2.0}]
@@ -278,6 +282,32 @@ set out_x(p) -12.9
 set out_x(n) 12.9
 set cascode_gnd {-5.0 -4.0}
 set cascode_track {-8.1 -5.6}
+# Metal4 that the cascode emitter risers must clear: ground risers, output and cascode stacks
+set cascode_obstacles {{-16.1 -14.9} {14.9 16.1} {-14.6 -11.2} {11.2 14.6} {-33.0 -30.0} {30.0 33.0}}
+
+# the centre nearest the middle of low..high where a riser of this width clears every obstacle
+proc clear_x {low high width obstacles} {
+    set best {}
+    set middle [expr {($low + $high) / 2.0}]
+    for {set i 0} {$i <= 200} {incr i} {
+        set x [expr {$low + $width / 2.0 + ($high - $low - $width) * $i / 200.0}]
+        set free 1
+        foreach obstacle $obstacles {
+            lassign $obstacle left right
+            if {$x + $width / 2.0 + 0.3 > $left && $x - $width / 2.0 - 0.3 < $right} {
+                set free 0
+            }
+        }
+        if {$free && ($best eq "" || abs($x - $middle) < abs($best - $middle))} {
+            set best $x
+        }
+    }
+    if {$best eq ""} {
+        error "no room for a riser between $low and $high um"
+    }
+    return $best
+}
+
 set cb_y {}
 for {set r 0} {$r < $cascode_rows} {incr r} {
     lappend cb_y [expr {$y2 + 23.6 + 20.4 * $r}]
@@ -305,13 +335,15 @@ foreach yc $cb_y {
         stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc + 1.02}] $out($role)
         stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc - 1.02}] $cas
 
-        # emitters down to the collector tracks of both common-emitter rows
+        # emitters down to the collector tracks of the upper common-emitter row
         stack [expr {$x - 0.7}] [expr {$yc - 0.6}] [expr {$right + 0.7}] [expr {$yc + 0.2}] m2 m3
-        set tracks [list [list [expr {$yc - 0.7}] [expr {$yc + 0.3}]]]
-        foreach y $row_y {
-            lappend tracks [shift $north_coll($role) $y]
+        set tracks [list [list [expr {$yc - 0.7}] [expr {$yc + 0.3}]] [shift $north_coll($role) $y2]]
+        foreach width {3.0 2.0 1.2} {
+            if {![catch {clear_x [expr {$x + 0.7}] [expr {$right - 0.7}] $width $cascode_obstacles} riser_x]} {
+                break
+            }
         }
-        riser $centre 3.0 $tracks
+        riser $riser_x $width $tracks
     }
 }
 set cb_first [lindex $cb_y 0]
