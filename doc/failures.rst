@@ -108,3 +108,25 @@ cell output raised the unloaded figure to 1.044 at a cost of about 5% of output 
 resistor is held back, because the combiner loads each cell from 43 to 100 GHz and ``sparam`` in
 the CI run of commit 6583783 gives mu of 1.045 or more from 1 to 100 GHz at every corner, the
 least at 1 GHz. The margin is to be checked again on the extracted array.
+
+Coupling in the first drawing of the array
+------------------------------------------
+
+The first drawing of pa_array ran each cell side's tracks side by side at 0.6 to 0.8 um, with the
+cascode outputs in the channel next to the upper row's collectors. It was DRC clean and matched in
+LVS, but on the extracted array ``sparam`` at tt gave 16.3 dB of gain and mu_cm_min = 0.24, where
+the same benches on the schematic (wire loads removed, the same strap returns) give 24.0 dB and
+1.008. Removing groups of coupling capacitors from a scratch copy of the extracted netlist showed
+the causes: about 12 fF from each output to its own cascode emitter node set the common-mode
+figure, and 12 fF between the two sides' base tracks cost 2 dB.
+
+The two sides' base and collector tracks now stand 3 um apart, and the cascode rows are turned so
+that their bases face the common-emitter rows and the emitter risers cross no output. ``sparam`` on
+the extracted array then gives 18.5 dB (23.8 dB on the schematic) and mu_cm_min = 1.008 at tt, but
+9.7 dB at slow_hot, under the 11 dB row, and mu_cm_min = 0.68 at fast_cold (the schematic gives
+15.6 dB and 1.009 there).
+Most of the remaining gain loss is the capacitance of each base node, 42 fF to ground against 6 fF
+in the old wire-load estimate (the DC-block bottom plates, the base tracks and their stubs), with
+the input match and interstage still tuned to the schematic cell. The common-mode figure at
+fast_cold still comes from about 4 fF from each output to its cascode emitter node, near the
+cascode devices themselves.
