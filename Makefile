@@ -23,7 +23,7 @@ test:
 layout: build/gds/pa_array.gds
 
 # magic keeps going after a Tcl error, so the copy fails when no GDS was written
-build/gds/pa_array.gds: layout/pa_array.tcl layout/npn_cell.py layout/resistor_block.py
+build/gds/pa_array.gds: layout/pa_array.tcl layout/npn_cell.py layout/resistor_block.py circuit/pa_array.sp
 	rm -rf build/layout
 	mkdir -p build/layout build/gds
 	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) \

@@ -517,23 +517,41 @@ foreach centre $centres mirror {0 0 1 1} {
     place pa_tile $centre 0.0 [expr {$mirror ? "h" : "0"}]
 }
 
-# ports, in the order of the schematic
+# port positions on metal of the top cell
 set cell 1
 foreach centre $centres mirror {0 0 1 1} {
     set s [expr {$mirror ? -1 : 1}]
     foreach {side sign} {P -1 N 1} {
-        pin I$cell$side m6 [expr {$centre + $s * $sign * 36.15}] 0.5
-        pin O$cell$side m7 [expr {$centre + $s * $sign * 12.9}] [expr {$top_y - 0.5}]
-        pin E$cell$side m4 [expr {$centre + $s * $sign * 5.625}] $emitter_y
+        set port(I$cell$side) [list m6 [expr {$centre + $s * $sign * 36.15}] 0.5]
+        set port(O$cell$side) [list m7 [expr {$centre + $s * $sign * 12.9}] [expr {$top_y - 0.5}]]
+        set port(E$cell$side) [list m4 [expr {$centre + $s * $sign * 5.625}] $emitter_y]
     }
-    pin B${cell}P m5 $centre [expr {$cap_y + 0.3}]
-    pin B${cell}N m5 $centre [expr {$top_y - 0.8}]
+    set port(B${cell}P) [list m5 $centre [expr {$cap_y + 0.3}]]
+    set port(B${cell}N) [list m5 $centre [expr {$top_y - 0.8}]]
     incr cell
 }
-pin IBC m2 -190.0 [expr {[lindex [shift $south_line $y1] 0] + 0.6}]
-foreach {name layer} {ENA m5 ENB m5 VCC m5 GND m5} {
-    set key [string tolower $name]
-    pin $name $layer -199.0 [expr {([lindex $bus($key) 0] + [lindex $bus($key) 1]) / 2}]
+set port(IBC) [list m2 -190.0 [expr {[lindex [shift $south_line $y1] 0] + 0.6}]]
+foreach name {ENA ENB VCC GND} {
+    lassign $bus([string tolower $name]) low high
+    set port($name) [list m5 -199.0 [expr {($low + $high) / 2}]]
+}
+
+# labels in the port order of the schematic, each port exactly once
+set handle [open [file join $here .. circuit pa_array.sp]]
+set deck [string map {"\n+" " "} [read $handle]]
+close $handle
+if {![regexp -line {^\.subckt\s+pa_array\s+(.*)$} $deck -> ports]} {
+    error "circuit/pa_array.sp has no pa_array subcircuit"
+}
+foreach name $ports {
+    if {![info exists port($name)]} {
+        error "port $name of the schematic has no place in the layout"
+    }
+    pin $name {*}$port($name)
+    unset port($name)
+}
+if {[array size port] > 0} {
+    error "layout ports missing from the schematic: [array names port]"
 }
 
 select top cell
