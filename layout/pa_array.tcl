@@ -437,7 +437,7 @@ proc to_bus {x1 x2 bus from} {
     stack [expr {$x1 + 0.1}] [expr {$low + 0.2}] [expr {$x2 - 0.1}] [expr {$high - 0.2}] m4 m5
 }
 
-# bias line: both common-emitter rows, the line bypass and its clamp
+# bias line: both common-emitter rows and the line bypass
 set tracks {}
 foreach y $row_y {
     lappend tracks [shift $south_line $y] [shift $north_line $y]
@@ -481,9 +481,10 @@ to_bus [expr {$sx - 1.1}] [expr {$sx + 1.1}] $bus(vcc) [expr {$sy - 6.0}]
 stack [expr {$sx - 6.4}] [expr {$sy - 5.65}] [expr {$sx - 5.6}] [expr {$sy - 5.25}] m2 m4
 to_bus [expr {$sx - 6.5}] [expr {$sx - 5.5}] $bus(enb) [expr {$sy - 5.15}]
 set vcb_line {76.0 77.5}
-rect m3 [expr {$sx + 4.2}] 76.0 46.1 77.5
-stack 45.1 76.1 45.9 77.4 m3 m4
-rect m4 45.0 76.0 46.0 $damp_riser_top
+lassign $vcb_line low high
+rect m3 [expr {$sx + 4.2}] $low 46.1 $high
+stack 45.1 [expr {$low + 0.1}] 45.9 [expr {$high - 0.1}] m3 m4
+rect m4 45.0 $low 46.0 $damp_riser_top
 
 # power-down clamps on the bias line and on the cascode-base line
 foreach {target cx} {line 8.0 vcb 19.0} {
@@ -506,7 +507,7 @@ foreach {target cx} {line 8.0 vcb 19.0} {
         rect m3 [expr {$cx - 0.9}] [expr {$low + 0.1}] [expr {$cx - 0.3}] [expr {$cy + 0.4}]
         stack [expr {$cx - 0.8}] [expr {$low + 0.3}] [expr {$cx - 0.4}] [expr {$high - 0.3}] m2 m3
     } else {
-        rect m3 [expr {$cx - 0.9}] [expr {$cy - 0.4}] [expr {$cx - 0.3}] 77.5
+        rect m3 [expr {$cx - 0.9}] [expr {$cy - 0.4}] [expr {$cx - 0.3}] [lindex $vcb_line 1]
     }
 }
 
