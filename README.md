@@ -34,7 +34,7 @@ each cell, and a current-mirror generator copies the host's 100 uA on IREF into 
 
 ## Results
 
-Figures from the schematic, before the array was drawn, taken from the `signoff run` of `.ci/run` on
+Figures from the schematic, before the array was drawn, from the `signoff run` of `.ci/run` on
 a clean clone of commit dd0250d (the run on 6583783 gave the same figures). The worst corner is
 the worst of tt, slow_cold, slow_hot, fast_hot and fast_cold.
 
@@ -80,7 +80,7 @@ build/gds/pa_array.gds from layout/pa_array.tcl.
 | Tcl 8.6 with tcllib | measurement scripts and their tcltest cases |
 | signoff | the project's sign-off: runs the benches at every corner and holds each figure to its row |
 | Magic 8.3 and the PDK's device generators | the array layout, and extraction for LVS |
-| KLayout 0.30 and its Python module | the PDK's npn13G2 PCells, DRC, and the picture in doc/pa_array.png |
+| KLayout 0.30 and its Python module | the PDK's npn13G2 PCells, DRC, doc/pa_array.png |
 | Netgen | LVS |
 | GNU make | the two commands above |
 
