@@ -3,10 +3,12 @@
 * level above can put the inductance and resistance of the drawn straps in them
 
 * input dc blocks, 2 pf a side in two pieces
-xblockp1 INP basep cap_cmim w=25.5u l=25.5u
-xblockp2 INP basep cap_cmim w=25.5u l=25.5u
-xblockn1 INN basen cap_cmim w=25.5u l=25.5u
-xblockn2 INN basen cap_cmim w=25.5u l=25.5u
+* The top plate faces the base, so the bottom plate's capacitance to substrate loads the
+* interstage line, which is tuned for it, and not the base.
+xblockp1 basep INP cap_cmim w=25.5u l=25.5u
+xblockp2 basep INP cap_cmim w=25.5u l=25.5u
+xblockn1 basen INN cap_cmim w=25.5u l=25.5u
+xblockn2 basen INN cap_cmim w=25.5u l=25.5u
 
 * base ballast, 500 ohm
 * kept low so the rectified base current at full drive moves the base by a few mv
@@ -70,13 +72,4 @@ xbypassp3 cascode BYPASSP cap_cmim w=29.8u l=29.8u
 xbypassn1 cascode BYPASSN cap_cmim w=29.8u l=29.8u
 xbypassn2 cascode BYPASSN cap_cmim w=29.8u l=29.8u
 xbypassn3 cascode BYPASSN cap_cmim w=29.8u l=29.8u
-
-* wire loads
-xwbasep basep GND cparasitic c=6f
-xwbasen basen GND cparasitic c=6f
-xwcollp collp GND cparasitic c=5f
-xwcolln colln GND cparasitic c=5f
-xwoutp OUTP GND cparasitic c=4f
-xwoutn OUTN GND cparasitic c=4f
-xwcascode cascode GND cparasitic c=8f
 .ends

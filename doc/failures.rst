@@ -175,5 +175,28 @@ fixed base voltage, and a series-fed or resonant input only moves the dependence
 resistance, which scales with the area too. Seed 27 draws cell 2 with a mean area 6.6% above the
 others (16 of its 32 devices above 1.1), which gives 8.2 to 8.8% at three corners. The row stays in
 signoff/pending with that figure. Fewer cascode emitters (two Nx=3 or Nx=2 a side) brought the
-regression slope to 1.35 and 1.22 but cost 0.4 and 1.3 dB of gain at slow_hot, and would put an estimated 4 to 6 mA on each cascode
-emitter at the peaks of the 11 dBm drive (24 mA a side), past the card's 3 mA.
+regression slope to 1.35 and 1.22 but cost 0.4 and 1.3 dB of gain at slow_hot, and would put an estimated 4 to 6 mA
+on each cascode emitter at the peaks of the 11 dBm drive (24 mA a side), past the card's 3 mA.
+
+Coupling in the first drawing of the array
+------------------------------------------
+
+The first drawing of pa_array ran each cell side's tracks side by side at 0.6 to 0.8 um, with the
+cascode outputs in the channel next to the upper row's collectors. It was DRC clean and matched in
+LVS, but on the extracted array ``sparam`` at tt gave 16.3 dB of gain and mu_cm_min = 0.24, where
+the same benches on the schematic (wire loads removed, the same strap returns) give 24.0 dB and
+1.008. Removing groups of coupling capacitors from a scratch copy of the extracted netlist showed
+the causes: about 12 fF from each output to its own cascode emitter node set the common-mode
+figure, and 12 fF between the two sides' base tracks cost 2 dB.
+
+The two sides' base and collector tracks now stand 3 um apart, and the cascode rows are turned so
+that their bases face the common-emitter rows and the emitter risers cross no output. ``sparam`` on
+the extracted array then gives 18.5 dB (23.8 dB on the schematic) and mu_cm_min = 1.008 at tt, but
+9.7 dB at slow_hot, under the 11 dB row, and mu_cm_min = 0.68 at fast_cold (the schematic gives
+15.6 dB and 1.009 there).
+
+Most of the remaining gain loss is the capacitance of each base node, 42 fF to ground against 6 fF
+in the old wire-load estimate (the DC-block bottom plates, the base tracks and their stubs), with
+the input match and interstage still tuned to the schematic cell. The common-mode figure at
+fast_cold still comes from about 4 fF from each output to its cascode emitter node, near the
+cascode devices themselves.
