@@ -1,10 +1,15 @@
 CONFIG := signoff/slokara.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam large quiescent ports powerdown wakeup
+BENCHES := sparam large quiescent ports powerdown wakeup kick
 BLOCKS := block_input_match block_interstage block_combiner block_cell block_bias
 CORNER ?= tt
 
-.PHONY: all blocks test check pending clean
+# crossings of the ranges, outside CI
+CROSSING_CONFIG := bench/crossings.toml
+CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
+CROSSING_BENCHES := $(BLOCKS) sparam ports quiescent powerdown wakeup kick
+
+.PHONY: all blocks crossings test check pending clean
 
 all:
 	@for bench in $(BENCHES); do \
@@ -13,6 +18,16 @@ all:
 
 blocks:
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER)
+
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    log=build/crossings/$$corner.$$bench.log; \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 > $$log 2>&1 || status=1; \
+	    cat $$log; \
+	  done; \
+	done; exit $${status:-0}
 
 test:
 	tclsh tests/all.tcl
