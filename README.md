@@ -50,7 +50,7 @@ the worst of tt, slow_cold, slow_hot, fast_hot and fast_cold.
 | Supply current, powered down | at most 20 uA | 0.15 nA | 7.8 nA (fast_hot) |
 | Wake-up, to 3% of every collector current | at most 100 ns | 41.8 ns | 47.6 ns (slow_cold) |
 | Least mu, differential, 1 to 100 GHz | above 1 | 1.045 | 1.045 |
-| Least mu, common mode, 1 to 100 GHz | | 1.008 | 1.007 (slow_hot) |
+| Least mu, common mode, 1 to 100 GHz | above 1 (project) | 1.008 | 1.007 (slow_hot) |
 | Input reflection, differential, 45 GHz | | -34.5 dB | -11.8 dB (fast_cold) |
 | Model against transistors at the 11 dBm drive | at most 1 dB | not built | |
 
@@ -68,7 +68,9 @@ prints each row's figure. `make check` runs the tcltest cases of the measurement
 what it needs and runs `make check`.
 
 Other targets: `make blocks` runs the block characterisation decks in bench/blocks at the typical
-corner, and `make test` runs the tcltest cases alone.
+corner, and `make test` runs the tcltest cases alone. `make crossings` runs the block decks and
+the short benches at the four crossings of the ranges, which CI leaves out, and writes their
+output to build/crossings (doc/corner_crossings.rst).
 
 ## Tools
 
