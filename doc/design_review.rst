@@ -36,8 +36,9 @@ Nothing was simulated in the review itself.
        14%, and port_balance_mismatch fails in nearly every set of ten seeds.
      - high
      - The four references share one bias line, and each emitter side of a cell is eight separate
-       Nx=2 instances. The budget is 3.5% under mismatch.
-     - Row port_balance_mismatch (ten seeds at tt).
+       Nx=2 instances. The budget was 3.5% under mismatch, which was wrong: the first schematic
+       reached 8.84% at tt and 15.0% at slow_hot over thirty seeds (S2 below).
+     - Row port_balance_mismatch (thirty seeds at every corner).
    * - R4
      - At slow_hot each active stage loses about 3.3 dB (fixed IREF, fT follows gm at 0.19 mA per
        emitter), so a 16.5 dB line-up reaches 9.9 dB there, under the 11 dB row.
