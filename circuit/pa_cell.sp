@@ -66,10 +66,16 @@ xq18n OUTN cascode colln GND npn13G2 Nx=4
 xdamp VCB cascode GND rsil w=1u l=1u
 
 * cascode base bypass, 8 pf in six pieces, three beside each side's cascode devices
-xbypassp1 cascode BYPASSP cap_cmim w=29.8u l=29.8u
-xbypassp2 cascode BYPASSP cap_cmim w=29.8u l=29.8u
-xbypassp3 cascode BYPASSP cap_cmim w=29.8u l=29.8u
-xbypassn1 cascode BYPASSN cap_cmim w=29.8u l=29.8u
-xbypassn2 cascode BYPASSN cap_cmim w=29.8u l=29.8u
-xbypassn3 cascode BYPASSN cap_cmim w=29.8u l=29.8u
+* Only common-mode current reaches the bypass, because the two sides share the base node. Above
+* the series resonance of the pieces with their ground straps (46 GHz) the base sees an inductance,
+* and at fast_cold the cascodes' common mode then oscillated near 100 GHz. 1.6 ohm in series with
+* each side's pieces damps it and leaves the differential path alone.
+xdampbp cascode dampp GND rsil w=10u l=1u
+xdampbn cascode dampn GND rsil w=10u l=1u
+xbypassp1 dampp BYPASSP cap_cmim w=29.8u l=29.8u
+xbypassp2 dampp BYPASSP cap_cmim w=29.8u l=29.8u
+xbypassp3 dampp BYPASSP cap_cmim w=29.8u l=29.8u
+xbypassn1 dampn BYPASSN cap_cmim w=29.8u l=29.8u
+xbypassn2 dampn BYPASSN cap_cmim w=29.8u l=29.8u
+xbypassn3 dampn BYPASSN cap_cmim w=29.8u l=29.8u
 .ends
