@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] slokara-large-[pid]]
 file mkdir $scratch
-source [file join $root meas large.tcl]
+source [file join $root bench large.tcl]
 
 # One drive of a piecewise-known gain law: 19 dB small-signal gain less the
 # given compression, vcc 1.5 V, a third harmonic on vout and a second
@@ -240,6 +240,150 @@ test large-script-extra "a stray record beside the grid fails" -body {
     lassign [run_script $extra] code lines message
     list $code $message
 } -result {1 {large: unexpected record large_8.raw, the grid is large_0.raw to large_7.raw}}
+
+# the bench on fake ngspice runs
+test large-grid "the grid lies 20 dB under and 3 dB either side of the 11 dBm input" -body {
+    # 24 dB of gain puts 11 dBm out at -13 dBm in, 0.100119 V a source
+    set grid [large_grid 24.0]
+    list [lmap drive $grid {format %.4f [dict get $drive pin_dbm]}] \
+        [format %.6f [dict get [lindex $grid 4] amplitude]] \
+        [lmap drive $grid {format %g [expr {[dict get $drive stop] * 1e9}]}] \
+        [lmap drive $grid {format %g [expr {[dict get $drive start] * 1e9}]}]
+} -result {{-33.0000 -16.0000 -15.0000 -14.0000 -13.0000 -12.0000 -11.0000 -10.0000} 0.100119 {16 16 16 16 16 20 20 20} {9 9 9 9 9 13 13 13}}
+
+test large-grid-gain "more gain moves every drive down by as much" -body {
+    lmap drive [large_grid 35.0] {format %.4f [dict get $drive pin_dbm]}
+} -result {-44.0000 -27.0000 -26.0000 -25.0000 -24.0000 -23.0000 -22.0000 -21.0000}
+
+test large-deck "a high drive's deck runs 20 ns, keeps 7 ns and writes its own record" -body {
+    set deck [large_drive_deck /h.spice /n.spice [lindex [large_grid 24.0] 6]]
+    list [lindex [split $deck \n] 0] [regexp -all {alter @vs[pn]\[sin\] = \[ 0 1.260419164e-01 45e9} $deck] \
+        [regexp -line -all {^tran 0.25p 20n 13n 0.5p$} $deck] [regexp -line -all {^write large_6.raw } $deck]
+} -result {{* large-signal drive 6 at -11.0000 dBm available} 2 1 1}
+
+# A fake ngspice answers the gain deck with 19 dB and copies each drive's record from the
+# records folder, unless LARGE_FAKE names that run and what goes wrong in it.
+set fake [file join $scratch fake.tcl]
+set channel [open $fake w]
+puts $channel {
+    set channel [open [lindex $argv end]]
+    set deck [read $channel]
+    close $channel
+    set fault [expr {[info exists env(LARGE_FAKE)] ? $env(LARGE_FAKE) : {}}]
+    if {[info exists env(LARGE_TRACE)]} {
+        set trace [open $env(LARGE_TRACE) a]
+        puts $trace +
+        close $trace
+        after 500
+        set trace [open $env(LARGE_TRACE) a]
+        puts $trace -
+        close $trace
+    }
+    if {![regexp {write (large_[0-9])\.raw} $deck -> name]} {
+        set name gain
+    }
+    set action [expr {[lindex $fault 0] eq $name ? [lindex $fault 1] : {}}]
+    puts "Circuit: $name"
+    if {$name eq "gain"} {
+        puts [expr {$action eq "garbled" ? "gain_ac_db = nan" : "gain_ac_db = 1.9000000000e+01"}]
+        exit 0
+    }
+    switch -- $action {
+        error {puts "Error: The operating point could not be simulated successfully."}
+        fallback {puts "Note: Transient op started"}
+        status {exit 3}
+        missing {exit 0}
+        garbled {
+            file copy [file join $env(LARGE_CASES) garbled.raw] $name.raw
+            exit 0
+        }
+        short {
+            file copy [file join $env(LARGE_RECORDS) large_1.raw] $name.raw
+            exit 0
+        }
+    }
+    file copy [file join $env(LARGE_RECORDS) $name.raw] $name.raw
+}
+close $channel
+set large_ngspice [list [info nameofexecutable] $fake]
+
+set records [file join $scratch records]
+file mkdir $records
+foreach index {0 1 2 3 4 5 6 7} {
+    set stop [expr {$index > 4 ? 20e-9 : 16e-9}]
+    raw_write [file join $records large_$index.raw] synthetic {Transient Analysis (linearized)} \
+        {time vin vout i(icc) v(vcc)} [drive_columns [lindex $drives $index] [lindex $nominal $index] \
+        [lindex $currents $index] -step 0.5e-12 -start [expr {$stop - 7e-9}] -stop $stop]
+}
+set env(LARGE_RECORDS) $records
+set env(LARGE_CASES) [file join $root tests cases]
+
+proc bench_run {name {fault {}} {count 8}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set ::env(LARGE_FAKE) $fault
+    set code [catch {large_bench $folder /h.spice /n.spice $count} result]
+    unset ::env(LARGE_FAKE)
+    list $code $result
+}
+
+test large-bench "eight good runs give the gain and the figures of their records" -body {
+    lassign [bench_run good] code lines
+    set result [figures $lines]
+    list $code [near $result gain_ac_db 19 1e-9] [near $result op1db_dbm 12.25 0.01] \
+        [near $result compression_db 0.5333 0.01] [near $result pae_pct 12.535 0.01] \
+        [near $result pin_11_dbm -7.4667 0.01] [dict size $result] \
+        [file exists [file join $scratch good large_6 run.sp]] [file exists [file join $scratch good large_6 run.log]]
+} -result {0 ok ok ok ok ok 8 1 1}
+
+test large-bench-count "no more runs than the count are ever under way" -body {
+    set trace [file join $scratch trace.txt]
+    set env(LARGE_TRACE) $trace
+    lassign [bench_run counted {} 3] code
+    unset env(LARGE_TRACE)
+    set channel [open $trace]
+    set running 0
+    set most 0
+    foreach mark [split [string trim [read $channel]] \n] {
+        incr running [expr {$mark eq "+" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    close $channel
+    list $code $most $running
+} -result {0 3 0}
+
+test large-bench-count-range "a count outside 1 to 8 fails" -body {
+    list [lindex [bench_run zero {} 0] 1] [lindex [bench_run nine {} 9] 0] [lindex [bench_run two {} two] 0]
+} -result {{the number of parallel runs must be 1 to 8, not '0'} 1 1}
+
+test large-bench-error "an ngspice error in one run fails the bench" -body {
+    bench_run error {large_3 error}
+} -result {1 {large_3: Error: The operating point could not be simulated successfully.}}
+
+test large-bench-fallback "an operating point taken from a transient fails the bench" -body {
+    bench_run fallback {large_5 fallback}
+} -result {1 {large_5: Note: Transient op started}}
+
+test large-bench-status "a run that exits non-zero fails the bench" -body {
+    bench_run status {large_0 status}
+} -result {1 {large_0: ngspice exited with status 3}}
+
+test large-bench-missing "a run without its record fails the bench" -body {
+    lassign [bench_run missing {large_7 missing}] code message
+    list $code [string match "large_7.raw: no such raw file in *large_7" $message]
+} -result {1 1}
+
+test large-bench-garbled "a garbled record fails the bench" -body {
+    bench_run garbled {large_2 garbled}
+} -result {1 {large_2.raw: point 1 of vout is not a number: 'Note:'}}
+
+test large-bench-short "a high drive's record that ends at 16 ns fails the bench" -body {
+    bench_run short {large_6 short}
+} -result {1 {large_6: record ends at 16.0000 ns, not at 20.0000 ns}}
+
+test large-bench-gain "a gain line that is not a number fails before any drive runs" -body {
+    list [bench_run gainless {gain garbled}] [glob -nocomplain -directory [file join $scratch gainless] large_*]
+} -result {{1 {gain: expected one line gain_ac_db = number in the log}} {}}
 
 cleanupTests
 file delete -force $scratch

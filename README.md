@@ -70,6 +70,10 @@ what it needs and runs `make check`.
 Other targets: `make blocks` runs the block characterisation decks in bench/blocks at the typical
 corner, and `make test` runs the tcltest cases alone.
 
+The `large` bench (bench/large.tcl) first runs a small-signal analysis that sets its grid, and
+then runs its eight drives as separate one-thread ngspice runs, all eight at once. The environment
+variable LARGE_RUNS sets fewer on a shared machine (`LARGE_RUNS=2 make`).
+
 ## Tools
 
 | Tool | Use |
