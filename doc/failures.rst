@@ -26,8 +26,9 @@ Large-signal bench stopped by a failed operating point
 
 The ``large`` bench first ran its eight drives one after another in one ngspice session. The
 operating point of the third drive started from the end state of the second and returned nan, and
-ngspice then stopped with a memory fault. Each drive now begins with ``reset``, which also drops the
-save list, so the list is given again after it.
+ngspice then stopped with a memory fault. Each drive then began with ``reset``, which also drops the
+save list, so the list was given again after it. The drives now run in parallel, each as an ngspice
+run of its own, so every drive starts from its own operating point.
 
 Tolerance of the large-signal transients
 ----------------------------------------
@@ -108,3 +109,36 @@ cell output raised the unloaded figure to 1.044 at a cost of about 5% of output 
 resistor is held back, because the combiner loads each cell from 43 to 100 GHz and ``sparam`` in
 the CI run of commit 6583783 gives mu of 1.045 or more from 1 to 100 GHz at every corner, the
 least at 1 GHz. The margin is to be checked again on the extracted array.
+
+Warnings while the operating point iterates
+-------------------------------------------
+
+Every bench with active devices logs "The temperature limiting function received NaN" once. At tt
+``powerdown``, ``wakeup`` and ``block_bias``, whose enable is low at the start, also log that the
+current density of a cascode-base resistor (``xdamp``, rsil, in the driver and in ``block_bias``
+also in the cells) is above jmax. The logs of ``signoff sim`` at tt and slow_cold show that each of
+these operating points was then found by dynamic gmin stepping ("Dynamic gmin stepping
+completed"), and that none fell back to an operating point from a transient.
+
+Both warnings come from the first Newton iteration, which ngspice starts with every node at 0 V.
+Every MOS device is then off, so the nodes that only MOS devices hold (IREF, the enable lines, the
+mirror's gate line, the bias line and the cascode-base lines behind their PMOS switches) see little
+more than gmin. The 100 uA host current and the base currents that the npn13G2 devices draw at
+their starting junction voltage put very large voltages on those nodes, and the next evaluation
+overflows. The self-heating limiter of the npn13G2 reports the NaN, and with the enable low the same
+step drives a large current through ``xdamp``. Scratch copies of the ``quiescent`` and
+``powerdown`` decks at tt, with gmin and source stepping turned off, printed the message with an
+iteration limit of one, and the plain iteration never recovered, even with 1000 iterations. With a
+node set of ENB alone, ``powerdown`` put IREF at 8.4e8 V after its first iteration, because the IREF
+shunt is still off then. In ``quiescent`` a node set of ENB at its logic level was enough for the
+plain iteration to converge without either warning, to the point that gmin stepping finds (IREF
+0.9192 V, IBC 0.8113 V, driver cascode base 1.4991 V). The benches were left without node sets,
+because gmin stepping already reaches that point.
+
+By default ngspice falls back, after gmin and source stepping, to the state at the end of a 10 us
+transient, and says so only in the log ("Transient op started"). Such a point can leave a slow bias
+line or a latch wherever the transient ended. The configuration now starts ngspice with
+``optran 1 1 1 0 10u 0``, which deselects the fallback, so a failed operating point is an ngspice
+error and voids the run. A scratch deck whose operating point could only come from a transient
+passed ``signoff sim`` without the line and was refused with it. The large-signal bench also
+refuses any run whose log says "Transient op started".
