@@ -1,7 +1,8 @@
 set large_here [file dirname [file normalize [info script]]]
 source [file join [file dirname $large_here] meas large.tcl]
 
-set large_ngspice {ngspice -b}
+# line-buffered, so that warnings and results keep their order in the log
+set large_ngspice {stdbuf -oL ngspice -b}
 
 # The reference drive sits 20 dB under the input that this corner's small-signal gain puts at
 # 11 dBm, not at a fixed -20 dBm, because at fast_cold the gain of 35 dB puts -20 dBm above the

@@ -116,9 +116,11 @@ Warnings while the operating point iterates
 Every bench with active devices logs "The temperature limiting function received NaN" once. At tt
 ``powerdown``, ``wakeup`` and ``block_bias``, whose enable is low at the start, also log that the
 current density of a cascode-base resistor (``xdamp``, rsil, in the driver and in ``block_bias``
-also in the cells) is above jmax. The logs of ``signoff sim`` at tt and slow_cold show that each of
-these operating points was then found by dynamic gmin stepping ("Dynamic gmin stepping
-completed"), and that none fell back to an operating point from a transient.
+also in the cells) is above jmax, and at fast_hot every drive of ``large`` logs the same for the
+cells' ``xdamp``, with vmax warnings on their rppd resistors. The logs of ``signoff sim`` at tt and
+slow_cold, and of ``large`` at fast_hot, show that each of these operating points was then found by
+dynamic gmin stepping ("Dynamic gmin stepping completed"), and that none fell back to an operating
+point from a transient.
 
 Both warnings come from the first Newton iteration, which ngspice starts with every node at 0 V.
 Every MOS device is then off, so the nodes that only MOS devices hold (IREF, the enable lines, the
