@@ -97,9 +97,14 @@ come. No release is cut while a row stands there.
 ## Run times
 
 The CI run on commit dd0250d took 31 min 32 s of wall time on 8 cores and 136 min of CPU, just over
-the 30 min aim. Nearly all of it is the `large` bench, which runs eight transients of the whole
+the 30 min aim. Nearly all of it was the `large` bench, which then ran eight transients of the whole
 amplifier at each corner on one core: 26.3 min at tt, 22.1 min at slow_cold, 27.6 min at slow_hot,
 31.3 min at fast_hot and 27.9 min at fast_cold. The drives near saturation take 4 to 6 min each,
 because the relative tolerance must stay at 1e-4 (doc/failures.rst). Each other bench takes 2 to
 4 s at tt (`sparam` 2 s, `quiescent` 3 s, `ports` 2 s, `powerdown` 4 s, `wakeup` 4 s, from one
 `signoff sim` each).
+
+Its drives now run in parallel. With two runs at a time on a shared machine,
+`signoff sim` of `large` took 16.1 min of wall time and 29.1 min of CPU at tt, against 28.2 min for
+the former one-session bench on the same machine, and 23.7 min of wall time and 47 min of CPU at
+fast_hot.
