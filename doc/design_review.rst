@@ -94,3 +94,106 @@ VCC (a resistive path into a clamped node in power-down).
 Quiescent power, cell current density, cascode stress at peak swing, the thermal loop gain,
 power-down leakage, RF applied in power-down, EN toggled under drive and wake-up with each VBB
 bypass under 9 pF were worked through and held.
+
+Second round
+------------
+
+The first schematic was run at the five corners with thirty fixed mismatch seeds, and a second
+reading of the plan added three cases (S4 to S6 below). A review of the revised plan followed (T1 to
+T5). Each case below was worked through on the schematic, or on the extracted array where it says
+so, and the run named beside it covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Over thirty seeds the gain at slow_hot spans 10.96 to 16.96 dB (sigma 1.54 dB). With the
+       area error left in the cells alone the sigma is 0.10 dB, so the spread is the bias chain's
+       common error, which every cell shares and no port row sees.
+     - high
+     - An HV NMOS input mirror (about 0.6% from its gate area), sixteen Nx=1 references on the
+       cells' line (four beside each cell) and eight for the driver. Thirty seeds at slow_hot now
+       give 14.04 to 15.16 dB.
+     - Row gain_mismatch (thirty seeds, every corner).
+   * - S2
+     - Over thirty seeds the port spread reaches 8.84% at tt and 15.0% at slow_hot, although a
+       cell's transconductance moves only about 2%.
+     - high
+     - Primaries without tuning of their own, the tuning on the secondary, a small MIM on the two
+       outer primaries for balance; sixteen Nx=1 common-emitter devices a side; the cascode devices
+       at two Nx=4 a side. The worst seed still reaches 7.8 to 8.8%. The floor is the amplitude
+       error of a cell's current, which reaches its port resistance about 1.1 to 1.5 times over.
+     - Row port_balance_mismatch; the attempts are in doc/failures.rst, and the row is listed in
+       signoff/pending.
+   * - S3
+     - The nominal gain runs from 14.8 to 34.7 dB across the corners, with mu_min 1.045 and
+       mu_cm_min 1.007, and the power cell alone is only conditionally stable, so drawn parasitics
+       and strap inductance can take either margin under 1.
+     - medium
+     - Rows of the project's own for mu_cm_min and for the decay of kicked internal modes, both
+       at every corner and on the extracted array.
+     - Rows stability_common_mode and kick_decay.
+   * - S4
+     - The IREF diode and sink are few shared instances, so every stage's current carries their
+       area error, about 14% sigma.
+     - high
+     - As S1.
+     - Row gain_mismatch.
+   * - S5
+     - The emitter and cascode-bypass returns of each cell side run tens of micrometres. 5 pH in an
+       emitter adds about 4 ohm to an 8.8 ohm input, and inductance in the cascode-base path can
+       make a negative resistance. Capacitance-only extraction hides both.
+     - high
+     - Each cell side's emitter and bypass returns are pins of pa_array, and circuit/array_returns
+       puts the inductance and resistance of the drawn straps in them, in the schematic and beside
+       the extracted netlist. With them the bypass pieces resonate with their straps at 46 GHz, and
+       at fast_cold the cascodes' common mode oscillated near 100 GHz (kick decay -93.6 dB). A
+       1.6 ohm rsil in series with each side's bypass damps it (74.7 dB).
+     - Rows gain, stability, stability_common_mode and kick_decay, with the strap values.
+   * - S6
+     - Two cells in opposite phase cancel in the series secondary, so the load does not damp them,
+       and neither the ports nor the matched transients excite the mode. Common mode inside a cell
+       is much the same.
+     - medium
+     - ``kick`` kicks one cell's output differentially, another cell's inputs in common mode and
+       the driver both ways, and prints the decay of every cell and driver voltage over 10 ns.
+     - Row kick_decay (at least 40 dB at every corner).
+   * - T1
+     - A row with samples and no corners runs at tt alone, so the thirty-seed rows would never
+       have run at slow_hot, where S1 and S2 fail.
+     - high
+     - Both locked rows name all five corners.
+     - Rows gain_mismatch and port_balance_mismatch at slow_hot.
+   * - T2
+     - Port i sees Z_t + (Z_0 - Z_t) I_mean / I_i, so a primary with a large reactance of its own
+       turns the phase errors of the cell currents into resistance.
+     - high
+     - The primaries carry no tuning. A 2% current injected at one cell in quadrature now moves its
+       port resistance by nothing, and in phase by 2.2%.
+     - Row port_balance_mismatch; the injection runs in doc/failures.rst.
+   * - T3
+     - A Rapp limiter never exceeds its linear gain, but the transistors expand by 1.3 to 2 dB
+       before 11 dBm, so the model would miss the 11 dBm point.
+     - high
+     - An expansion term ahead of the limiter. The model is not built yet.
+     - Row model_agreement, listed in signoff/pending.
+   * - T4
+     - Fanning the bias chain out would take the amplifier past 330 npn13G2 and ``large`` past its
+       time-out.
+     - high
+     - MOS mirrors where the devices carry DC only, and several instances for the RF references
+       alone. Splitting the common-emitter sides for S2 then brought the count to 188, over the
+       aim of about 150, and ``large`` runs its drives as parallel one-thread runs.
+     - The CI wall time in the README.
+   * - T5
+     - A decoupling slip can't fail model_agreement, because the model is refitted on the patched
+       circuit.
+     - medium
+     - A row of the project's own on the model's wake-up time, with the model.
+     - Listed in signoff/pending with the model and the decoupling fault.
