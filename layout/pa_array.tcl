@@ -1,29 +1,26 @@
-# cascode devices of one cell side: count and Nx
-lassign {2 8} cascode_count cascode_nx
-
 set pitch 100.0
 set here [file normalize [file dirname [info script]]]
 set build [pwd]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
-# drawing helpers, in um
+# drawing helpers, in um, corners in either order
 proc um {value} { return "${value}um" }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
+# Magic's via areas hold the enclosure of their cuts, but TopMetal1 must reach 0.42 um past TopVia1
 proc stack {x1 y1 x2 y2 from to} {
     set metals {m1 m2 m3 m4 m5 m6 m7}
-    set vias {via1 via2 via3 via4 via5 via6}
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
     for {set i [lsearch $metals $from]} {$i < [lsearch $metals $to]} {incr i} {
         foreach metal [lrange $metals $i [expr {$i + 1}]] {
-            # TopMetal1 must enclose TopVia1 by 0.42 um
             set margin [expr {$metal eq "m6" ? 0.45 : 0.1}]
             rect $metal [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
         }
-        rect [lindex $vias $i] $x1 $y1 $x2 $y2
+        rect via[expr {$i + 1}] $x1 $y1 $x2 $y2
     }
 }
 
@@ -42,6 +39,18 @@ proc place {def x y {orient 0}} {
     }
 }
 
+proc band {y low high} { list [expr {$y + $low}] [expr {$y + $high}] }
+proc middle {track} { expr {([lindex $track 0] + [lindex $track 1]) / 2.0} }
+
+# the edge of a track away from a row at y
+proc far {track y} {
+    lassign $track low high
+    expr {abs($low - $y) > abs($high - $y) ? $low : $high}
+}
+
+# the n side is drawn as the mirror image of the p side
+proc mirror {side x} { expr {$side eq "p" ? $x : -$x} }
+
 # one cell definition a device size, from the kit's generators
 proc generate {type args} {
     load generator_scratch
@@ -56,7 +65,7 @@ proc generate {type args} {
 # npn13G2 from the kit's PCells, one process each
 gds readonly true
 gds flatten false
-foreach nx [lsort -unique -integer [list 1 2 $cascode_nx]] {
+foreach nx {1 4} {
     set gds [file join $build npn13G2_nx$nx.gds]
     exec $python [file join $here npn_cell.py] $nx $gds
     gds read $gds
@@ -73,9 +82,162 @@ set clamp [generate sg13_hv_nmos w 1 l 0.45 nf 1 guard 1]
 
 load pa_tile
 
-# npn13G2 rows
-# Devices share their substrate rings, so origins step by 1.85 um an emitter plus 5.8 um. A row
-# is a list of {nx role}; the origin is the first emitter and y the emitter centre line.
+# buses across the tile, joined by abutment
+set bus(ena) {0.5 1.5}
+set bus(enb) {2.5 4.0}
+set bus(vcc) {5.0 6.5}
+set bus(gnd) {7.5 9.5}
+foreach name {ena enb vcc gnd} {
+    lassign $bus($name) low high
+    rect m5 [expr {-$pitch / 2}] $low [expr {$pitch / 2}] $high
+}
+
+proc to_bus {x1 x2 bus from} {
+    lassign $bus low high
+    rect m4 $x1 $low $x2 $from
+    stack [expr {$x1 + 0.1}] [expr {$low + 0.2}] [expr {$x2 - 0.1}] [expr {$high - 0.2}] m4 m5
+}
+
+# common-emitter rows
+# Rows 1 and 3 are turned, so each pair of rows faces one channel of base tracks and the
+# collectors and emitter straps of rows 2 and 3 share the channel between the pairs. The
+# pattern is its own mirror image with the sides exchanged, so both sides see equal wiring.
+set ce_y {78.8 87.8 97.8 106.8}
+set ce_flip {1 0 1 0}
+set ce_pattern {dummy p n n p ref n p p n dummy}
+lassign $ce_y y1 y2 y3 y4
+
+# tracks of each side: bases on Metal5, collectors on Metal2 with the emitter strap over them
+# The two sides' tracks stand 3 um apart, because coupling between them costs gain.
+set base_track(1) [list p [band $y1 2.0 3.0] n [band $y2 -3.0 -2.0]]
+set base_track(2) [list n [band $y3 2.0 3.0] p [band $y4 -3.0 -2.0]]
+set coll_track(0) [list n [band $y1 -3.4 -1.9] p [band $y1 -7.9 -6.4]]
+set coll_track(1) [list p [band $y2 1.9 3.4] n [band $y3 -3.4 -1.9]]
+set coll_track(2) [list p [band $y4 1.9 3.4] n [band $y4 6.4 7.9]]
+
+# p side x, the spine and the emitter join at the west end and the collector riser at the east
+set base_span {-34.5 17.9}
+set coll_span {-23.8 26.85}
+set strap_span {-31.5 18.35}
+set spine_x -34.0
+set riser_x 26.1
+set join_x -30.5
+set gnd_x 29.0
+set bundle_base {1.0 1.8 2.6 3.4}
+set strip {69.6 70.6}
+
+# a dummy has collector, base and emitters joined on Metal1 beside each emitter stripe
+proc short_dummy {nx x y sign} {
+    for {set i 0} {$i < $nx} {incr i} {
+        set e [expr {$x + 1.85 * $i}]
+        rect m1 [expr {$e - 0.35}] [expr {$y - $sign * 1.02}] [expr {$e + 0.35}] [expr {$y - $sign * 0.785}]
+        rect m1 [expr {$e - 0.35}] [expr {$y + $sign * 0.77}] [expr {$e + 0.35}] [expr {$y + $sign * 1.02}]
+    }
+}
+
+proc ce_device {x y sb base coll} {
+    set sc [expr {-$sb}]
+    rect m1 [expr {$x - 0.3}] [expr {$y + $sb * 1.02}] [expr {$x + 0.3}] [far $base $y]
+    set mid [middle $base]
+    stack [expr {$x - 0.2}] [expr {$mid - 0.2}] [expr {$x + 0.2}] [expr {$mid + 0.2}] m1 m5
+    rect m1 [expr {$x - 0.6}] [expr {$y + $sc * 1.01}] [expr {$x + 0.6}] [far $coll $y]
+    stack [expr {$x - 0.45}] [expr {[lindex $coll 0] + 0.1}] [expr {$x + 0.45}] [expr {[lindex $coll 1] - 0.1}] m1 m2
+
+    # emitter up to TopMetal1, across to the strap over its collector track
+    set mid [middle $coll]
+    stack [expr {$x - 0.45}] [expr {$y - 0.35}] [expr {$x + 0.45}] [expr {$y + 0.35}] m2 m5
+    stack [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}] m5 m6
+    rect m6 [expr {$x - 0.95}] [expr {$y - $sc * 0.8}] [expr {$x + 0.95}] [expr {$mid + $sc * 0.95}]
+    rect via6 [expr {$x - 0.95}] [expr {$mid - 0.95}] [expr {$x + 0.95}] [expr {$mid + 0.95}]
+}
+
+# references: emitter to the ground line, collector to the bias line, base to a line of its own
+# The lines run down the middle of the rows to the base resistors under the line bypass.
+proc ref_device {x y sb xb} {
+    set sc [expr {-$sb}]
+    stack [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}] m2 m3
+    rect m1 [expr {$x - 1.35}] [expr {$y + $sc * 1.01}] [expr {$x - 0.6}] [expr {$y + $sc * 1.6}]
+    stack [expr {$x - 1.15}] [expr {$y + $sc * 1.25}] [expr {$x - 0.85}] [expr {$y + $sc * 1.5}] m1 m3
+    rect m1 [expr {$x + 0.6}] [expr {$y + $sb * 1.02}] [expr {$xb + 0.35}] [expr {$y + $sb * 1.6}]
+    stack [expr {$xb - 0.15}] [expr {$y + $sb * 1.25}] [expr {$xb + 0.15}] [expr {$y + $sb * 1.5}] m1 m3
+}
+
+foreach y $ce_y flip $ce_flip row {1 2 3 4} {
+    set sb [expr {$flip ? 1.0 : -1.0}]
+    set base $base_track([expr {($row + 1) / 2}])
+    set coll $coll_track([expr {$row / 2}])
+    set i 0
+    foreach role $ce_pattern {
+        set x [expr {($i - 5) * 5.8}]
+        place npn13G2_nx1 $x $y [expr {$flip ? "v" : "0"}]
+        switch $role {
+            dummy {
+                short_dummy 1 $x $y [expr {-$sb}]
+                stack [expr {$x - 0.45}] [expr {$y - 0.35}] [expr {$x + 0.45}] [expr {$y + 0.35}] m2 m3
+            }
+            ref {
+                ref_device $x $y $sb [lindex $bundle_base [expr {$row - 1}]]
+                lappend base_pad [expr {$y + max($sb * 1.6, $sb * 1.15)}]
+            }
+            default {
+                ce_device $x $y $sb [dict get $base $role] [dict get $coll $role]
+            }
+        }
+        incr i
+    }
+}
+
+# tracks, straps, base spines, collector risers and emitter joins of each side
+foreach side {p n} {
+    set high -1e9
+    foreach channel {1 2} {
+        set track [dict get $base_track($channel) $side]
+        rect m5 [mirror $side [lindex $base_span 0]] [lindex $track 0] [mirror $side [lindex $base_span 1]] [lindex $track 1]
+        set high [expr {max($high, [lindex $track 1])}]
+    }
+    set x [mirror $side $spine_x]
+    rect m5 [expr {$x - 0.5}] 68.15 [expr {$x + 0.5}] $high
+
+    set low 1e9
+    set high -1e9
+    foreach channel {0 1 2} {
+        set track [dict get $coll_track($channel) $side]
+        rect m2 [mirror $side [lindex $coll_span 0]] [lindex $track 0] [mirror $side [lindex $coll_span 1]] [lindex $track 1]
+        set mid [middle $track]
+        rect m7 [mirror $side [lindex $strap_span 0]] [expr {$mid - 1.0}] [mirror $side [lindex $strap_span 1]] [expr {$mid + 1.0}]
+        set low [expr {min($low, $mid)}]
+        set high [expr {max($high, $mid)}]
+        lappend coll_edges($side) {*}$track
+    }
+    set x [mirror $side $riser_x]
+    rect m2 [expr {$x - 0.75}] [tcl::mathfunc::min {*}$coll_edges($side)] [expr {$x + 0.75}] [tcl::mathfunc::max {*}$coll_edges($side)]
+    set x [mirror $side $join_x]
+    rect m7 [expr {$x - 1.0}] [expr {$low - 1.0}] [expr {$x + 1.0}] [expr {$high + 1.0}]
+}
+
+# bias line across the tile on Metal4 (the array's IBC), a ground band on Metal2 below it
+# The ground band keeps the lowest collector track 1.5 um from any Metal2, because collector
+# coupling into the shared bias line lowers the common-mode stability.
+lassign $strip s1 s2
+rect m4 [expr {-$pitch / 2}] $s1 [expr {$pitch / 2}] $s2
+rect m2 [expr {-$gnd_x - 0.5}] 68.6 [expr {$gnd_x + 0.5}] 69.4
+foreach x [list -$gnd_x 0.0 $gnd_x] {
+    stack [expr {$x - 0.3}] 68.7 [expr {$x + 0.3}] 69.3 m2 m3
+}
+stack -1.15 [expr {$s1 + 0.2}] -0.85 [expr {$s2 - 0.2}] m3 m4
+
+# ballasts from the bias line to the foot of each spine
+foreach side {p n} {
+    set x [mirror $side -36.5]
+    place $ballast $x [expr {$s2 + 1.75}]
+    rect m1 [expr {$x - 0.3}] [expr {$s1 + 0.1}] [expr {$x + 0.3}] [expr {$s2 + 0.9}]
+    stack [expr {$x - 0.2}] [expr {$s1 + 0.2}] [expr {$x + 0.2}] [expr {$s2 - 0.2}] m1 m4
+    rect m1 [expr {$x - 0.3}] [expr {$s2 + 2.7}] [expr {$x + 0.3}] [expr {$s2 + 3.6}]
+    stack [expr {$x - 0.2}] [expr {$s2 + 3.1}] [expr {$x + 0.2}] [expr {$s2 + 3.5}] m1 m5
+    rect m5 $x [expr {$s2 + 3.0}] [mirror $side $spine_x] [expr {$s2 + 3.6}]
+}
+
+# cascode row, bases toward the common-emitter rows so that the emitter risers cross no output
 proc row_extent {devices} {
     set span 0.0
     foreach device [lrange $devices 0 end-1] {
@@ -84,383 +246,106 @@ proc row_extent {devices} {
     return [expr {$span + 1.85 * ([lindex $devices end 0] - 1)}]
 }
 
-proc place_row {devices y flip} {
-    set x [expr {-[row_extent $devices] / 2.0}]
-    set placed {}
-    foreach device $devices {
-        lassign $device nx role
-        place npn13G2_nx$nx $x $y [expr {$flip ? "v" : "0"}]
-        lappend placed [list $nx $role $x]
-        set x [expr {$x + 1.85 * ($nx - 1) + 5.8}]
+set cb_y [expr {$y4 + 12.5}]
+set cascode_track [band $cb_y -4.0 -1.5]
+set out_track(p) [band $cb_y 2.35 4.85]
+set out_track(n) [band $cb_y 8.0 10.5]
+set out_x(p) -15.0
+set out_x(n) 15.0
+lassign $cascode_track ct1 ct2
+set x [expr {-[row_extent {{1} {4} {4} {4} {4} {1}}] / 2.0}]
+foreach {nx role} {1 dummy 4 p 4 n 4 n 4 p 1 dummy} {
+    place npn13G2_nx$nx $x $cb_y
+    set right [expr {$x + 1.85 * ($nx - 1)}]
+    if {$role eq "dummy"} {
+        short_dummy 1 $x $cb_y 1
+        stack [expr {$x - 0.45}] [expr {$cb_y - 0.35}] [expr {$x + 0.45}] [expr {$cb_y + 0.35}] m2 m3
+        rect m3 $x [expr {$cb_y - 0.5}] [expr {$x < 0 ? -$gnd_x - 0.5 : $gnd_x + 0.5}] [expr {$cb_y + 0.5}]
+    } else {
+        rect m1 [expr {$x - 0.6}] [expr {$cb_y - 1.02}] [expr {$right + 0.6}] $ct1
+        stack [expr {$x - 0.45}] [expr {$ct1 + 0.2}] [expr {$right + 0.45}] [expr {$ct2 - 0.2}] m1 m2
+
+        # emitters down to their collector track, outputs up to TopMetal2
+        set track [dict get $coll_track(2) $role]
+        stack [expr {$x - 0.7}] [expr {$cb_y - 0.55}] [expr {$right + 0.7}] [expr {$cb_y + 0.45}] m2 m3
+        rect m3 [expr {$x - 0.8}] [expr {$cb_y + 0.55}] [expr {$right + 0.8}] [lindex $track 0]
+        stack [expr {$x - 0.7}] [expr {[lindex $track 0] + 0.1}] [expr {$right + 0.7}] [expr {[lindex $track 1] - 0.1}] m2 m3
+        lassign $out_track($role) low high
+        rect m1 [expr {$x - 0.6}] [expr {$cb_y + 1.02}] [expr {$right + 0.6}] [expr {$high - 0.3}]
+        stack [expr {$x - 0.4}] [expr {$low + 0.25}] [expr {$right + 0.4}] [expr {$high - 0.35}] m1 m7
+        lappend out_span($role) [expr {$x - 0.6}] [expr {$right + 0.6}]
     }
-    return $placed
+    set x [expr {$right + 5.8}]
 }
-
-# terminal bars of a placed device, mirrored in y when the row is flipped
-proc bar {y flip low high} {
-    if {$flip} {
-        return [list [expr {$y - $high}] [expr {$y - $low}]]
-    }
-    return [list [expr {$y + $low}] [expr {$y + $high}]]
-}
-
-# a dummy has collector, base and emitters joined on Metal1 beside each emitter stripe
-proc short_dummy {nx x y flip} {
-    for {set i 0} {$i < $nx} {incr i} {
-        set e [expr {$x + 1.85 * $i}]
-        lassign [bar $y $flip -1.02 -0.785] low high
-        rect m1 [expr {$e - 0.35}] $low [expr {$e + 0.35}] $high
-        lassign [bar $y $flip 0.77 1.02] low high
-        rect m1 [expr {$e - 0.35}] $low [expr {$e + 0.35}] $high
-    }
-}
-
-# Metal1 stub from a device bar to a Metal2 track, with Via1 on the track
-proc stub {x1 x2 from track} {
-    lassign $track low high
-    rect m1 $x1 [expr {min($from, $low)}] $x2 [expr {max($from, $high)}]
-    stack [expr {$x1 + 0.1}] [expr {$low + 0.1}] [expr {$x2 - 0.1}] [expr {$high - 0.1}] m1 m2
-}
-
-proc track {track x1 x2} {
-    lassign $track low high
-    rect m2 $x1 $low $x2 $high
-}
-
-# Metal4 riser from one Metal2 track to others, with Via2 and Via3 on each
-proc riser {x width tracks} {
-    set low 1e9
-    set high -1e9
-    foreach track $tracks {
-        lassign $track bottom top
-        stack [expr {$x - $width / 2 + 0.1}] [expr {$bottom + 0.1}] [expr {$x + $width / 2 - 0.1}] [expr {$top - 0.1}] m2 m4
-        set low [expr {min($low, $bottom)}]
-        set high [expr {max($high, $top)}]
-    }
-    rect m4 [expr {$x - $width / 2}] $low [expr {$x + $width / 2}] $high
-}
-
-proc shift {track dy} {
-    return [list [expr {[lindex $track 0] + $dy}] [expr {[lindex $track 1] + $dy}]]
-}
-
-# common-emitter row with its references at the middle, dummies at the ends
-# Sides interleave p n n p so that a gradient along the row moves both sides alike.
-set ce_row {{2 dummy} {2 p} {2 n} {2 n} {2 p} {1 ref} {1 ref} {2 p} {2 n} {2 n} {2 p} {2 dummy}}
-
-# tracks below a row (bases) and above it (collectors), relative to the emitter line
-# The two sides' tracks stand 3 um apart, because coupling between them costs gain.
-set south_gnd {-5.0 -4.0}
-set south_base(n) {-7.5 -6.5}
-set south_base(p) {-11.5 -10.5}
-set south_line {-27.1 -26.1}
-set north_line {4.3 5.3}
-set north_coll(p) {8.0 9.5}
-set north_coll(n) {13.0 14.5}
-
-set row_y {92.1 134.7}
-set track_end 46.0
-set base_riser(p) -36.15
-set base_riser(n) 36.15
-
-# extent of the stubs of one role in a placed row, widened to reach the given x
-proc span {placed role args} {
-    set low 1e9
-    set high -1e9
-    foreach device $placed {
-        lassign $device nx kind x
-        if {$kind ne $role} continue
-        set low [expr {min($low, $x - 1.0)}]
-        set high [expr {max($high, $x + 1.85 * ($nx - 1) + 1.0)}]
-    }
-    foreach x $args {
-        set low [expr {min($low, $x - 1.0)}]
-        set high [expr {max($high, $x + 1.0)}]
-    }
-    return [list $low $high]
-}
-
-proc ce_row {y ballasts} {
-    global ce_row south_gnd south_base south_line north_line north_coll
-    global track_end base_resistor ballast base_riser
-    set placed [place_row $ce_row $y 0]
-    set gnd [shift $south_gnd $y]
-    set line [shift $south_line $y]
-    set upper_line [shift $north_line $y]
-    foreach side {p n} {
-        set base($side) [shift $south_base($side) $y]
-        set coll($side) [shift $north_coll($side) $y]
-        set ballast_x [expr {$side eq "p" ? -28.75 : 28.75}]
-        track $base($side) {*}[span $placed $side $base_riser($side) $ballast_x]
-        track $coll($side) {*}[span $placed $side]
-    }
-    track $gnd -$track_end $track_end
-    track $upper_line -$track_end $track_end
-    track $line -$track_end $track_end
-
-    # emitter straps on Metal3, p above the emitter line and n below
-    rect m3 -44.3 [expr {$y + 1.05}] 44.3 [expr {$y + 3.3}]
-    rect m3 -44.3 [expr {$y - 3.3}] 44.3 [expr {$y - 1.05}]
-    stack -7.5 [expr {$y + 1.15}] -3.75 [expr {$y + 3.2}] m3 m4
-    stack 3.75 [expr {$y - 3.2}] 7.5 [expr {$y - 1.15}] m3 m4
-
-    foreach device $placed {
-        lassign $device nx role x
-        set right [expr {$x + 1.85 * ($nx - 1)}]
-        set centre [expr {($x + $right) / 2.0}]
-        switch $role {
-            dummy {
-                short_dummy $nx $x $y 0
-                stub [expr {$centre - 0.5}] [expr {$centre + 0.5}] [expr {$y - 1.02}] $gnd
-            }
-            ref {
-                # collector to the line above, base to its own resistor below, emitter to ground
-                stub [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y + 1.01}] $upper_line
-                place $base_resistor $x [expr {$y - 13.5}]
-                rect m1 [expr {$x - 0.5}] [expr {$y - 4.7}] [expr {$x + 0.5}] [expr {$y - 1.02}]
-                stub [expr {$x - 0.3}] [expr {$x + 0.3}] [expr {$y - 22.3}] $line
-                stack [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] m2 m4
-                riser $x 1.0 [list $gnd [list [expr {$y - 0.5}] [expr {$y + 0.5}]]]
-            }
-            default {
-                set left [expr {$x - 0.6}]
-                set end [expr {$right + 0.6}]
-                stub $left $end [expr {$y + 1.02}] $coll($role)
-                stub [expr {$centre - 0.5}] [expr {$centre + 0.5}] [expr {$y - 1.02}] $base($role)
-                if {$role eq "p"} {
-                    stack [expr {$x - 0.7}] [expr {$y - 0.55}] [expr {$right + 0.7}] [expr {$y + 0.5}] m2 m3
-                    rect m3 [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$right + 0.8}] [expr {$y + 1.05}]
-                } else {
-                    stack [expr {$x - 0.7}] [expr {$y - 0.5}] [expr {$right + 0.7}] [expr {$y + 0.55}] m2 m3
-                    rect m3 [expr {$x - 0.8}] [expr {$y - 1.05}] [expr {$right + 0.8}] [expr {$y + 0.65}]
-                }
-            }
-        }
-    }
-
-    # ballast resistors from the bias line to each side's bases
-    if {$ballasts} {
-        foreach {side x} {p -28.75 n 28.75} {
-            place $ballast $x [expr {$y - 12.0}]
-            stub [expr {$x - 0.4}] [expr {$x + 0.4}] [expr {$y - 11.0}] $base($side)
-            stub [expr {$x - 0.4}] [expr {$x + 0.4}] [expr {$y - 13.0}] $line
-        }
-    }
-}
-
-foreach y $row_y first {1 0} {
-    ce_row $y $first
-}
-lassign $row_y y1 y2
-
-# collectors of the lower row joined to those of the upper row
-foreach {role x} {p -26.0 n -11.0 n 11.0 p 26.0} {
-    riser $x 3.0 [list [shift $north_coll($role) $y1] [shift $north_coll($role) $y2]]
-}
-
-# emitter straps of both rows joined beside the references, p left of the centre and n right
-# The ports sit halfway, so that both rows see the same return.
-set emitter_y [expr {($y1 + $y2) / 2.0}]
-rect m4 -7.6 [expr {$y1 + 1.05}] -3.65 [expr {$y2 + 3.3}]
-rect m4 3.65 [expr {$y1 - 3.3}] 7.6 [expr {$y2 - 1.05}]
-
-# cascode rows, bases toward the common-emitter rows so that the emitter risers cross no output
-set cascode_per_row $cascode_count
-while {[row_extent [concat {{1 dummy}} [lrepeat [expr {2 * $cascode_per_row}] [list $cascode_nx p]] {{1 dummy}}]] > 82.0} {
-    set cascode_per_row [expr {$cascode_per_row / 2}]
-}
-set cascode_rows [expr {$cascode_count / $cascode_per_row}]
-set cascode_row {{1 dummy}}
-for {set i 0} {$i < $cascode_per_row} {incr i} {
-    lappend cascode_row [list $cascode_nx [expr {$i % 2 ? "n" : "p"}]] [list $cascode_nx [expr {$i % 2 ? "p" : "n"}]]
-}
-lappend cascode_row {1 dummy}
-
-set out_track(p) {4.3 6.8}
-set out_track(n) {8.8 11.3}
-set out_x(p) -12.9
-set out_x(n) 12.9
-set cascode_gnd {-5.0 -4.0}
-set cascode_track {-8.1 -5.6}
-# Metal4 that the cascode emitter risers must clear: ground risers, output and cascode stacks
-set cascode_obstacles {{-16.1 -14.9} {14.9 16.1} {-14.6 -11.2} {11.2 14.6} {-33.0 -30.0} {30.0 33.0}}
-
-# the centre nearest the middle of low..high where a riser of this width clears every obstacle
-proc clear_x {low high width obstacles} {
-    set best {}
-    set middle [expr {($low + $high) / 2.0}]
-    for {set i 0} {$i <= 200} {incr i} {
-        set x [expr {$low + $width / 2.0 + ($high - $low - $width) * $i / 200.0}]
-        set free 1
-        foreach obstacle $obstacles {
-            lassign $obstacle left right
-            if {$x + $width / 2.0 + 0.3 > $left && $x - $width / 2.0 - 0.3 < $right} {
-                set free 0
-            }
-        }
-        if {$free && ($best eq "" || abs($x - $middle) < abs($best - $middle))} {
-            set best $x
-        }
-    }
-    if {$best eq ""} {
-        error "no room for a riser between $low and $high um"
-    }
-    return $best
-}
-
-set cb_y {}
-for {set r 0} {$r < $cascode_rows} {incr r} {
-    lappend cb_y [expr {$y2 + 23.6 + 20.4 * $r}]
-}
-
-foreach yc $cb_y {
-    set placed [place_row $cascode_row $yc 0]
-    foreach side {p n} {
-        set out($side) [shift $out_track($side) $yc]
-        track $out($side) {*}[span $placed $side $out_x($side)]
-    }
-    set gnd [shift $cascode_gnd $yc]
-    set cas [shift $cascode_track $yc]
-    track $gnd -44.0 44.0
-    track $cas -44.0 44.0
-    foreach device $placed {
-        lassign $device nx role x
-        set right [expr {$x + 1.85 * ($nx - 1)}]
-        set centre [expr {($x + $right) / 2.0}]
-        if {$role eq "dummy"} {
-            short_dummy $nx $x $yc 0
-            stub [expr {$centre - 0.5}] [expr {$centre + 0.5}] [expr {$yc - 1.02}] $gnd
-            continue
-        }
-        stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc + 1.02}] $out($role)
-        stub [expr {$x - 0.6}] [expr {$right + 0.6}] [expr {$yc - 1.02}] $cas
-
-        # emitters down to the collector tracks of the upper common-emitter row
-        stack [expr {$x - 0.7}] [expr {$yc - 0.6}] [expr {$right + 0.7}] [expr {$yc + 0.2}] m2 m3
-        set tracks [list [list [expr {$yc - 0.7}] [expr {$yc + 0.3}]] [shift $north_coll($role) $y2]]
-        foreach width {3.0 2.0 1.2} {
-            if {![catch {clear_x [expr {$x + 0.7}] [expr {$right - 0.7}] $width $cascode_obstacles} riser_x]} {
-                break
-            }
-        }
-        riser $riser_x $width $tracks
-    }
-}
-set cb_first [lindex $cb_y 0]
-set cb_last [lindex $cb_y end]
-
-# outputs, on TopMetal2 over the cascode rows and the bypass to the top edge
-set cap_y [expr {$cb_last + 12.8}]
-set top_y [expr {$cap_y + 63.5}]
 foreach side {p n} {
-    set x $out_x($side)
-    foreach yc $cb_y {
-        lassign [shift $out_track($side) $yc] low high
-        stack [expr {$x - 1.4}] [expr {$low + 0.1}] [expr {$x + 1.4}] [expr {$high - 0.1}] m2 m7
+    lassign $out_track($side) low high
+    set xs [concat $out_span($side) [expr {$out_x($side) - 1.5}] [expr {$out_x($side) + 1.5}]]
+    rect m7 [tcl::mathfunc::min {*}$xs] $low [tcl::mathfunc::max {*}$xs] $high
+}
+rect m2 -32.3 $ct1 47.2 $ct2
+
+# ground columns over the dummies, from the ground band to the cascode row
+foreach x [list -$gnd_x $gnd_x] {
+    rect m3 [expr {$x - 0.5}] 68.6 [expr {$x + 0.5}] [expr {$cb_y + 0.5}]
+}
+
+# bias, ground and base lines of the references, down the middle of the rows
+rect m3 -0.2 68.6 0.2 [expr {$y4 + 0.35}]
+rect m3 -1.2 30.2 -0.8 [expr {$y4 + 1.6}]
+
+# base resistors under the line bypass, each line stepping out to its own
+set i 0
+foreach xb $bundle_base top $base_pad {
+    set xr [expr {1.0 + 1.6 * $i}]
+    set jog [expr {50.0 + 0.8 * $i}]
+    place $base_resistor $xr 40.0
+    rect m3 [expr {$xb - 0.2}] [expr {$jog - 0.2}] [expr {$xb + 0.2}] $top
+    rect m3 [expr {$xb - 0.2}] [expr {$jog - 0.2}] [expr {$xr + 0.2}] [expr {$jog + 0.2}]
+    rect m3 [expr {$xr - 0.2}] 49.3 [expr {$xr + 0.2}] [expr {$jog + 0.2}]
+    rect m1 [expr {$xr - 0.25}] 49.05 [expr {$xr + 0.25}] 49.8
+    stack [expr {$xr - 0.15}] 49.4 [expr {$xr + 0.15}] 49.7 m1 m3
+    rect m1 [expr {$xr - 0.25}] 30.2 [expr {$xr + 0.25}] 30.95
+    stack [expr {$xr - 0.15}] 30.3 [expr {$xr + 0.15}] 30.6 m1 m2
+    incr i
+}
+rect m2 -10.5 30.2 6.2 30.7
+stack -1.15 30.3 -0.85 30.6 m2 m3
+
+# input dc blocks, two pieces a side, top plates to the base spine and bottom plates to the input
+set dc_y {27.5 54.5}
+lassign $dc_y dc1 dc2
+foreach side {p n} {
+    set cx [mirror $side -33.4]
+    foreach cy $dc_y {
+        place $block_cap $cx $cy
     }
-    lassign [shift $out_track($side) $cb_first] low high
-    rect m7 [expr {$x - 1.5}] $low [expr {$x + 1.5}] $top_y
+    rect m5 [expr {$cx - 13.35}] [expr {$dc1 + 13.0}] [expr {$cx + 13.35}] [expr {$dc2 - 13.0}]
+    rect m6 [expr {$cx - 12.55}] [expr {$dc1 + 12.0}] [expr {$cx + 12.55}] [expr {$dc2 - 12.0}]
+    rect m5 [expr {$cx - 1.5}] [expr {$dc1 - 16.9}] [expr {$cx + 1.5}] [expr {$dc1 - 13.0}]
+    stack [expr {$cx - 0.95}] [expr {$dc1 - 16.7}] [expr {$cx + 0.95}] [expr {$dc1 - 14.8}] m5 m7
+    rect m7 [expr {$cx - 1.5}] 0.0 [expr {$cx + 1.5}] [expr {$dc1 - 14.8}]
+    set x [mirror $side $spine_x]
+    rect m6 [expr {$x - 1.0}] [expr {$dc2 + 12.0}] [expr {$x + 1.0}] 69.4
+    stack [expr {$x - 0.35}] 68.25 [expr {$x + 0.35}] 68.95 m5 m6
 }
 
-# cascode-base bypass, three pieces a side, p row nearest the devices
-# Bottom plates of a row are joined on Metal5, top plates of all six on TopMetal1.
-foreach {side cy} [list p [expr {$cap_y + 15.5}] n [expr {$cap_y + 47.5}]] {
-    foreach cx {-31.5 0.0 31.5} {
-        place $bypass_cap $cx $cy
-    }
-    foreach cx {-15.75 15.75} {
-        rect m5 [expr {$cx - 0.75}] [expr {$cy - 14.0}] [expr {$cx + 0.75}] [expr {$cy + 14.0}]
-    }
+# bias-line bypass, two pieces, bottom plates on the ground bus and band, top plates to the bias line
+set line_y {23.0 50.6}
+foreach cy $line_y {
+    place $line_cap 0.0 $cy
 }
-foreach cx {-31.5 0.0 31.5} {
-    rect m6 [expr {$cx - 2.0}] [expr {$cap_y + 3.0}] [expr {$cx + 2.0}] [expr {$cap_y + 60.0}]
-}
-foreach cy [list [expr {$cap_y + 15.5}] [expr {$cap_y + 47.5}]] {
-    rect m6 -44.0 [expr {$cy - 2.0}] 44.0 [expr {$cy + 2.0}]
-}
-foreach cx {-31.5 31.5} {
-    foreach yc $cb_y {
-        lassign [shift $cascode_track $yc] low high
-        stack [expr {$cx - 1.2}] [expr {$low + 0.2}] [expr {$cx + 1.2}] [expr {$high - 0.2}] m2 m6
-    }
-    lassign [shift $cascode_track $cb_first] low high
-    rect m6 [expr {$cx - 1.5}] $low [expr {$cx + 1.5}] [expr {$cap_y + 5.0}]
-}
+rect m5 -13.5 36.2 13.5 37.4
+rect m6 -12.7 35.5 12.7 38.1
+rect m5 4.0 63.6 6.0 68.0
+stack 4.1 67.4 5.9 67.9 m2 m5
+rect m2 4.0 67.3 6.0 69.4
+rect m6 -7.0 62.6 -5.0 65.65
+stack -6.35 64.5 -5.65 65.2 m4 m6
+rect m4 -6.5 64.4 -5.5 $s2
 
-# cascode-base damping resistor beside the first cascode row
-lassign [shift $cascode_track $cb_first] low high
-set damp_y [expr {$low + 1.25}]
-place $damping 45.5 $damp_y
-rect m2 43.5 [expr {$damp_y + 0.5}] 45.93 $high
-rect m2 45.07 [expr {$low - 1.7}] 45.93 [expr {$damp_y - 0.7}]
-stack 45.1 [expr {$low - 1.6}] 45.9 [expr {$low - 0.8}] m2 m4
-set damp_riser_top [expr {$low - 0.7}]
-
-# input dc blocks, two pieces a side, and the bias-line bypass between them
-foreach {side cx} {p -36.15 n 36.15} {
-    place $block_cap $cx 14.35
-    place $block_cap $cx 41.55
-    rect m5 [expr {$cx - 4.0}] 27.5 [expr {$cx + 4.0}] 28.4
-    rect m6 [expr {$cx - 2.0}] 0.0 [expr {$cx + 2.0}] 50.0
-    rect m5 [expr {$cx - 1.0}] 54.5 [expr {$cx + 1.0}] 56.4
-    stack [expr {$cx - 0.6}] 55.2 [expr {$cx + 0.6}] 56.2 m4 m5
-    set tracks {}
-    foreach y $row_y {
-        lappend tracks [shift $south_base($side) $y]
-    }
-    riser $cx 1.2 $tracks
-    rect m4 [expr {$cx - 0.6}] 55.1 [expr {$cx + 0.6}] [lindex [shift $south_base($side) $y1] 1]
-}
-place $line_cap 0.0 14.5
-place $line_cap 0.0 42.0
-rect m5 -5.0 27.5 5.0 29.0
-rect m5 -13.5 55.0 13.5 57.5
-rect m6 -2.0 5.0 2.0 50.0
-rect m6 -21.8 40.0 -1.0 43.0
-stack -21.1 40.9 -19.9 42.1 m4 m6
-
-# supply, enable and ground buses across the whole tile, joined by abutment
-set bus(gnd) {57.0 59.0}
-set bus(vcc) {60.0 61.5}
-set bus(enb) {62.5 64.0}
-set bus(ena) {65.0 66.0}
-foreach name {gnd vcc enb ena} {
-    lassign $bus($name) low high
-    rect m5 [expr {-$pitch / 2}] $low [expr {$pitch / 2}] $high
-}
-lassign [shift $south_line $y1] low high
-rect m2 [expr {-$pitch / 2}] $low [expr {$pitch / 2}] $high
-
-proc to_bus {x1 x2 bus from} {
-    lassign $bus low high
-    rect m4 $x1 $low $x2 $from
-    stack [expr {$x1 + 0.1}] [expr {$low + 0.2}] [expr {$x2 - 0.1}] [expr {$high - 0.2}] m4 m5
-}
-
-# bias line: both common-emitter rows and the line bypass
-set tracks {}
-foreach y $row_y {
-    lappend tracks [shift $south_line $y] [shift $north_line $y]
-}
-riser -20.5 1.0 $tracks
-rect m4 -21.0 40.8 -20.0 [lindex [shift $south_line $y1] 1]
-
-# ground risers to every ground track and the bus
-foreach x {-15.5 15.5} {
-    set tracks {}
-    foreach y $row_y {
-        lappend tracks [shift $south_gnd $y]
-    }
-    foreach yc $cb_y {
-        lappend tracks [shift $cascode_gnd $yc]
-    }
-    riser $x 1.2 $tracks
-    to_bus [expr {$x - 0.6}] [expr {$x + 0.6}] $bus(gnd) [lindex [shift $south_gnd $y1] 0]
-}
-
-# cascode-base switch from VCC, drains on a Metal3 line to the damping resistor
-set sx -13.0
-set sy 73.4
+# cascode-base switch from VCC, drains on Metal3 to the damping resistor at the east edge
+set sx 5.0
+set sy 17.5
 place $switch $sx $sy
 rect m2 [expr {$sx - 3.7}] [expr {$sy + 5.2}] [expr {$sx + 3.7}] [expr {$sy + 5.7}]
 rect m2 [expr {$sx - 6.5}] [expr {$sy - 5.7}] [expr {$sx + 3.7}] [expr {$sy - 5.2}]
@@ -472,7 +357,7 @@ for {set k 0} {$k <= 10} {incr k} {
         rect via2 [expr {$x - 0.1}] [expr {$sy - 4.5}] [expr {$x + 0.1}] [expr {$sy - 2.0}]
     }
 }
-rect m3 [expr {$sx - 4.2}] [expr {$sy + 1.9}] [expr {$sx + 4.2}] [expr {$sy + 4.6}]
+rect m3 -4.6 [expr {$sy + 1.9}] 16.5 [expr {$sy + 4.6}]
 rect m3 [expr {$sx - 4.2}] [expr {$sy - 4.6}] [expr {$sx + 4.2}] [expr {$sy - 1.9}]
 rect m1 [expr {$sx - 4.49}] [expr {$sy - 6.6}] [expr {$sx + 4.49}] [expr {$sy - 5.51}]
 stack [expr {$sx - 1.0}] [expr {$sy - 6.5}] [expr {$sx + 1.0}] [expr {$sy - 6.1}] m1 m4
@@ -480,15 +365,19 @@ rect m3 [expr {$sx - 1.2}] [expr {$sy - 6.6}] [expr {$sx + 1.2}] [expr {$sy - 1.
 to_bus [expr {$sx - 1.1}] [expr {$sx + 1.1}] $bus(vcc) [expr {$sy - 6.0}]
 stack [expr {$sx - 6.4}] [expr {$sy - 5.65}] [expr {$sx - 5.6}] [expr {$sy - 5.25}] m2 m4
 to_bus [expr {$sx - 6.5}] [expr {$sx - 5.5}] $bus(enb) [expr {$sy - 5.15}]
-set vcb_line {76.0 77.5}
-lassign $vcb_line low high
-rect m3 [expr {$sx + 4.2}] $low 46.1 $high
-stack 45.1 [expr {$low + 0.1}] 45.9 [expr {$high - 0.1}] m3 m4
-rect m4 45.0 $low 46.0 $damp_riser_top
+rect m3 15.5 10.5 16.5 [expr {$sy + 4.6}]
+rect m3 15.5 10.5 48.9 11.5
+rect m3 47.9 10.5 48.9 [expr {$ct1 - 0.7}]
+
+set damp_y [expr {$ct1 + 1.25}]
+place $damping 48.4 $damp_y
+rect m2 46.9 [expr {$damp_y + 0.5}] 48.83 $ct2
+rect m2 47.97 [expr {$ct1 - 1.7}] 48.83 [expr {$damp_y - 0.7}]
+stack 48.0 [expr {$ct1 - 1.6}] 48.8 [expr {$ct1 - 0.8}] m2 m3
 
 # power-down clamps on the bias line and on the cascode-base line
-foreach {target cx} {line 8.0 vcb 19.0} {
-    set cy 71.0
+foreach {target cx} {vbb -9.5 vcb -3.6} {
+    set cy 14.0
     place $clamp $cx $cy
     rect m2 [expr {$cx - 0.4}] [expr {$cy + 0.7}] [expr {$cx + 0.4}] [expr {$cy + 1.3}]
     rect m2 [expr {$cx - 2.6}] [expr {$cy + 1.0}] [expr {$cx + 0.4}] [expr {$cy + 1.3}]
@@ -497,18 +386,43 @@ foreach {target cx} {line 8.0 vcb 19.0} {
     to_bus [expr {$cx - 2.6}] [expr {$cx - 1.6}] $bus(enb) [expr {$cy + 1.6}]
     rect via2 [expr {$cx - 0.515}] [expr {$cy - 0.3}] [expr {$cx - 0.315}] [expr {$cy + 0.3}]
     rect via2 [expr {$cx + 0.315}] [expr {$cy - 0.3}] [expr {$cx + 0.515}] [expr {$cy + 0.3}]
-    rect m3 [expr {$cx - 0.9}] [expr {$cy - 0.4}] [expr {$cx - 0.25}] [expr {$cy + 0.4}]
     rect m3 [expr {$cx + 0.25}] [expr {$cy - 1.9}] [expr {$cx + 1.0}] [expr {$cy + 0.4}]
     rect m1 [expr {$cx - 1.0}] [expr {$cy - 1.9}] [expr {$cx + 1.0}] [expr {$cy - 1.17}]
     stack [expr {$cx + 0.35}] [expr {$cy - 1.8}] [expr {$cx + 0.9}] [expr {$cy - 1.4}] m1 m4
     to_bus [expr {$cx + 0.25}] [expr {$cx + 1.0}] $bus(gnd) [expr {$cy - 1.3}]
-    if {$target eq "line"} {
-        lassign [shift $south_line $y1] low high
-        rect m3 [expr {$cx - 0.9}] [expr {$low + 0.1}] [expr {$cx - 0.3}] [expr {$cy + 0.4}]
-        stack [expr {$cx - 0.8}] [expr {$low + 0.3}] [expr {$cx - 0.4}] [expr {$high - 0.3}] m2 m3
+    if {$target eq "vbb"} {
+        rect m3 [expr {$cx - 0.9}] [expr {$cy - 0.4}] [expr {$cx - 0.3}] 30.7
+        stack [expr {$cx - 0.8}] 30.3 [expr {$cx - 0.4}] 30.6 m2 m3
     } else {
-        rect m3 [expr {$cx - 0.9}] [expr {$cy - 0.4}] [expr {$cx - 0.3}] [lindex $vcb_line 1]
+        rect m3 [expr {$cx - 0.9}] [expr {$cy - 0.4}] [expr {$cx - 0.3}] [expr {$sy + 2.5}]
     }
+}
+
+# cascode-base bypass, three pieces a side, p row nearest the devices
+# Bottom plates of a row are joined on Metal5, top plates of all six on TopMetal1.
+set cap_y [expr {$cb_y + 11.5}]
+set top_y [expr {$cap_y + 63.5}]
+foreach {side cy} [list p [expr {$cap_y + 15.5}] n [expr {$cap_y + 47.5}]] {
+    foreach cx {-31.5 0.0 31.5} {
+        place $bypass_cap $cx $cy
+    }
+    foreach cx {-15.75 15.75} {
+        rect m5 [expr {$cx - 0.75}] [expr {$cy - 14.0}] [expr {$cx + 0.75}] [expr {$cy + 14.0}]
+    }
+    rect m6 -44.0 [expr {$cy - 2.0}] 44.0 [expr {$cy + 2.0}]
+}
+foreach cx {-31.5 0.0 31.5} {
+    rect m6 [expr {$cx - 2.0}] [expr {$cap_y + 3.0}] [expr {$cx + 2.0}] [expr {$cap_y + 60.0}]
+}
+foreach cx {-31.5 31.5} {
+    stack [expr {$cx - 0.8}] [expr {$ct1 + 0.4}] [expr {$cx + 0.8}] [expr {$ct2 - 0.4}] m2 m6
+    rect m6 [expr {$cx - 1.5}] $ct1 [expr {$cx + 1.5}] [expr {$cap_y + 5.0}]
+}
+
+# outputs leave north on TopMetal2 over the bypass
+foreach side {p n} {
+    set x $out_x($side)
+    rect m7 [expr {$x - 1.5}] [lindex $out_track($side) 0] [expr {$x + 1.5}] $top_y
 }
 
 # array: four tiles in a row, mirrored about the centre line where the interstage arrives
@@ -522,19 +436,19 @@ foreach centre $centres mirror {0 0 1 1} {
 set cell 1
 foreach centre $centres mirror {0 0 1 1} {
     set s [expr {$mirror ? -1 : 1}]
-    foreach {side sign} {P -1 N 1} {
-        set port(I$cell$side) [list m6 [expr {$centre + $s * $sign * 36.15}] 0.5]
-        set port(O$cell$side) [list m7 [expr {$centre + $s * $sign * 12.9}] [expr {$top_y - 0.5}]]
-        set port(E$cell$side) [list m4 [expr {$centre + $s * $sign * 5.625}] $emitter_y]
+    foreach side {p n} {
+        set name [string toupper $side]
+        set port(I$cell$name) [list m7 [expr {$centre + $s * [mirror $side -33.4]}] 0.5]
+        set port(O$cell$name) [list m7 [expr {$centre + $s * $out_x($side)}] [expr {$top_y - 0.5}]]
+        set port(E$cell$name) [list m7 [expr {$centre + $s * [mirror $side $join_x]}] [expr {($y2 + $y3) / 2.0}]]
     }
     set port(B${cell}P) [list m5 $centre [expr {$cap_y + 0.3}]]
     set port(B${cell}N) [list m5 $centre [expr {$top_y - 0.8}]]
     incr cell
 }
-set port(IBC) [list m2 -190.0 [expr {[lindex [shift $south_line $y1] 0] + 0.6}]]
+set port(IBC) [list m4 -190.0 [middle $strip]]
 foreach name {ENA ENB VCC GND} {
-    lassign $bus([string tolower $name]) low high
-    set port($name) [list m5 -199.0 [expr {($low + $high) / 2}]]
+    set port($name) [list m5 -199.0 [middle $bus([string tolower $name])]]
 }
 
 # labels in the port order of the schematic, each port exactly once
