@@ -5,9 +5,11 @@
 * third of the length because the devices tap the strap along its run. Resistance is the
 * strap's squares at the kit's sheet resistance. Both are the strap's inductor model, as in the
 * transformers, because the kit has none.
-* emitter: two rows in parallel, each 27 and 38 um of Metal3 (a third) and 21.3 um of 3.95 um Metal4
-.param lemitter=6.0p
-.param remitter=0.35
+* emitter: three 2 um TopMetal2 straps in parallel, each 7.3 um to its first device and 40.6 um
+* along the devices (a third); the middle strap holds the port, the outer two add 18.8 and 19 um
+* of the 2 um TopMetal2 join
+.param lemitter=4.6p
+.param remitter=0.056
 * bypass: 47 um of the 31 um Metal5 plate both ways from the port (a third), high for a plate
 .param lbypass=3.5p
 .param rbypass=0.022

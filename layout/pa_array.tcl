@@ -250,8 +250,8 @@ set cb_y [expr {$y4 + 12.5}]
 set cascode_track [band $cb_y -4.0 -1.5]
 set out_track(p) [band $cb_y 2.35 4.85]
 set out_track(n) [band $cb_y 8.0 10.5]
-set out_x(p) -15.0
-set out_x(n) 15.0
+set out_x(p) -15.75
+set out_x(n) 15.75
 lassign $cascode_track ct1 ct2
 set x [expr {-[row_extent {{1} {4} {4} {4} {4} {1}}] / 2.0}]
 foreach {nx role} {1 dummy 4 p 4 n 4 n 4 p 1 dummy} {
@@ -279,7 +279,7 @@ foreach {nx role} {1 dummy 4 p 4 n 4 n 4 p 1 dummy} {
 }
 foreach side {p n} {
     lassign $out_track($side) low high
-    set xs [concat $out_span($side) [expr {$out_x($side) - 1.5}] [expr {$out_x($side) + 1.5}]]
+    set xs [concat $out_span($side) [expr {$out_x($side) - 1.0}] [expr {$out_x($side) + 1.0}]]
     rect m7 [tcl::mathfunc::min {*}$xs] $low [tcl::mathfunc::max {*}$xs] $high
 }
 rect m2 -32.3 $ct1 47.2 $ct2
@@ -419,10 +419,10 @@ foreach cx {-31.5 31.5} {
     rect m6 [expr {$cx - 1.5}] $ct1 [expr {$cx + 1.5}] [expr {$cap_y + 5.0}]
 }
 
-# outputs leave north on TopMetal2 over the bypass
+# outputs leave north on TopMetal2 over the gaps between the bypass plates
 foreach side {p n} {
     set x $out_x($side)
-    rect m7 [expr {$x - 1.5}] [lindex $out_track($side) 0] [expr {$x + 1.5}] $top_y
+    rect m7 [expr {$x - 1.0}] [lindex $out_track($side) 0] [expr {$x + 1.0}] $top_y
 }
 
 # array: four tiles in a row, mirrored about the centre line where the interstage arrives
@@ -440,7 +440,7 @@ foreach centre $centres mirror {0 0 1 1} {
         set name [string toupper $side]
         set port(I$cell$name) [list m7 [expr {$centre + $s * [mirror $side -33.4]}] 0.5]
         set port(O$cell$name) [list m7 [expr {$centre + $s * $out_x($side)}] [expr {$top_y - 0.5}]]
-        set port(E$cell$name) [list m7 [expr {$centre + $s * [mirror $side $join_x]}] [expr {($y2 + $y3) / 2.0}]]
+        set port(E$cell$name) [list m7 [expr {$centre + $s * [mirror $side $join_x]}] [middle [dict get $coll_track(1) $side]]]
     }
     set port(B${cell}P) [list m5 $centre [expr {$cap_y + 0.3}]]
     set port(B${cell}N) [list m5 $centre [expr {$top_y - 0.8}]]
