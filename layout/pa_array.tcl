@@ -343,7 +343,8 @@ rect m6 -7.0 62.6 -5.0 65.65
 stack -6.35 64.5 -5.65 65.2 m4 m6
 rect m4 -6.5 64.4 -5.5 $s2
 
-# cascode-base switch from VCC, drains on Metal3 to the damping resistor at the east edge
+# cascode-base switch from VCC, drains on Metal3 under the buses and up the east edge to the
+# damping resistor, clear of the input dc blocks
 set sx 5.0
 set sy 17.5
 place $switch $sx $sy
@@ -365,15 +366,15 @@ rect m3 [expr {$sx - 1.2}] [expr {$sy - 6.6}] [expr {$sx + 1.2}] [expr {$sy - 1.
 to_bus [expr {$sx - 1.1}] [expr {$sx + 1.1}] $bus(vcc) [expr {$sy - 6.0}]
 stack [expr {$sx - 6.4}] [expr {$sy - 5.65}] [expr {$sx - 5.6}] [expr {$sy - 5.25}] m2 m4
 to_bus [expr {$sx - 6.5}] [expr {$sx - 5.5}] $bus(enb) [expr {$sy - 5.15}]
-rect m3 15.5 10.5 16.5 [expr {$sy + 4.6}]
-rect m3 15.5 10.5 48.9 11.5
-rect m3 47.9 10.5 48.9 [expr {$ct1 - 0.7}]
+rect m3 15.5 4.2 16.5 [expr {$sy + 4.6}]
+rect m3 15.5 4.2 49.8 4.8
+rect m3 49.0 4.2 49.8 [expr {$ct1 - 0.7}]
 
 set damp_y [expr {$ct1 + 1.25}]
-place $damping 48.4 $damp_y
-rect m2 46.9 [expr {$damp_y + 0.5}] 48.83 $ct2
-rect m2 47.97 [expr {$ct1 - 1.7}] 48.83 [expr {$damp_y - 0.7}]
-stack 48.0 [expr {$ct1 - 1.6}] 48.8 [expr {$ct1 - 0.8}] m2 m3
+place $damping 48.9 $damp_y
+rect m2 46.9 [expr {$damp_y + 0.5}] 49.33 $ct2
+rect m2 48.47 [expr {$ct1 - 1.7}] 49.33 [expr {$damp_y - 0.7}]
+stack 48.5 [expr {$ct1 - 1.6}] 49.3 [expr {$ct1 - 0.8}] m2 m3
 
 # power-down clamps on the bias line and on the cascode-base line
 foreach {target cx} {vbb -9.5 vcb -3.6} {
