@@ -3,7 +3,7 @@ set here [file normalize [file dirname [info script]]]
 set build [pwd]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
-# drawing helpers, in um, corners in either order
+# drawing helpers in um
 proc um {value} { return "${value}um" }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -11,7 +11,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Magic's via areas hold the enclosure of their cuts, but TopMetal1 must reach 0.42 um past TopVia1
+# via stacks
+# Magic's via areas include the enclosure of their cuts, but TopMetal1 must reach 0.42 um past
+# TopVia1.
 proc stack {x1 y1 x2 y2 from to} {
     set metals {m1 m2 m3 m4 m5 m6 m7}
     lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
@@ -42,16 +44,16 @@ proc place {def x y {orient 0}} {
 proc band {y low high} { list [expr {$y + $low}] [expr {$y + $high}] }
 proc middle {track} { expr {([lindex $track 0] + [lindex $track 1]) / 2.0} }
 
-# the edge of a track away from a row at y
+# far edge of a track from a row
 proc far {track y} {
     lassign $track low high
     expr {abs($low - $y) > abs($high - $y) ? $low : $high}
 }
 
-# the n side is drawn as the mirror image of the p side
+# n side mirrors the p side
 proc mirror {side x} { expr {$side eq "p" ? $x : -$x} }
 
-# one cell definition a device size, from the kit's generators
+# kit generators, one cell a size
 proc generate {type args} {
     load generator_scratch
     box 0 0 0 0
@@ -62,7 +64,7 @@ proc generate {type args} {
     return $def
 }
 
-# npn13G2 from the kit's PCells, one process each
+# npn13G2 from the kit's PCells
 gds readonly true
 gds flatten false
 foreach nx {1 4} {
@@ -82,7 +84,7 @@ set clamp [generate sg13_hv_nmos w 1 l 0.45 nf 1 guard 1]
 
 load pa_tile
 
-# buses across the tile, joined by abutment
+# buses, joined by abutment
 set bus(ena) {0.5 1.5}
 set bus(enb) {2.5 4.0}
 set bus(vcc) {5.0 6.5}
@@ -107,15 +109,16 @@ set ce_flip {1 0 1 0}
 set ce_pattern {dummy p n n p ref n p p n dummy}
 lassign $ce_y y1 y2 y3 y4
 
-# tracks of each side: bases on Metal5, collectors on Metal2 with the emitter strap over them
-# The two sides' tracks stand 3 um apart, because coupling between them costs gain.
+# tracks of each side
+# Bases run on Metal5, collectors on Metal2 under their TopMetal2 emitter straps. The two sides'
+# tracks stand 3 um apart, because coupling between them costs gain.
 set base_track(1) [list p [band $y1 2.0 3.0] n [band $y2 -3.0 -2.0]]
 set base_track(2) [list n [band $y3 2.0 3.0] p [band $y4 -3.0 -2.0]]
 set coll_track(0) [list n [band $y1 -3.4 -1.9] p [band $y1 -7.9 -6.4]]
 set coll_track(1) [list p [band $y2 1.9 3.4] n [band $y3 -3.4 -1.9]]
 set coll_track(2) [list p [band $y4 1.9 3.4] n [band $y4 6.4 7.9]]
 
-# p side x, the spine and the emitter join at the west end and the collector riser at the east
+# p side x positions
 set base_span {-34.5 17.9}
 set coll_span {-23.8 26.85}
 set strap_span {-31.5 18.35}
@@ -126,7 +129,7 @@ set gnd_x 29.0
 set bundle_base {1.0 1.8 2.6 3.4}
 set strip {69.6 70.6}
 
-# a dummy has collector, base and emitters joined on Metal1 beside each emitter stripe
+# dummies shorted on Metal1
 proc short_dummy {nx x y sign} {
     for {set i 0} {$i < $nx} {incr i} {
         set e [expr {$x + 1.85 * $i}]
@@ -143,7 +146,7 @@ proc ce_device {x y sb base coll} {
     rect m1 [expr {$x - 0.6}] [expr {$y + $sc * 1.01}] [expr {$x + 0.6}] [far $coll $y]
     stack [expr {$x - 0.45}] [expr {[lindex $coll 0] + 0.1}] [expr {$x + 0.45}] [expr {[lindex $coll 1] - 0.1}] m1 m2
 
-    # emitter up to TopMetal1, across to the strap over its collector track
+    # emitter up to its strap
     set mid [middle $coll]
     stack [expr {$x - 0.45}] [expr {$y - 0.35}] [expr {$x + 0.45}] [expr {$y + 0.35}] m2 m5
     stack [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}] m5 m6
@@ -151,8 +154,8 @@ proc ce_device {x y sb base coll} {
     rect via6 [expr {$x - 0.95}] [expr {$mid - 0.95}] [expr {$x + 0.95}] [expr {$mid + 0.95}]
 }
 
-# references: emitter to the ground line, collector to the bias line, base to a line of its own
-# The lines run down the middle of the rows to the base resistors under the line bypass.
+# reference connections
+# Ground, bias and base lines run down the middle of the rows to the base resistors.
 proc ref_device {x y sb xb} {
     set sc [expr {-$sb}]
     stack [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}] m2 m3
@@ -187,7 +190,7 @@ foreach y $ce_y flip $ce_flip row {1 2 3 4} {
     }
 }
 
-# tracks, straps, base spines, collector risers and emitter joins of each side
+# tracks, spines, risers and joins
 foreach side {p n} {
     set high -1e9
     foreach channel {1 2} {
@@ -215,9 +218,9 @@ foreach side {p n} {
     rect m7 [expr {$x - 1.0}] [expr {$low - 1.0}] [expr {$x + 1.0}] [expr {$high + 1.0}]
 }
 
-# bias line across the tile on Metal4 (the array's IBC), a ground band on Metal2 below it
-# The ground band keeps the lowest collector track 1.5 um from any Metal2, because collector
-# coupling into the shared bias line lowers the common-mode stability.
+# bias line and ground band
+# The bias line (IBC) crosses the tile on Metal4 and the ground band stays 1.5 um from the lowest
+# collector track, because collector coupling into the shared bias line lowers mu_cm.
 lassign $strip s1 s2
 rect m4 [expr {-$pitch / 2}] $s1 [expr {$pitch / 2}] $s2
 rect m2 [expr {-$gnd_x - 0.5}] 68.6 [expr {$gnd_x + 0.5}] 69.4
@@ -226,7 +229,7 @@ foreach x [list -$gnd_x 0.0 $gnd_x] {
 }
 stack -1.15 [expr {$s1 + 0.2}] -0.85 [expr {$s2 - 0.2}] m3 m4
 
-# ballasts from the bias line to the foot of each spine
+# ballasts to the spine feet
 foreach side {p n} {
     set x [mirror $side -36.5]
     place $ballast $x [expr {$s2 + 1.75}]
@@ -237,15 +240,9 @@ foreach side {p n} {
     rect m5 $x [expr {$s2 + 3.0}] [mirror $side $spine_x] [expr {$s2 + 3.6}]
 }
 
-# cascode row, bases toward the common-emitter rows so that the emitter risers cross no output
-proc row_extent {devices} {
-    set span 0.0
-    foreach device [lrange $devices 0 end-1] {
-        set span [expr {$span + 1.85 * ([lindex $device 0] - 1) + 5.8}]
-    }
-    return [expr {$span + 1.85 * ([lindex $devices end 0] - 1)}]
-}
-
+# cascode row
+# Bases face the common-emitter rows, so the emitter risers cross no output. Origins step by
+# 1.85 um an emitter plus 5.8 um, which centres the row at -25.6 um.
 set cb_y [expr {$y4 + 12.5}]
 set cascode_track [band $cb_y -4.0 -1.5]
 set out_track(p) [band $cb_y 2.35 4.85]
@@ -253,7 +250,7 @@ set out_track(n) [band $cb_y 8.0 10.5]
 set out_x(p) -15.75
 set out_x(n) 15.75
 lassign $cascode_track ct1 ct2
-set x [expr {-[row_extent {{1} {4} {4} {4} {4} {1}}] / 2.0}]
+set x -25.6
 foreach {nx role} {1 dummy 4 p 4 n 4 n 4 p 1 dummy} {
     place npn13G2_nx$nx $x $cb_y
     set right [expr {$x + 1.85 * ($nx - 1)}]
@@ -265,7 +262,7 @@ foreach {nx role} {1 dummy 4 p 4 n 4 n 4 p 1 dummy} {
         rect m1 [expr {$x - 0.6}] [expr {$cb_y - 1.02}] [expr {$right + 0.6}] $ct1
         stack [expr {$x - 0.45}] [expr {$ct1 + 0.2}] [expr {$right + 0.45}] [expr {$ct2 - 0.2}] m1 m2
 
-        # emitters down to their collector track, outputs up to TopMetal2
+        # emitters down, outputs up
         set track [dict get $coll_track(2) $role]
         stack [expr {$x - 0.7}] [expr {$cb_y - 0.55}] [expr {$right + 0.7}] [expr {$cb_y + 0.45}] m2 m3
         rect m3 [expr {$x - 0.8}] [expr {$cb_y + 0.55}] [expr {$right + 0.8}] [lindex $track 0]
@@ -284,16 +281,16 @@ foreach side {p n} {
 }
 rect m2 -32.3 $ct1 47.2 $ct2
 
-# ground columns over the dummies, from the ground band to the cascode row
+# ground columns over the dummies
 foreach x [list -$gnd_x $gnd_x] {
     rect m3 [expr {$x - 0.5}] 68.6 [expr {$x + 0.5}] [expr {$cb_y + 0.5}]
 }
 
-# bias, ground and base lines of the references, down the middle of the rows
+# reference lines
 rect m3 -0.2 68.6 0.2 [expr {$y4 + 0.35}]
 rect m3 -1.2 30.2 -0.8 [expr {$y4 + 1.6}]
 
-# base resistors under the line bypass, each line stepping out to its own
+# base resistors under the line bypass
 set i 0
 foreach xb $bundle_base top $base_pad {
     set xr [expr {1.0 + 1.6 * $i}]
@@ -311,7 +308,7 @@ foreach xb $bundle_base top $base_pad {
 rect m2 -10.5 30.2 6.2 30.7
 stack -1.15 30.3 -0.85 30.6 m2 m3
 
-# input dc blocks, two pieces a side, top plates to the base spine and bottom plates to the input
+# input dc blocks
 set dc_y {27.5 54.5}
 lassign $dc_y dc1 dc2
 foreach side {p n} {
@@ -329,7 +326,7 @@ foreach side {p n} {
     stack [expr {$x - 0.35}] 68.25 [expr {$x + 0.35}] 68.95 m5 m6
 }
 
-# bias-line bypass, two pieces, bottom plates on the ground bus and band, top plates to the bias line
+# bias-line bypass
 set line_y {23.0 50.6}
 foreach cy $line_y {
     place $line_cap 0.0 $cy
@@ -343,8 +340,8 @@ rect m6 -7.0 62.6 -5.0 65.65
 stack -6.35 64.5 -5.65 65.2 m4 m6
 rect m4 -6.5 64.4 -5.5 $s2
 
-# cascode-base switch from VCC, drains on Metal3 under the buses and up the east edge to the
-# damping resistor, clear of the input dc blocks
+# cascode-base switch and damping resistor
+# The drain line runs under the buses and up the tile edge, clear of the input dc blocks.
 set sx 5.0
 set sy 17.5
 place $switch $sx $sy
@@ -376,7 +373,7 @@ rect m2 46.9 [expr {$damp_y + 0.5}] 49.33 $ct2
 rect m2 48.47 [expr {$ct1 - 1.7}] 49.33 [expr {$damp_y - 0.7}]
 stack 48.5 [expr {$ct1 - 1.6}] 49.3 [expr {$ct1 - 0.8}] m2 m3
 
-# power-down clamps on the bias line and on the cascode-base line
+# power-down clamps
 foreach {target cx} {vbb -9.5 vcb -3.6} {
     set cy 14.0
     place $clamp $cx $cy
@@ -399,7 +396,7 @@ foreach {target cx} {vbb -9.5 vcb -3.6} {
     }
 }
 
-# cascode-base bypass, three pieces a side, p row nearest the devices
+# cascode-base bypass
 # Bottom plates of a row are joined on Metal5, top plates of all six on TopMetal1.
 set cap_y [expr {$cb_y + 11.5}]
 set top_y [expr {$cap_y + 63.5}]
@@ -420,20 +417,21 @@ foreach cx {-31.5 31.5} {
     rect m6 [expr {$cx - 1.5}] $ct1 [expr {$cx + 1.5}] [expr {$cap_y + 5.0}]
 }
 
-# outputs leave north on TopMetal2 over the gaps between the bypass plates
+# outputs north on TopMetal2
 foreach side {p n} {
     set x $out_x($side)
     rect m7 [expr {$x - 1.0}] [lindex $out_track($side) 0] [expr {$x + 1.0}] $top_y
 }
 
-# array: four tiles in a row, mirrored about the centre line where the interstage arrives
+# array of four tiles
+# Tiles 3 and 4 are mirrored about the centre line, where the interstage arrives.
 load pa_array
 set centres {-150.0 -50.0 50.0 150.0}
 foreach centre $centres mirror {0 0 1 1} {
     place pa_tile $centre 0.0 [expr {$mirror ? "h" : "0"}]
 }
 
-# port positions on metal of the top cell
+# port positions
 set cell 1
 foreach centre $centres mirror {0 0 1 1} {
     set s [expr {$mirror ? -1 : 1}]
@@ -452,7 +450,7 @@ foreach name {ENA ENB VCC GND} {
     set port($name) [list m5 -199.0 [middle $bus([string tolower $name])]]
 }
 
-# labels in the port order of the schematic, each port exactly once
+# labels in schematic port order
 set handle [open [file join $here .. circuit pa_array.sp]]
 set deck [string map {"\n+" " "} [read $handle]]
 close $handle
