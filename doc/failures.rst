@@ -200,3 +200,27 @@ in the old wire-load estimate (the DC-block bottom plates, the base tracks and t
 the input match and interstage still tuned to the schematic cell. The common-mode figure at
 fast_cold still comes from about 4 fF from each output to its cascode emitter node, near the
 cascode devices themselves.
+
+Coupling in the second drawing of the array
+-------------------------------------------
+
+The array was redrawn for sixteen Nx=1 devices a side, two Nx=4 cascode devices a side and DC
+blocks with their top plates on the bases. Each cell has four common-emitter rows in two pairs,
+each pair facing one channel of Metal5 base tracks, and a Metal5 spine at the row end joins each
+side's tracks to its DC blocks. On the extracted array ``sparam`` gives 29.1 dB and
+mu_cm_min = 1.009 at fast_cold, 11.8 dB at slow_hot and 20.4 dB at tt, where the schematic with the
+same strap returns gives 31.1 dB, 15.5 dB and 23.9 dB.
+
+The first cut of this drawing gave mu_cm_min = 1.0002 at fast_cold. Removing groups of capacitors
+from a scratch copy of the extracted netlist traced it to 8.4 fF from the lowest p collector track
+of each cell into the bias line, which every cell shares and which feeds the bases through the
+ballasts. The bias line now runs on Metal4 and a ground band keeps that track 1.5 um from any other
+Metal2, which gives the schematic's 1.009.
+
+Each base node carries 33 fF, 5 fF of it to its own input pin, which does not load the base. Magic
+gives each DC-block top plate 5.65 aF/um2 to the substrate through its own bottom plate, 3.6 fF a
+piece and 7.2 fF a base, although the bottom plate shields it. About 3 fF is the npn13G2 PCell's
+own base wiring next to its emitter, and the tracks, spine and stubs make up about 17 fF. Each
+input pin carries 22 fF, 16 fF of it the substrate capacitance of its two bottom plates. In the
+scratch netlist at slow_hot, removing the base capacitances gains 1.6 dB and removing the input
+pins' capacitances 1.1 dB, while the interstage is still tuned to the schematic cell.
