@@ -68,14 +68,14 @@ xdamp VCB cascode GND rsil w=1u l=1u
 * cascode base bypass, 8 pf in six pieces, three beside each side's cascode devices
 * Only common-mode current reaches the bypass, because the two sides share the base node. Above
 * the series resonance of the pieces with their ground straps (46 GHz) the base sees an inductance,
-* and at fast_cold the cascodes' common mode then oscillated near 100 GHz. 1.6 ohm in series with
-* each side's pieces damps it and leaves the differential path alone.
-xdampbp cascode dampp GND rsil w=10u l=1u
-xdampbn cascode dampn GND rsil w=10u l=1u
-xbypassp1 dampp BYPASSP cap_cmim w=29.8u l=29.8u
-xbypassp2 dampp BYPASSP cap_cmim w=29.8u l=29.8u
-xbypassp3 dampp BYPASSP cap_cmim w=29.8u l=29.8u
-xbypassn1 dampn BYPASSN cap_cmim w=29.8u l=29.8u
-xbypassn2 dampn BYPASSN cap_cmim w=29.8u l=29.8u
-xbypassn3 dampn BYPASSN cap_cmim w=29.8u l=29.8u
+* and at fast_cold the cascodes' common mode then oscillated near 100 GHz. 1.6 ohm in each side's
+* return damps it and leaves the differential path alone.
+xbypassp1 cascode dampp cap_cmim w=29.8u l=29.8u
+xbypassp2 cascode dampp cap_cmim w=29.8u l=29.8u
+xbypassp3 cascode dampp cap_cmim w=29.8u l=29.8u
+xbypassn1 cascode dampn cap_cmim w=29.8u l=29.8u
+xbypassn2 cascode dampn cap_cmim w=29.8u l=29.8u
+xbypassn3 cascode dampn cap_cmim w=29.8u l=29.8u
+xdampbp dampp BYPASSP GND rsil w=10u l=1u
+xdampbn dampn BYPASSN GND rsil w=10u l=1u
 .ends
