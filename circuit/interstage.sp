@@ -2,9 +2,10 @@
 
 * transformer, per half winding
 * lph and lsh come from the coupled-inductor model, not from a field solver
-* sized so the driver sees about 70 ohm real with four cells of 13.96 - j55.76 ohm each
-.param lph=42p
-.param lsh=16p
+* sized on the extracted array, whose cells show 12.1 - j41.7 ohm each at tt, so that the driver
+* with its own output capacitance sees about 80 ohm in parallel and the most gain at slow_hot
+.param lph=50p
+.param lsh=11p
 .param kps=0.75
 .param fcenter=45g
 .param quality=15

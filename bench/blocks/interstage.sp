@@ -10,23 +10,23 @@ vdn inn 0 dc {vdd} ac 0.5 180
 cdriverp inp 0 44f
 cdrivern inn 0 44f
 
-* cell inputs, 237 ohm in parallel with 59.7 fF differential (13.96 - j55.76 ohm)
-rcell1p o1p 0 118.4
-ccell1p o1p 0 119.4f
-rcell1n o1n 0 118.4
-ccell1n o1n 0 119.4f
-rcell2p o2p 0 118.4
-ccell2p o2p 0 119.4f
-rcell2n o2n 0 118.4
-ccell2n o2n 0 119.4f
-rcell3p o3p 0 118.4
-ccell3p o3p 0 119.4f
-rcell3n o3n 0 118.4
-ccell3n o3n 0 119.4f
-rcell4p o4p 0 118.4
-ccell4p o4p 0 119.4f
-rcell4n o4n 0 118.4
-ccell4n o4n 0 119.4f
+* cell inputs, 155.8 ohm in parallel with 78.3 fF differential (12.08 - j41.67 ohm), the extracted array at tt
+rcell1p o1p 0 77.9
+ccell1p o1p 0 156.6f
+rcell1n o1n 0 77.9
+ccell1n o1n 0 156.6f
+rcell2p o2p 0 77.9
+ccell2p o2p 0 156.6f
+rcell2n o2n 0 77.9
+ccell2n o2n 0 156.6f
+rcell3p o3p 0 77.9
+ccell3p o3p 0 156.6f
+rcell3n o3n 0 77.9
+ccell3n o3n 0 156.6f
+rcell4p o4p 0 77.9
+ccell4p o4p 0 156.6f
+rcell4n o4n 0 77.9
+ccell4n o4n 0 156.6f
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ let zin_re = real(zin)
 let zin_im = imag(zin)
 
 let pin = -real(v(inp) * conj(i(vdp)) + v(inn) * conj(i(vdn))) / 2
-let pload = (mag(v(o1p))^2 + mag(v(o1n))^2 + mag(v(o2p))^2 + mag(v(o2n))^2 + mag(v(o3p))^2 + mag(v(o3n))^2 + mag(v(o4p))^2 + mag(v(o4n))^2) / (2 * 118.4)
+let pload = (mag(v(o1p))^2 + mag(v(o1n))^2 + mag(v(o2p))^2 + mag(v(o2n))^2 + mag(v(o3p))^2 + mag(v(o3n))^2 + mag(v(o4p))^2 + mag(v(o4n))^2) / (2 * 77.9)
 let loss_db = -10 * log10(pload / pin)
 
 * balance of the four outputs
