@@ -175,8 +175,8 @@ the floor is the amplitude error itself. A common-emitter side's current follows
 fixed base voltage, and a series-fed or resonant input only moves the dependence to the input
 resistance, which scales with the area too. Seed 27 draws cell 2 with a mean area 6.6% above the
 others (16 of its 32 devices above 1.1), which gives 8.2 to 8.8% at three corners on the
-schematic. On the extracted array (second drawing, interstage retuned) the same thirty seeds draw
-other areas, because extraction renumbers the devices, and the worst seeds give 7.23% at slow_hot,
+schematic. On the extracted array (second drawing, interstage retuned) the worst seeds are 26 and
+17, so the same seeds draw other areas on the extracted netlist, and they give 7.23% at slow_hot,
 6.99% at slow_cold, 5.61% at tt, 4.66% at fast_hot and 4.70% at fast_cold, under the 8% row but
 above the 5% aim. Fewer cascode emitters (two Nx=3 or Nx=2 a side) brought the
 regression slope to 1.35 and 1.22 but cost 0.4 and 1.3 dB of gain at slow_hot, and would put an estimated 4 to 6 mA
