@@ -79,6 +79,7 @@ set bypass_cap [generate cap_cmim w 29.8 l 29.8]
 set ballast [generate rppd w 1 l 1.67 bar 0 vias 0 guard 0]
 set base_resistor [generate rppd w 0.5 l 17.7 bar 0 vias 0 guard 0]
 set damping [generate rsil w 1 l 1 bar 0 guard 0]
+set bypass_damping [generate rsil w 10 l 1 bar 0 guard 0]
 set switch [generate sg13_hv_pmos w 10 l 0.4 nf 10 guard 1]
 set clamp [generate sg13_hv_nmos w 1 l 0.45 nf 1 guard 1]
 
@@ -417,6 +418,22 @@ foreach cx {-31.5 31.5} {
     rect m6 [expr {$cx - 1.5}] $ct1 [expr {$cx + 1.5}] [expr {$cap_y + 5.0}]
 }
 
+# bypass damping resistors
+# Via4 must stay 0.81 um from a MIM, so a Metal5 tab takes each row's bottom plates out to the
+# stack. The p row's resistor sits below the joint of two plates, because the n outputs take the
+# space under the middle one. Each head gets two more Via1 rows, because the generator's single row
+# is about 0.4 ohm.
+foreach {side x edge dir} [list p -15.75 $cap_y -1 n 0.0 [expr {$top_y - 0.5}] 1] {
+    foreach {layer low high} {m5 -0.2 1.45 m1 1.2 1.6 m1 2.8 3.15 m2 2.8 3.15} {
+        rect $layer [expr {$x - 5.0}] [expr {$edge + $dir * $low}] [expr {$x + 5.0}] [expr {$edge + $dir * $high}]
+    }
+    foreach {from to low high} {m2 m5 0.3 1.35 m1 m2 0.3 1.15 m1 m2 3.25 4.1} {
+        stack [expr {$x - 4.9}] [expr {$edge + $dir * $low}] [expr {$x + 4.9}] [expr {$edge + $dir * $high}] $from $to
+    }
+    place $bypass_damping $x [expr {$edge + $dir * 2.2}]
+    set return_pin($side) [list $x [expr {$edge + $dir * 3.9}]]
+}
+
 # outputs north on TopMetal2
 foreach side {p n} {
     set x $out_x($side)
@@ -441,8 +458,10 @@ foreach centre $centres mirror {0 0 1 1} {
         set port(O$cell$name) [list m7 [expr {$centre + $s * $out_x($side)}] [expr {$top_y - 0.5}]]
         set port(E$cell$name) [list m7 [expr {$centre + $s * [mirror $side $join_x]}] [middle [dict get $coll_track(1) $side]]]
     }
-    set port(B${cell}P) [list m5 $centre [expr {$cap_y + 0.3}]]
-    set port(B${cell}N) [list m5 $centre [expr {$top_y - 0.8}]]
+    foreach side {p n} {
+        lassign $return_pin($side) x y
+        set port(B$cell[string toupper $side]) [list m2 [expr {$centre + $s * $x}] $y]
+    }
     incr cell
 }
 set port(IBC) [list m4 -190.0 [middle $strip]]
