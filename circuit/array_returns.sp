@@ -10,9 +10,13 @@
 * of the 2 um TopMetal2 join
 .param lemitter=4.6p
 .param remitter=0.056
-* bypass: 47 um of the 31 um Metal5 plate both ways from the port (a third), high for a plate
-.param lbypass=3.5p
-.param rbypass=0.022
+* bypass: a row's 31 um Metal5 plate both ways from its damping resistor (a third, high for a
+* plate), then 3.9 um at 10 um wide through the resistor to the port, 2.5 um of it metal. The n
+* row's resistor is central (47 um both ways, 5.3 ph), and the p row's sits 15.75 um off centre
+* (31.25 and 62.75 um, each way weighted by the square of its share of the current, 6.5 ph). Both
+* rows return the common mode of one base node in parallel, so both take the mean.
+.param lbypass=5.9p
+.param rbypass=0.048
 
 * cell 1
 le1p E1P strap_e1p {lemitter}
