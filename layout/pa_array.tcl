@@ -421,17 +421,17 @@ foreach cx {-31.5 31.5} {
 # bypass damping resistors
 # Via4 must stay 0.81 um from a MIM, so a Metal5 tab takes each row's bottom plates out to the
 # stack. The p row's resistor sits below the joint of two plates, because the n outputs take the
-# space under the middle one. Each head gets two more Via1 rows, because the generator's single row
-# is about 0.4 ohm.
+# space under the middle one. The near head gets two more Via1 rows, because the generator's single
+# row is about 0.4 ohm and these cost no length.
 foreach {side x edge dir} [list p -15.75 $cap_y -1 n 0.0 [expr {$top_y - 0.5}] 1] {
-    foreach {layer low high} {m5 -0.2 1.45 m1 1.2 1.6 m1 2.8 3.15 m2 2.8 3.15} {
+    foreach {layer low high} {m5 -0.2 1.4 m1 0.15 1.305 m2 2.455 3.0} {
         rect $layer [expr {$x - 5.0}] [expr {$edge + $dir * $low}] [expr {$x + 5.0}] [expr {$edge + $dir * $high}]
     }
-    foreach {from to low high} {m2 m5 0.3 1.35 m1 m2 0.3 1.15 m1 m2 3.25 4.1} {
-        stack [expr {$x - 4.9}] [expr {$edge + $dir * $low}] [expr {$x + 4.9}] [expr {$edge + $dir * $high}] $from $to
+    foreach {from to high} {m2 m5 1.3 m1 m2 0.86} {
+        stack [expr {$x - 4.9}] [expr {$edge + $dir * 0.25}] [expr {$x + 4.9}] [expr {$edge + $dir * $high}] $from $to
     }
-    place $bypass_damping $x [expr {$edge + $dir * 2.2}]
-    set return_pin($side) [list $x [expr {$edge + $dir * 3.9}]]
+    place $bypass_damping $x [expr {$edge + $dir * 1.9}]
+    set return_pin($side) [list $x [expr {$edge + $dir * 2.7}]]
 }
 
 # outputs north on TopMetal2
