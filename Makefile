@@ -22,7 +22,7 @@ all:
 blocks:
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER)
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
