@@ -79,7 +79,8 @@ set bypass_cap [generate cap_cmim w 29.8 l 29.8]
 set ballast [generate rppd w 1 l 1.67 bar 0 vias 0 guard 0]
 set base_resistor [generate rppd w 0.5 l 17.7 bar 0 vias 0 guard 0]
 set damping [generate rsil w 1 l 1 bar 0 guard 0]
-set bypass_damping [generate rsil w 10 l 1 bar 0 guard 0]
+set damping_width 3.0
+set bypass_damping [generate rsil w $damping_width l 1 bar 0 guard 0]
 set switch [generate sg13_hv_pmos w 10 l 0.4 nf 10 guard 1]
 set clamp [generate sg13_hv_nmos w 1 l 0.45 nf 1 guard 1]
 
@@ -425,10 +426,10 @@ foreach cx {-31.5 31.5} {
 # row is about 0.4 ohm and these cost no length.
 foreach {side x edge dir} [list p -15.75 $cap_y -1 n 0.0 [expr {$top_y - 0.5}] 1] {
     foreach {layer low high} {m5 -0.2 1.4 m1 0.15 1.305 m2 2.455 3.0} {
-        rect $layer [expr {$x - 5.0}] [expr {$edge + $dir * $low}] [expr {$x + 5.0}] [expr {$edge + $dir * $high}]
+        rect $layer [expr {$x - $damping_width / 2}] [expr {$edge + $dir * $low}] [expr {$x + $damping_width / 2}] [expr {$edge + $dir * $high}]
     }
     foreach {from to high} {m2 m5 1.3 m1 m2 0.86} {
-        stack [expr {$x - 4.9}] [expr {$edge + $dir * 0.25}] [expr {$x + 4.9}] [expr {$edge + $dir * $high}] $from $to
+        stack [expr {$x - $damping_width / 2 + 0.1}] [expr {$edge + $dir * 0.25}] [expr {$x + $damping_width / 2 - 0.1}] [expr {$edge + $dir * $high}] $from $to
     }
     place $bypass_damping $x [expr {$edge + $dir * 1.9}]
     set return_pin($side) [list $x [expr {$edge + $dir * 2.7}]]
