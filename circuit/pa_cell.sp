@@ -68,15 +68,15 @@ xdamp VCB cascode GND rsil w=1u l=1u
 * cascode base bypass, 8 pf in six pieces, three beside each side's cascode devices
 * Only common-mode current reaches the bypass, because the two sides share the base node. Above
 * the series resonance of the pieces with their ground straps (46 GHz) the base sees an inductance,
-* and at fast_cold the cascodes' common mode then oscillated near 100 GHz. 5.3 ohm in each side's
+* and at fast_cold the cascodes' common mode then oscillated near 100 GHz. 16 ohm in each side's
 * return damps it and leaves the differential path alone. 1.6 ohm was enough on the schematic, but
-* the extracted array with fast devices and slow passives at -40 C still had mu_cm 0.63 at 100 GHz.
+* the extracted array still oscillated at 94.5 GHz at fast_cold with 5.3 ohm.
 xbypassp1 cascode dampp cap_cmim w=29.8u l=29.8u
 xbypassp2 cascode dampp cap_cmim w=29.8u l=29.8u
 xbypassp3 cascode dampp cap_cmim w=29.8u l=29.8u
 xbypassn1 cascode dampn cap_cmim w=29.8u l=29.8u
 xbypassn2 cascode dampn cap_cmim w=29.8u l=29.8u
 xbypassn3 cascode dampn cap_cmim w=29.8u l=29.8u
-xdampbp dampp BYPASSP GND rsil w=3u l=1u
-xdampbn dampn BYPASSN GND rsil w=3u l=1u
+xdampbp dampp BYPASSP GND rsil w=1u l=1u
+xdampbn dampn BYPASSN GND rsil w=1u l=1u
 .ends

@@ -79,7 +79,7 @@ set bypass_cap [generate cap_cmim w 29.8 l 29.8]
 set ballast [generate rppd w 1 l 1.67 bar 0 vias 0 guard 0]
 set base_resistor [generate rppd w 0.5 l 17.7 bar 0 vias 0 guard 0]
 set damping [generate rsil w 1 l 1 bar 0 guard 0]
-set damping_width 3.0
+set damping_width 1.0
 set bypass_damping [generate rsil w $damping_width l 1 bar 0 guard 0]
 set switch [generate sg13_hv_pmos w 10 l 0.4 nf 10 guard 1]
 set clamp [generate sg13_hv_nmos w 1 l 0.45 nf 1 guard 1]
