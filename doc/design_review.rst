@@ -154,7 +154,7 @@ so, and the run named beside it covers it.
        puts the inductance and resistance of the drawn straps in them, in the schematic and beside
        the extracted netlist. With them the bypass pieces resonate with their straps at 46 GHz, and
        at fast_cold the cascodes' common mode oscillated near 100 GHz (kick decay -93.6 dB). A
-       1.6 ohm rsil in series with each side's bypass damps it (74.7 dB).
+       16 ohm rsil in each side's bypass return damps it, on the extracted array too.
      - Rows gain, stability, stability_common_mode and kick_decay, with the strap values.
    * - S6
      - Two cells in opposite phase cancel in the series secondary, so the load does not damp them,

@@ -263,3 +263,40 @@ own base wiring next to its emitter, and the tracks, spine and stubs make up abo
 input pin carries 22 fF, 16 fF of it the substrate capacitance of its two bottom plates. In the
 scratch netlist at slow_hot, removing the base capacitances gains 1.6 dB and removing the input
 pins' capacitances 1.1 dB, while the interstage is still tuned to the schematic cell.
+
+Common-mode oscillation of the cascodes
+---------------------------------------
+
+With the ground straps of the cascode-base bypass in the circuit (circuit/array_returns, 3 to
+5.3 pH a side), ``kick`` at fast_cold gave a decay of -93.6 dB on the schematic (commit 2e51be1):
+the common mode of every cell's collectors grew at about 100 GHz until it swung near 0.8 V. The
+same bench on commit cc14ffc, before the straps, decayed. Each side's three bypass pieces (4 pF)
+resonate with their strap at 46 GHz, so above it the cascode bases see an inductance in common mode,
+which makes a negative resistance at the collectors. The differential path does not pass through
+the bypass, because both sides share the base node, and ``sparam`` kept mu_cm_min at 1.009 while the
+cells oscillated, because the mode barely reaches the pins.
+
+A resistor in series with each side's bypass pieces damps it without touching the differential
+path. 1.6 ohm gave 74.7 dB at fast_cold on the schematic. On the extracted array 1.6 ohm left
+mu_cm_min at 0.63 near 100 GHz with fast devices and slow passives at -40 C, and 5.3 ohm cleared
+that crossing but not fast_cold itself, where the undriven, unkicked transient still grew to 0.87 V
+of common mode at 94.5 GHz within 11 ns. With 16 ohm (rsil 1 um by 1 um, as the cascode-base feed)
+the same 4 ns transient stays under 0.1 nV peak to peak at fast_cold and at both of those crossings.
+
+Interstage tuned to the drawn cells
+-----------------------------------
+
+The interstage was sized to the cell of the first schematic. On the extracted array each cell input
+shows 12.1 - j41.7 ohm at tt against 13.96 - j55.76 ohm, mostly from about 34 fF on each base and
+22 fF on each input pin, and the driver then saw 35 ohm. ``sparam`` gave 11.76 dB at slow_hot, 0.76
+dB over the row. The interstage secondary was cut from 2 x 16 pH to 2 x 11 pH and the primary raised
+from 2 x 42 pH to 2 x 50 pH, which shows the driver 80 ohm in parallel with its own capacitance and
+gives 15.29 dB at slow_hot on the extracted array (thirty seeds: 14.74 to 15.78 dB).
+
+Kit PCells built in parallel
+----------------------------
+
+Two ``make layout`` runs started at once in two clones stopped with "No such file or directory:
+'/tmp/ptap1_code_pre.py'". The kit's PCell library writes and removes that fixed file when it loads,
+so two processes that load it at the same time race. The layout is built once in ``make check``, and
+its PCells one after another, so only parallel builds by hand are affected.
