@@ -9,8 +9,16 @@ An input transformer feeds a class-AB cascode driver, whose interstage transform
 signal to four pseudo-differential class-AB cascode power cells. A fully symmetrical 8-way
 transformer combiner adds the four cell outputs in series, with twin secondaries wound in opposite
 directions and a floating dummy of the output line, so that every cell sees the same load of
-about 70 ohm differential. The cells share one bias line made by four reference devices, one beside
-each cell, and a current-mirror generator copies the host's 100 uA on IREF into it.
+about 70 ohm differential. The cells share one bias line made by sixteen reference devices, four
+beside each cell, and a current-mirror generator copies the host's 100 uA on IREF into it through an
+HV NMOS input mirror. Each side of a cell is sixteen separate single-emitter devices, because the
+kit gives every npn13G2 instance its own 10% area error and a cell's current error reaches its
+combiner port about 1.5 times over.
+
+The array of four cells with their bias line is drawn (layout/pa_array.tcl, doc/pa_array.png) and
+passes DRC and LVS in its own configuration. Each cell side's emitter and cascode-bypass returns are
+pins of the array, and circuit/array_returns puts the inductance and resistance of the drawn straps
+in them.
 
 ```
             +-------+   +--------+   +------------+   +-----------+   +----------+
@@ -30,35 +38,45 @@ each cell, and a current-mirror generator copies the host's 100 uA on IREF into 
 | VCC | supply | 1.425 to 1.575 V |
 | GND | supply | ground and substrate |
 | EN | in | VCC runs, 0 V powers down |
-| IREF | in | 100 uA sourced into the pin; about 0.73 V when running, shunted to GND in power-down |
+| IREF | in | 100 uA sourced into the pin; about 0.92 V when running at tt, shunted to GND in power-down |
 
 ## Results
 
-Figures from the schematic, before the array was drawn, from the `signoff run` of `.ci/run` on
-a clean clone of commit dd0250d (the run on 6583783 gave the same figures). The worst corner is
-the worst of tt, slow_cold, slow_hot, fast_hot and fast_cold.
+### Whole amplifier, schematic
 
-| Figure | Limit | tt | Worst corner |
-|---|---|---|---|
-| Output 1 dB compression point | at least 11 dBm | above 16.1 dBm | above 14.5 dBm (slow_hot) |
-| Small-signal gain | at least 11 dB | 24.8 dB | 14.8 dB (slow_hot) |
-| Compression at 11 dBm output | at most 1 dB | -1.48 dB | -0.76 dB (fast_cold) |
-| PAE at 11 dBm output | at least 10% (tt) | 11.5% | |
-| Quiescent supply power | at most 130 mW (tt) | 45.4 mW | |
-| Spread of the port resistances | at most 8% | 0.55% | 1.03% (slow_hot) |
-| The same, ten mismatch seeds | at most 8% (tt) | 6.11% (worst seed) | |
-| Supply current, powered down | at most 20 uA | 0.15 nA | 7.8 nA (fast_hot) |
-| Wake-up, to 3% of every collector current | at most 100 ns | 41.8 ns | 47.6 ns (slow_cold) |
-| Least mu, differential, 1 to 100 GHz | above 1 | 1.045 | 1.045 |
-| Least mu, common mode, 1 to 100 GHz | above 1 (project) | 1.008 | 1.007 (slow_hot) |
-| Input reflection, differential, 45 GHz | | -34.5 dB | -11.8 dB (fast_cold) |
-| Model against transistors at the 11 dBm drive | at most 1 dB | not built | |
+Figures from the `signoff run` of `.ci/run` on a clean clone of commit CICOMMIT, in which
+signoff/slokara.toml simulates the schematic of every block, the drawn array included (see below
+for why). The worst corner is the worst of tt, slow_cold, slow_hot, fast_hot and fast_cold, and the
+mismatch rows take the worst of thirty fixed seeds at each corner.
+
+CITABLE
 
 The cells are biased deep in class AB, so the gain rises by up to 2 dB before it compresses and
 the compression at 11 dBm is negative. At every corner the gain was still within 1 dB of its
 small-signal value at the highest drive of the bench, so the OP1dB figures are lower bounds (the
-bench prints op1db_lower_bound = 1). The lowest PAE at 11 dBm over the corners is 9.99% at
-slow_hot, where the specification sets no row.
+bench prints op1db_lower_bound = 1).
+
+### Whole amplifier on the extracted array
+
+On the extracted array the `large` bench needs more than twice the CPU of the schematic (103.5 min
+at tt against 47.5 min, from `signoff sim` by hand), which would take a whole run past the time CI
+allows, so CI simulates the schematic and these figures come from `signoff sim` runs by hand with
+pa_array extracted (capacitance only) and its strap returns in place, on commit 606900f except where
+a row says otherwise.
+
+| Figure | Limit | Extracted, worst corner |
+|---|---|---|
+| Small-signal gain | at least 11 dB | 15.29 dB (slow_hot); 24.29 dB at tt |
+| The same, thirty mismatch seeds | at least 11 dB | 14.67 dB (slow_hot) |
+| Spread of the port resistances, thirty seeds | at most 8% | 7.71% (slow_hot); 6.24% at tt |
+| Least mu, differential and common mode | above 1 | 1.0234 (fast_cold), 1.0074 (slow_hot) |
+| Decay of kicked internal modes | at least 40 dB (project) | 26.7 dB (fast_cold), missed |
+| OP1dB, compression and PAE at tt | 11 dBm, 1 dB, 10% | above 15.73 dBm, -1.24 dB, 10.46% (the drawing of commit f5827cb, before the bypass damping, with the interstage of 606900f) |
+| Port spread of the array alone | at most 8% | 0.71% (slow_cold), signoff/pa_array.toml |
+
+The kick at fast_cold leaves a difference mode of the cells at 71 GHz that decays with a time
+constant of 3.3 ns, where the schematic decays by 73.4 dB. It is listed in signoff/pending with the
+next step.
 
 ## Commands
 
