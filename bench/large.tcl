@@ -7,13 +7,14 @@ set large_ngspice {stdbuf -oL ngspice -b}
 # The reference drive sits 20 dB under the input that this corner's small-signal gain puts at
 # 11 dBm, not at a fixed -20 dBm, because at fast_cold the gain of 35 dB puts -20 dBm above the
 # 11 dBm point. Each drive runs 16 ns so that self-heating settles, and its last 7 ns are kept.
-# The three drives above the grid centre dissipate the most and run 20 ns, because at slow_hot
-# the top one still moved 0.065 dB between windows 5 ns apart at 16 ns.
+# The five drives from 1 dB under the grid centre up dissipate the most and run 20 ns, because
+# at 16 ns the top one still moved 0.065 dB between windows 5 ns apart at slow_hot, and the two
+# at and under the centre 0.056 dB at fast_hot.
 proc large_grid {gain_db} {
     set center [expr {11.0 - $gain_db}]
     lmap index {0 1 2 3 4 5 6 7} {
         set pin [expr {$index == 0 ? $center - 20.0 : $center + $index - 4.0}]
-        set stop [expr {$index > 4 ? 20e-9 : 16e-9}]
+        set stop [expr {$index > 2 ? 20e-9 : 16e-9}]
         dict create index $index pin_dbm $pin stop $stop start [expr {$stop - 7e-9}] \
             amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
     }

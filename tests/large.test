@@ -242,14 +242,14 @@ test large-script-extra "a stray record beside the grid fails" -body {
 } -result {1 {large: unexpected record large_8.raw, the grid is large_0.raw to large_7.raw}}
 
 # the bench on fake ngspice runs
-test large-grid "the grid lies 20 dB under and 3 dB either side of the 11 dBm input" -body {
+test large-grid "the grid lies 20 dB under and 3 dB either side of the 11 dBm input, the upper five drives for 20 ns" -body {
     # 24 dB of gain puts 11 dBm out at -13 dBm in, 0.100119 V a source
     set grid [large_grid 24.0]
     list [lmap drive $grid {format %.4f [dict get $drive pin_dbm]}] \
         [format %.6f [dict get [lindex $grid 4] amplitude]] \
         [lmap drive $grid {format %g [expr {[dict get $drive stop] * 1e9}]}] \
         [lmap drive $grid {format %g [expr {[dict get $drive start] * 1e9}]}]
-} -result {{-33.0000 -16.0000 -15.0000 -14.0000 -13.0000 -12.0000 -11.0000 -10.0000} 0.100119 {16 16 16 16 16 20 20 20} {9 9 9 9 9 13 13 13}}
+} -result {{-33.0000 -16.0000 -15.0000 -14.0000 -13.0000 -12.0000 -11.0000 -10.0000} 0.100119 {16 16 16 20 20 20 20 20} {9 9 9 13 13 13 13 13}}
 
 test large-grid-gain "more gain moves every drive down by as much" -body {
     lmap drive [large_grid 35.0] {format %.4f [dict get $drive pin_dbm]}
@@ -310,7 +310,7 @@ set large_ngspice [list [info nameofexecutable] $fake]
 set records [file join $scratch records]
 file mkdir $records
 foreach index {0 1 2 3 4 5 6 7} {
-    set stop [expr {$index > 4 ? 20e-9 : 16e-9}]
+    set stop [expr {$index > 2 ? 20e-9 : 16e-9}]
     raw_write [file join $records large_$index.raw] synthetic {Transient Analysis (linearized)} \
         {time vin vout i(icc) v(vcc)} [drive_columns [lindex $drives $index] [lindex $nominal $index] \
         [lindex $currents $index] -step 0.5e-12 -start [expr {$stop - 7e-9}] -stop $stop]
