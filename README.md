@@ -44,17 +44,42 @@ in them.
 
 ### Whole amplifier, schematic
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of commit CICOMMIT, in which
+Figures from the `signoff run` of `.ci/run` on a clean clone of commit 00c1052, in which
 signoff/slokara.toml simulates the schematic of every block, the drawn array included (see below
 for why). The worst corner is the worst of tt, slow_cold, slow_hot, fast_hot and fast_cold, and the
 mismatch rows take the worst of thirty fixed seeds at each corner.
 
-CITABLE
+| Figure | Limit | tt | Worst corner |
+|---|---|---|---|
+| Output 1 dB compression point | at least 11 dBm | above 15.34 dBm | above 13.81 dBm (slow_hot) |
+| Small-signal gain | at least 11 dB | 25.59 dB | 18.12 dB (slow_hot) |
+| The same, thirty mismatch seeds | at least 11 dB | | 17.70 dB (slow_hot) |
+| Compression at 11 dBm output | at most 1 dB | -0.38 dB | 0.004 dB (slow_cold) |
+| PAE at 11 dBm output | at least 10% (tt) | 10.96% | |
+| Quiescent supply power | at most 130 mW (tt) | 52.3 mW | |
+| Spread of the port resistances | at most 8% | 0.79% | 0.87% (slow_cold) |
+| The same, thirty mismatch seeds | at most 8% | | 7.71% (slow_hot, seed 27) |
+| Supply current, powered down | at most 20 uA | 0.15 nA | 12.1 nA (fast_hot) |
+| Wake-up, to 3% of every collector current | at most 100 ns | 34.7 ns | 37.0 ns (slow_hot) |
+| Least mu, differential, 1 to 100 GHz | above 1 | 1.026 | 1.024 (fast_cold) |
+| Least mu, common mode, 1 to 100 GHz | above 1 (project) | 1.008 | 1.007 (slow_hot) |
+| Decay of kicked internal modes in 10 ns | at least 40 dB (project) | 75.4 dB | 71.7 dB (slow_cold) |
+| Input reflection, differential, 45 GHz | | -41.9 dB | -11.3 dB (fast_cold) |
+| Model against transistors at the 11 dBm drive | at most 1 dB | not built | |
+
+In that run `large` refused one drive at fast_hot and one at fast_cold, because their output
+still moved 0.054 to 0.056 dB between the windows 5 ns apart (the limit is 0.05 dB), so the OP1dB
+and compression rows had no value at those two corners and the run ended in SIGNOFF FAIL. Since
+then the five highest drives of the grid run 20 ns, where the three highest did. LARGEFIX
 
 The cells are biased deep in class AB, so the gain rises by up to 2 dB before it compresses and
 the compression at 11 dBm is negative. At every corner the gain was still within 1 dB of its
 small-signal value at the highest drive of the bench, so the OP1dB figures are lower bounds (the
 bench prints op1db_lower_bound = 1).
+
+These schematic figures are optimistic, because the schematics of the drawn blocks no longer carry
+wire-load estimates (the kit's LVS refuses them) and the interstage is tuned to the extracted cells.
+The gain at slow_hot, for example, is 18.1 dB here and 15.3 dB on the extracted array.
 
 ### Whole amplifier on the extracted array
 
@@ -120,15 +145,10 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-The CI run on commit dd0250d took 31 min 32 s of wall time on 8 cores and 136 min of CPU, just over
-the 30 min aim. Nearly all of it was the `large` bench, which then ran eight transients of the whole
-amplifier at each corner on one core: 26.3 min at tt, 22.1 min at slow_cold, 27.6 min at slow_hot,
-31.3 min at fast_hot and 27.9 min at fast_cold. The drives near saturation take 4 to 6 min each,
-because the relative tolerance must stay at 1e-4 (doc/failures.rst). Each other bench takes 2 to
-4 s at tt (`sparam` 2 s, `quiescent` 3 s, `ports` 2 s, `powerdown` 4 s, `wakeup` 4 s, from one
-`signoff sim` each).
-
-Its drives now run in parallel. With two runs at a time on a shared machine,
-`signoff sim` of `large` took 16.1 min of wall time and 29.1 min of CPU at tt, against 28.2 min for
-the former one-session bench on the same machine, and 23.7 min of wall time and 47 min of CPU at
-fast_hot.
+The CI run on commit 00c1052 took 44 min 7 s of wall time on 8 cores and 321 min of CPU. Nearly all
+of it is the `large` bench, whose eight drives a corner run as parallel one-thread ngspice runs
+(about 47 min of CPU at tt on the schematic, more at fast_hot), and the `kick` bench (1.5 to 2.5 min
+a corner). The 30 min aim is missed, because each cell side is now sixteen devices and the amplifier
+holds 188 npn13G2. Each other bench takes seconds a corner, and the thirty-seed rows add about
+8 min of CPU. On the extracted array `large` took 103.5 min of CPU at tt, which is why CI simulates
+the array's schematic.
