@@ -149,6 +149,5 @@ The CI run on commit 00c1052 took 44 min 7 s of wall time on 8 cores and 321 min
 of it is the `large` bench, whose eight drives a corner run as parallel one-thread ngspice runs
 (about 47 min of CPU at tt on the schematic, more at fast_hot), and the `kick` bench (1.5 to 2.5 min
 a corner). The 30 min aim is missed, because each cell side is now sixteen devices and the amplifier
-holds 188 npn13G2. Each other bench takes seconds a corner, and the thirty-seed rows add about
-8 min of CPU. On the extracted array `large` took 103.5 min of CPU at tt, which is why CI simulates
+holds 188 npn13G2. Each other bench takes seconds a corner. On the extracted array `large` took 103.5 min of CPU at tt, which is why CI simulates
 the array's schematic.
