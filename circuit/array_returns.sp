@@ -11,7 +11,7 @@
 .param lemitter=4.6p
 .param remitter=0.056
 * bypass: a row's 31 um Metal5 plate both ways from its damping resistor (a third, high for a
-* plate), then 2.7 um at 10 um wide through the resistor to the port, 1.3 um of it metal. The n
+* plate), then 2.7 um through the 1 um wide resistor to the port, 1.3 um of it metal. The n
 * row's resistor is central (47 um both ways, 4.7 ph), and the p row's sits 15.75 um off centre
 * (31.25 and 62.75 um, each way weighted by the square of its share of the current, 5.9 ph). Both
 * rows return the common mode of one base node in parallel, so both take the mean.
