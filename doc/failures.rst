@@ -307,5 +307,5 @@ Drives near the grid centre still settling at fast_hot and fast_cold
 The CI run of commit 00c1052 refused the drive 1 dB under the grid centre and the centre drive at
 fast_hot, and the centre drive at fast_cold: after 16 ns their output still moved 0.054 to
 0.056 dB between the windows 5 ns apart, against 0.05 dB. The five drives from 1 dB under the centre up now run 20 ns. Run again by hand on commit f039a45,
-the three refused records pass (the centre drive gives 13.12 dBm at fast_hot and 11.33 dBm at
-fast_cold).
+the whole bench passes at both corners (OP1dB above 17.57 and 14.68 dBm, compression -1.40 and
+-0.21 dB).

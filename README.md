@@ -70,11 +70,11 @@ mismatch rows take the worst of thirty fixed seeds at each corner.
 In that run `large` refused two drives at fast_hot and one at fast_cold, because their output still
 moved 0.054 to 0.056 dB between the windows 5 ns apart (the limit is 0.05 dB), so the OP1dB and
 compression rows had no value at those two corners and the run ended in SIGNOFF FAIL. Since then the
-five highest drives of the grid run 20 ns, where the three highest did. With that change the three
-refused drives were run again by hand at fast_hot and fast_cold (`signoff sim` of commit f039a45)
-and their records pass the 0.05 dB and 1% test (13.12 dBm out at fast_hot and 11.33 dBm at fast_cold
-for the drive at the grid centre). The higher drives are unchanged from the CI run, where they
-passed. The whole `.ci/run` was not repeated after the change.
+five highest drives of the grid run 20 ns, where the three highest did. With that change the whole
+`large` bench was run again by hand at both corners (`signoff sim` of commit f039a45, schematic):
+OP1dB above 17.57 dBm and compression -1.40 dB at fast_hot, above 14.68 dBm and -0.21 dB at
+fast_cold, every record passing the 0.05 dB and 1% test. The whole `.ci/run` was not repeated after
+the change.
 
 The cells are biased deep in class AB, so the gain rises by up to 2 dB before it compresses and
 the compression at 11 dBm is negative. At every corner the gain was still within 1 dB of its
