@@ -25,7 +25,8 @@
 * tuning
 * The primaries carry no tuning of their own, so each port's own impedance stays a small inductive
 * one and a cell's current error moves its port resistance 1.1 to 1.5 times over, in amplitude
-* only. Primaries 2 and 3 see more capacitance through the windings than 1 and 4, so only the outer two get a small MIM.
+* only. Primaries 2 and 3 see more capacitance through the windings than 1 and 4, so only the
+* outer two get a small MIM.
 .param cpouter=2.9u
 .param csw=8.2u
 .param cbw=40u
