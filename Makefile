@@ -14,7 +14,7 @@ CROSSING_BENCHES := $(BLOCKS) sparam ports quiescent powerdown wakeup kick
 
 .PHONY: all blocks crossings test layout check pending clean
 
-all:
+all: layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || status=1; \
 	done; exit $${status:-0}

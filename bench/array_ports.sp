@@ -30,6 +30,7 @@ rlp outp 0 50
 rln outn 0 50
 
 .control
+set num_threads=1
 ac lin 1 45e9 45e9
 let vd1 = v(o1p) - v(o1n)
 let vd2 = v(o2p) - v(o2n)

@@ -24,6 +24,7 @@ rquiet quiet 0 1k
 * puts all runs on one 1 ps grid for the subtraction. The runs go 0.1 ns past the window, because
 * the last point of a run can be off by a nanovolt.
 .control
+set num_threads=1
 set filetype=ascii
 foreach kick quiet cell_output cell_input driver_output driver_input
   reset

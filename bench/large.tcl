@@ -22,7 +22,7 @@ proc large_grid {gain_db} {
 
 proc large_deck {title header netlist body} {
     join [list "* $title" ".include $header" ".include $netlist" ".include $::large_here/fixture.sp" \
-        ".include $::large_here/drive.sp" "ven enable 0 {vdd}" "" .control {*}$body .endc .end ""] \n
+        ".include $::large_here/drive.sp" "ven enable 0 {vdd}" "" .control "set num_threads=1" {*}$body .endc .end ""] \n
 }
 
 proc large_gain_deck {header netlist} {

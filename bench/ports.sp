@@ -4,6 +4,7 @@
 ven enable 0 {vdd}
 
 .control
+set num_threads=1
 ac lin 1 45e9 45e9
 let vd1 = v(xdut.o1p) - v(xdut.o1n)
 let vd2 = v(xdut.o2p) - v(xdut.o2n)

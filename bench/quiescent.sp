@@ -3,8 +3,12 @@
 .include drive.sp
 ven enable 0 {vdd}
 
-.tran 0.1n 60n
-.meas tran icc avg i(vcc) from=40n to=60n
-.meas tran vsupply avg v(vcc) from=40n to=60n
-.meas tran pdc_mw param='-icc*vsupply*1000'
+.control
+set num_threads=1
+tran 0.1n 60n
+meas tran icc avg i(vcc) from=40n to=60n
+meas tran vsupply avg v(vcc) from=40n to=60n
+let pdc_mw = -icc*vsupply*1000
+print pdc_mw
+.endc
 .end

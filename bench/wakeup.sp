@@ -4,6 +4,7 @@
 ven enable 0 pwl(0 0 20n 0 20.1n {vdd})
 
 .control
+set num_threads=1
 save v(en) v(vcc) l.xdut.xcombiner.lfeed1#branch l.xdut.xcombiner.lfeed2#branch l.xdut.xcombiner.lfeed3#branch l.xdut.xcombiner.lfeed4#branch
 tran 50p 400n 0 0.5n
 let ic1 = i(l.xdut.xcombiner.lfeed1)

@@ -163,6 +163,28 @@ kpa4n lp4n lsa4n {kps}
 kpb4n lp4n lsb4n {kps}
 kab4n lsa4n lsb4n {kab}
 
+* isolation between neighbouring primaries
+* The series secondary does not load a pattern of cell voltages that sums to zero, so those
+* modes ring on the primaries alone (72.6 GHz, Q near 740, cells 1 and 4 against each other on
+* the extracted array at fast_cold). 1 kohm between like ends of neighbours damps them to Q
+* under 60 and carries only the cells' difference current at 45 GHz. Each 100 um link's
+* wiring is lumped half at each end.
+.param cisolation=2f
+xiso12p P1P P2P GND rppd w=1u l=3.6u
+xiso23p P2P P3P GND rppd w=1u l=3.6u
+xiso34p P3P P4P GND rppd w=1u l=3.6u
+xiso12n P1N P2N GND rppd w=1u l=3.6u
+xiso23n P2N P3N GND rppd w=1u l=3.6u
+xiso34n P3N P4N GND rppd w=1u l=3.6u
+xwi1p P1P GND cparasitic c={cisolation}
+xwi1n P1N GND cparasitic c={cisolation}
+xwi2p P2P GND cparasitic c={2*cisolation}
+xwi2n P2N GND cparasitic c={2*cisolation}
+xwi3p P3P GND cparasitic c={2*cisolation}
+xwi3n P3N GND cparasitic c={2*cisolation}
+xwi4p P4P GND cparasitic c={cisolation}
+xwi4n P4N GND cparasitic c={cisolation}
+
 * primary to secondary
 xc1pa end1p sp cparasitic c={cend}
 xc1pb end1p b21 cparasitic c={cend}
