@@ -309,3 +309,48 @@ fast_hot, and the centre drive at fast_cold: after 16 ns their output still move
 0.056 dB between the windows 5 ns apart, against 0.05 dB. The five drives from 1 dB under the centre up now run 20 ns. Run again by hand on commit f039a45,
 the whole bench passes at both corners (OP1dB above 17.57 and 14.68 dBm, compression -1.40 and
 -0.21 dB).
+
+Difference modes of the primaries on the extracted array
+--------------------------------------------------------
+
+On the extracted array ``kick`` at fast_cold decayed by only 26.7 dB (commit 606900f), against the
+project's 40 dB. An AC scan of the same extracted netlist with a current into cell 1's output
+found the ringing at 72.6 GHz with Q near 740: cells 1 and 4 swing against each other and cells 2
+and 3 against each other at a fifth of that, so the four primary voltages sum to zero and the series
+secondary carries no current. Two more such patterns stood at 85.3 GHz (Q near 115) and 94.8 GHz
+(Q near 50).
+
+Scans of the scratch netlist with resistors between the cells' outputs gave these figures for the
+72.6 GHz mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors
+     - Q at 72.6 GHz
+   * - none
+     - 741
+   * - 2 kohm from cell 1 to cell 4, each side
+     - 43
+   * - 2 kohm between neighbours, each side
+     - 104
+   * - 1 kohm between neighbours, each side
+     - 58
+
+The resistor between the outer cells leaves a pattern symmetric about the centre undamped, so the
+combiner now carries 1 kohm of rppd between like ends of neighbouring primaries, which brings every
+mode of the scan under Q 30 apart from the 72.6 GHz one. In the wanted mode the cells' voltages
+differ by about 3%, and the gain at 45 GHz moved by 0.0001 dB. With it ``kick`` at fast_cold on
+the extracted array decays by 69.2 dB (commit 854509c).
+
+Two threads in every ngspice run
+--------------------------------
+
+The block decks set ``num_threads=1``, but the amplifier benches ran with ngspice's default of two
+OpenMP threads. The second thread doubled the CPU time and shortened a run by about a tenth. A 1.5 ns
+transient of the extracted amplifier at tt took 59 s of wall time and 117 s of CPU with two
+threads, and 67 s of wall time and CPU with one, while the schematic took 47 s with one. The
+figure of 103.5 CPU-min for ``large`` on the extracted array was measured with two threads in each
+of six drives at once. Every bench now sets one thread. ``quiescent`` and ``powerdown`` took their measurements in
+the netlist, and a batch run that has a control section then runs the analysis a second time, in
+which the parameter measures fail, so both benches now measure in their control sections.
