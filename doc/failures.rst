@@ -347,10 +347,11 @@ Two threads in every ngspice run
 --------------------------------
 
 The block decks set ``num_threads=1``, but the amplifier benches ran with ngspice's default of two
-OpenMP threads. The second thread doubled the CPU time and shortened a run by about a tenth. A 1.5 ns
-transient of the extracted amplifier at tt took 59 s of wall time and 117 s of CPU with two
-threads, and 67 s of wall time and CPU with one, while the schematic took 47 s with one. The
-figure of 103.5 CPU-min for ``large`` on the extracted array was measured with two threads in each
-of six drives at once. Every bench now sets one thread. ``quiescent`` and ``powerdown`` took their measurements in
-the netlist, and a batch run that has a control section then runs the analysis a second time, in
-which the parameter measures fail, so both benches now measure in their control sections.
+OpenMP threads. The second thread doubled the CPU time and shortened a run by about a tenth. A 1.5
+ns transient of the extracted amplifier at tt took 59 s of wall time and 117 s of CPU with two
+threads, and 67 s of wall time and CPU with one, while the schematic took 47 s with one. The figure
+of 103.5 CPU-min for ``large`` on the extracted array was measured with two threads in each of six
+drives at once. Every bench now sets one thread. ``quiescent`` and ``powerdown`` took their
+measurements in the netlist, and a batch run that has a control section then runs the analysis a
+second time, in which the parameter measures fail, so both benches now measure in their control
+sections.
