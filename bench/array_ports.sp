@@ -3,6 +3,7 @@
 .include ../circuit/interstage.sp
 .include ../circuit/combiner.sp
 .include ../circuit/array_returns.sp
+.include ../circuit/array_feeds.sp
 
 * driver output a side, from block_cell at tt (cout_ff = 19.85, rout_ohm = -26086, both
 * differential), with the driver's own 4 fF output wire load
@@ -21,11 +22,13 @@ rdn drive_n vcc {rdrive}
 cdp drive_p vcc {cdrive}
 cdn drive_n vcc {cdrive}
 
-xinterstage drive_p drive_n in1p in1n in2p in2n in3p in3n in4p in4n vcc 0 interstage
+xinterstage drive_p drive_n sec1p sec1n sec2p sec2n sec3p sec3n sec4p sec4n vcc 0 interstage
 xarray in1p in1n in2p in2n in3p in3n in4p in4n o1p o1n o2p o2n o3p o3n o4p o4n ibc ena enb vcc
 + e1p e1n b1p b1n e2p e2n b2p b2n e3p e3n b3p b3n e4p e4n b4p b4n 0 pa_array
+xfeeds sec1p sec1n sec2p sec2n sec3p sec3n sec4p sec4n in1p in1n in2p in2n in3p in3n in4p in4n
++ o1p o1n o2p o2n o3p o3n o4p o4n pr1p pr1n pr2p pr2n pr3p pr3n pr4p pr4n array_feeds
 xreturns e1p e1n b1p b1n e2p e2n b2p b2n e3p e3n b3p b3n e4p e4n b4p b4n 0 array_returns
-xcombiner o1p o1n o2p o2n o3p o3n o4p o4n outp outn vcc 0 combiner
+xcombiner pr1p pr1n pr2p pr2n pr3p pr3n pr4p pr4n outp outn vcc 0 combiner
 rlp outp 0 50
 rln outn 0 50
 

@@ -144,7 +144,8 @@ proc ce_device {x y sb base coll} {
     set sc [expr {-$sb}]
     rect m1 [expr {$x - 0.3}] [expr {$y + $sb * 1.02}] [expr {$x + 0.3}] [far $base $y]
     set mid [middle $base]
-    stack [expr {$x - 0.2}] [expr {$mid - 0.2}] [expr {$x + 0.2}] [expr {$mid + 0.2}] m1 m5
+    # two to four cuts a level, because one cut is 9 ohm and a side has sixteen bases
+    stack [expr {$x - 0.51}] [expr {$mid - 0.41}] [expr {$x + 0.51}] [expr {$mid + 0.41}] m1 m5
     rect m1 [expr {$x - 0.6}] [expr {$y + $sc * 1.01}] [expr {$x + 0.6}] [far $coll $y]
     stack [expr {$x - 0.45}] [expr {[lindex $coll 0] + 0.1}] [expr {$x + 0.45}] [expr {[lindex $coll 1] - 0.1}] m1 m2
 
@@ -323,9 +324,15 @@ foreach side {p n} {
     rect m5 [expr {$cx - 1.5}] [expr {$dc1 - 16.9}] [expr {$cx + 1.5}] [expr {$dc1 - 13.0}]
     stack [expr {$cx - 0.95}] [expr {$dc1 - 16.7}] [expr {$cx + 0.95}] [expr {$dc1 - 14.8}] m5 m7
     rect m7 [expr {$cx - 1.5}] 0.0 [expr {$cx + 1.5}] [expr {$dc1 - 14.8}]
+
+    # The base feed runs on TopMetal1 over the spine and drops into each base track through two
+    # TopVia1 cuts, so the thin Metal5 spine carries no RF current.
     set x [mirror $side $spine_x]
-    rect m6 [expr {$x - 1.0}] [expr {$dc2 + 12.0}] [expr {$x + 1.0}] 69.4
-    stack [expr {$x - 0.35}] 68.25 [expr {$x + 0.35}] 68.95 m5 m6
+    set drops [lmap channel {1 2} {middle [dict get $base_track($channel) $side]}]
+    rect m6 [expr {$x - 1.2}] [expr {$dc2 + 12.0}] [expr {$x + 1.2}] [expr {max(69.4, [tcl::mathfunc::max {*}$drops] + 0.8)}]
+    foreach y [list 68.6 {*}$drops] {
+        stack [expr {$x - 0.75}] [expr {$y - 0.35}] [expr {$x + 0.75}] [expr {$y + 0.35}] m5 m6
+    }
 }
 
 # bias-line bypass
