@@ -355,3 +355,29 @@ drives at once. Every bench now sets one thread. ``quiescent`` and ``powerdown``
 measurements in the netlist, and a batch run that has a control section then runs the analysis a
 second time, in which the parameter measures fail, so both benches now measure in their control
 sections.
+Base feed and output lines outside the extraction
+-------------------------------------------------
+
+The extraction of pa_array holds capacitance only, so two parts of the drawn signal path were in
+no bench. Each cell side's base feed ran from its DC blocks through one TopVia1 cut, a 1 um Metal5
+spine and two 1 um Metal5 tracks, and each base dropped to its track through one cut a via level
+(9 ohm a cut in the kit's extraction rules). By hand that is about 6 ohm a side in series with the
+bases. Each output line runs 72.65 um (p side) and 67 um (n side) of 2 um TopMetal2 from the
+cascode row to its pin, about 33 pH a side. A scratch run of the extracted array at slow_hot with
+2.74 ohm and 13 pH in series with every side's bases gave 1.32 dB less gain.
+
+The base feed now runs on TopMetal1 over the spine and drops into each track through two TopVia1
+cuts, and every base has two to four cuts a level, which brings the feed to about 2.0 ohm and
+9 pH a side. circuit/array_feeds puts that ahead of every cell input, where it is in the same
+series path at 45 GHz, and the output lines between the array and the combiner. With both,
+``sparam`` on the extracted array gives 13.94 dB at slow_hot (15.20 dB before, of which 0.26 dB
+went to the capacitance of the new feed) and the cells see 62.7 + j44.2 ohm at tt in ``ports``
+(62.6 + j26.6 ohm without the lines). The combiner was left as it is, because smaller primaries
+lower the real part with the reactance: 2 x 40 pH gave 49.3 ohm at tt and 0.8 dB less gain.
+
+Magic's resistance extraction (``parasitics = "rc"``) can't stand in for these estimates. It puts
+every base of a side at one point, the end of the side's ballast resistor, and so places the
+ballast's single-cut via stack (44 ohm) in series with all sixteen bases. On the drawing before
+this change ``sparam`` then gave 6.9 dB at slow_hot against 15.2 dB, and shorting the base nets'
+resistors in a scratch copy of that netlist gave back 7.4 dB of the 8.3 dB. The new drawing still
+shows 42 ohm there.
