@@ -197,3 +197,59 @@ so, and the run named beside it covers it.
      - medium
      - A row of the project's own on the model's wake-up time, with the model.
      - Listed in signoff/pending with the model and the decoupling fault.
+
+Review of the revision
+----------------------
+
+The revision of this round (the HV NMOS input mirror, sixteen devices a cell side, primaries
+without tuning, strap returns, the cascode bypass damping, the isolation resistors, the interstage
+retune and the drawn array) was reviewed apart from its design. The review had the specification,
+the plan and the revision's circuits, layout script and benches, but none of the design notes, and
+worked its cases by hand and in fifteen one-thread ngspice runs of the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``large`` on the extracted array needs about 61 s of CPU a simulated ns at its top drive and
+       148 ns a corner, so the five corners take 65 to 94 min of the 8 cores, and a drive sharing
+       its core with the other corners' drives would pass the bench's 90 min.
+     - high
+     - Every bench now runs ngspice on one thread (the default second thread doubled the CPU and
+       saved a tenth of the wall time). Timed at tt with five drives at once, ``large`` took
+       77 min of CPU (the top drive 18.4 min), so CI takes about an hour and misses the 30 min
+       aim. Relaxing the drives' tolerance was not taken, because it moves the output by 0.03 to
+       0.2 dB.
+     - The run times in the README.
+   * - U2
+     - Each cell side's output line (2 um TopMetal2, 72.65 um on the p side, 67 um on the n side,
+       about 33 pH) is in no bench, so the cells see 62.6 + j26.6 ohm at tt in the benches and
+       about 63.8 + j45.2 ohm on the drawing, and the gain at tt moves by 1.1 dB.
+     - medium
+     - circuit/array_feeds puts the lines (32.7 and 30.2 pH at Q 15) between the array and the
+       combiner in every bench. The combiner is kept, because smaller primaries lower the real
+       part of the load with its reactance.
+     - ``ports`` (62.7 + j44.2 ohm at tt) and every row of the amplifier.
+   * - U3
+     - The base feed of each cell side (one TopVia1 cut, a 1 um Metal5 spine and tracks, one via
+       cut a level at each base) is in no bench. 2.74 ohm and 13 pH in series with the bases cost
+       1.32 dB of gain at slow_hot.
+     - medium
+     - The feed runs on TopMetal1 over the spine with two TopVia1 cuts into each track, and each
+       base has two to four cuts a level, about 2.0 ohm and 9 pH a side, which
+       circuit/array_feeds puts ahead of every cell input.
+     - Rows gain and gain_mismatch at slow_hot (13.94 dB on the extracted array, commit 64ec984).
+
+Worked in the review and held: mu at fast_cold with the output lines (1.0298) and with all the
+wiring (1.0320; 1.0379 at slow_hot), the fast-devices, slow-passives crossing (31.55 dB, mu
+1.0242), the driver's cascode base with the cells' straps and no damping (real part positive from
+0.5 to 150 GHz), the bias headroom at slow_cold (0.31 V across the NMOS sink, 0.547 V across the
+PMOS outputs), the emitter strap estimate (4.6 pH, 0.056 ohm), the 15.9 ohm bypass damping
+resistor, the isolation resistors (Q near 40 for a cell against a quiet neighbour) and the wake-up
+at slow_cold (35 to 45 ns by hand). The 40 shorted dummies cost 5% of the CPU of ``large``.
