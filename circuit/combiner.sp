@@ -2,7 +2,9 @@
 
 * windings, per half section
 * lph and lsh come from the coupled-inductor model, not from a field solver
-.param lph=50p
+* The array's output lines add 30 to 33 ph ahead of each primary half. 50 ph with them took the
+* port spread over thirty seeds at slow_hot to 8.6%, and 42 ph took PAE at tt to 10.5%.
+.param lph=45p
 .param lsh=14p
 .param kps=0.75
 * The twins lie 2 um apart under one slab and couple as tightly as slab to twin. Note that the
