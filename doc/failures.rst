@@ -381,3 +381,53 @@ ballast's single-cut via stack (44 ohm) in series with all sixteen bases. On the
 this change ``sparam`` then gave 6.9 dB at slow_hot against 15.2 dB, and shorting the base nets'
 resistors in a scratch copy of that netlist gave back 7.4 dB of the 8.3 dB. The new drawing still
 shows 42 ohm there.
+
+Port spread with the output lines
+---------------------------------
+
+With the drawn output lines in the benches, ``ports`` over thirty seeds at slow_hot on the
+extracted array gave 8.60% (seed 15), against 7.44% before, and the lines alone gave 8.51%. They
+add about 9 ohm of reactance a side ahead of every primary, so each port's own impedance is more
+inductive and phase errors of the cell currents turn into resistance (design review, T2). Each
+attempt below was run over the same thirty seeds at slow_hot, and ``large`` at tt where it says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Combiner
+     - Worst port spread
+     - Gain at slow_hot
+     - PAE at tt
+   * - primaries 2 x 50 pH
+     - 8.60%
+     - 13.94 dB
+     - 11.14%
+   * - 2 x 47 pH
+     - 7.75%
+     - 13.83 dB
+     -
+   * - 2 x 45 pH
+     - 7.22%
+     - 13.73 dB
+     - 10.77%
+   * - 2 x 42 pH
+     - 6.48%
+     - 13.57 dB
+     - 10.51%
+   * - 2 x 40 pH
+     - 6.01%
+     - 13.44 dB
+     -
+   * - 50 pH, 3 um MIMs on primaries 2 and 3, 4.1 um on 1 and 4
+     - 8.48%
+     - 12.93 dB
+     -
+   * - 50 pH, 3.5 um MIMs on primaries 1 and 4
+     - 13.65%
+     - 13.73 dB
+     -
+
+Smaller primaries lower the real part of the load along with its reactance (64.1 ohm at slow_hot
+with 50 pH, 53.7 ohm with 42 pH), which costs PAE. The primaries are now 2 x 45 pH, which leaves
+about the same margin to both rows: 7.22% worst at slow_hot and 7.15% worst over tt, slow_cold,
+fast_hot and fast_cold against 8%, and 10.77% of PAE at tt against 10%.
