@@ -4,7 +4,7 @@ Corner crossings
 The five corners of CI pair slow devices with the low supply and fast devices with the high one,
 and move resistors, capacitors and transistors together. The ranges of the specification allow
 four other pairings, which are run once outside CI before the corners count as closed. Each one
-runs the block decks and the short benches of the whole amplifier, on the schematic.
+runs the block decks and the short benches of the whole amplifier, with the array extracted.
 
 .. list-table::
    :header-rows: 1
@@ -49,12 +49,13 @@ Running them
 ------------
 
 ``make crossings`` runs one ``signoff sim`` for each bench at each crossing, one after another on
-one core, and writes what each prints to ``build/crossings/CROSSING.BENCH.log``. The benches are
-the five block decks (``block_input_match``, ``block_interstage``, ``block_combiner``,
+one core, and writes what each prints to ``build/crossings/CROSSING.BENCH.log``. The variable
+CROSSINGS selects corners (``make crossings CROSSINGS=tt`` runs the same benches at tt). The benches
+are the five block decks (``block_input_match``, ``block_interstage``, ``block_combiner``,
 ``block_cell``, ``block_bias``) and ``sparam``, ``ports``, ``quiescent``, ``powerdown``,
-``wakeup`` and ``kick``. The ``large`` bench is left out because it takes 20 to 30 min of CPU a
-corner. The target passes ``--samples 0``, so the mismatch rows of ``sparam`` and ``ports`` are
-not run. It exits non-zero when any row misses.
+``wakeup`` and ``kick``. The ``large`` bench is left out because it takes more than an hour of
+CPU a corner. The target passes ``--samples 0``, so the mismatch rows of ``sparam`` and ``ports``
+are not run. It exits non-zero when any row misses.
 
 The crossings are defined in ``bench/crossings.toml``, which includes ``signoff/slokara.toml`` and
 adds the four corners. It lies outside ``signoff/``, so ``make check`` and CI, which run
@@ -62,16 +63,17 @@ adds the four corners. It lies outside ``signoff/``, so ``make check`` and CI, w
 it. It is meant for ``signoff sim`` alone, because a ``signoff run`` of it would run every row,
 ``large`` and the mismatch seeds included, at nine corners.
 
-The run below took 1830 s of one core. The ``kick`` bench took 97 to 121 s at three crossings and
-462 s at fast_devices_slow_passives, where the cells oscillate, and ``block_cell`` took 213 to
-301 s.
+Each crossing took 8.5 to 11 min on one core with five at once, except fast_hot_low_supply, whose
+``kick`` shared the cores with a CI run and took it to 49 min.
 
 Results
 -------
 
-The figures are from the schematic (no layout is drawn yet), taken from ``make crossings`` on
-commit 2e51be1. The tt column comes from single ``signoff sim`` runs of the same benches on the same
-circuits. The rows are those of the specification and, where marked, the project's own.
+The figures are from ``make crossings`` on commit 320e9fb, one clone a crossing, with pa_array
+extracted (capacitance only) and the strap returns, base feeds and output lines of
+circuit/array_returns and circuit/array_feeds beside it. The tt column is ``make crossings
+CROSSINGS=tt`` on the same commit. The rows are those of the specification and, where marked, the
+project's own.
 
 .. list-table::
    :header-rows: 1
@@ -85,18 +87,18 @@ circuits. The rows are those of the specification and, where marked, the project
      - fast_devices_slow_passives
    * - gain (``sparam.gain_db``)
      - at least 11 dB
-     - 24.21
-     - 23.13
-     - 24.87
-     - 16.50
-     - 32.10
+     - 22.21
+     - 21.47
+     - 22.93
+     - 15.30
+     - 29.25
    * - stability (``sparam.mu_min``)
      - at least 1
-     - 1.0446
-     - 1.0446
-     - 1.0446
-     - 1.0446
-     - 1.0446
+     - 1.0303
+     - 1.0305
+     - 1.0300
+     - 1.0412
+     - 1.0251
    * - stability_common_mode (``sparam.mu_cm_min``, project)
      - at least 1
      - 1.0082
@@ -106,18 +108,18 @@ circuits. The rows are those of the specification and, where marked, the project
      - 1.0076
    * - port_balance (``ports.re_spread_pct``)
      - at most 8%
-     - 0.554
-     - 0.995
-     - 0.261
-     - 0.296
-     - 0.885
+     - 0.588
+     - 0.462
+     - 1.060
+     - 1.026
+     - 0.385
    * - quiescent_power (``quiescent.pdc_mw``, a row at tt alone)
      - at most 130 mW
-     - 52.30
+     - 52.28
      - 54.50
-     - 50.06
-     - 48.51
-     - 55.25
+     - 50.03
+     - 48.50
+     - 55.24
    * - powerdown_current (``powerdown.ipd_ua``)
      - at most 20 uA
      - 0.00015
@@ -127,35 +129,28 @@ circuits. The rows are those of the specification and, where marked, the project
      - 0.000097
    * - wakeup (``wakeup.twake_ns``)
      - at most 100 ns
-     - 34.49
-     - 36.59
-     - 33.52
-     - 34.62
-     - 35.32
+     - 34.72
+     - 36.84
+     - 33.96
+     - 34.95
+     - 35.63
    * - kick_decay (``kick.decay_db``, project)
      - at least 40 dB
-     - 60.4
-     - 75.0
-     - 61.1
-     - 61.2
-     - -107.4, missed
+     - 70.3
+     - 70.5
+     - 69.9
+     - 71.1
+     - 69.2
    * - input reflection (``sparam.s11_db``, no row)
-     -
+     - 
      - -36.5
-     - -16.7
+     - -16.8
      - -13.3
-     - -15.2
-     - -13.3
+     - -15.3
+     - -13.2
 
-Every row is met at three crossings. At fast_devices_slow_passives the ``kick_decay`` row misses,
-because the common mode of every cell's collectors oscillates near 100 GHz. The quiet run of the
-bench starts it from numerical noise (148 uV of collector common mode by 11 ns), and after a kick it grows
-to about 0.8 V peak within 2 ns and stays there. The least decay is that of ``o4_cm`` after the
-kick into cell 1's output. The same oscillation makes the row miss at fast_cold (-93.6 dB), one of
-the five CI corners. The ports do not see it, because the mode stays inside the cells, so
-``mu_cm_min`` holds above 1 at every corner run here, fast_cold included. The ``kick`` figures near 60 dB belong to voltages
-that a kick moves by only a little more than 0.1 uV and that then decay into the 0.1 nV floor of
-the bench, so they are lower bounds.
+Every row is met at every crossing. The gain is lowest with slow devices and fast passives,
+15.30 dB, against 13.73 dB at slow_hot, the worst of the CI corners.
 
 The block decks have no rows of their own. Their main figures follow, against tt.
 
@@ -187,70 +182,70 @@ The block decks have no rows of their own. Their main figures follow, against tt
      - 1.43
      - 1.44
    * - interstage, impedance at the driver (ohm)
-     - 72.0 - j1.5
-     - 70.9 - j8.1
-     - 71.9 + j5.3
-     - 71.9 + j5.3
-     - 70.9 - j8.1
+     - 77.8 - j6.7
+     - 75.6 - j14.1
+     - 78.5 + j1.1
+     - 78.5 + j1.1
+     - 75.6 - j14.1
    * - interstage, loss (dB)
-     - 1.19
-     - 1.20
-     - 1.19
-     - 1.19
-     - 1.20
+     - 1.13
+     - 1.13
+     - 1.13
+     - 1.13
+     - 1.13
    * - combiner, port resistances (ohm)
-     - 69.5 to 70.6
-     - 64.1 to 65.4
-     - 74.8 to 75.7
-     - 74.8 to 75.7
-     - 64.1 to 65.4
+     - 65.7 to 67.2
+     - 57.3 to 58.9
+     - 74.3 to 75.6
+     - 74.3 to 75.6
+     - 57.3 to 58.9
    * - combiner, efficiency (%)
-     - 85.6
-     - 85.9
-     - 84.9
-     - 84.9
-     - 85.9
+     - 84.2
+     - 82.6
+     - 85.1
+     - 85.1
+     - 82.6
    * - cell, quiescent current (mA)
+     - 5.92
+     - 5.91
      - 5.94
-     - 5.93
-     - 5.96
-     - 5.87
-     - 5.95
+     - 5.85
+     - 5.92
    * - cell, gain into its tuned load (dB)
-     - 14.02
-     - 14.81
-     - 13.70
-     - 10.45
-     - 18.18
-   * - cell, OP1dB alone (dBm)
-     - 13.03
-     - 12.56
-     - 13.34
-     - 11.25
      - 13.85
+     - 14.36
+     - 13.68
+     - 10.32
+     - 17.97
+   * - cell, OP1dB alone (dBm)
+     - 11.16
+     - 10.46
+     - 11.70
+     - 8.97
+     - 12.02
    * - cell, least mu with its tank (GHz)
-     - 1.013 (63)
-     - 1.011 (58)
-     - 1.008 (69)
-     - 1.072 (64)
-     - 0.964 (62), below 1
+     - 0.995 (64)
+     - 0.997 (61)
+     - 0.991 (68)
+     - 1.036 (65)
+     - 0.959 (63)
    * - cell, least common-mode mu with its tank
-     - 1.031
-     - 1.033
-     - 1.023
-     - 1.090
-     - 0.981, below 1
+     - 0.729
+     - 0.745
+     - 0.716
+     - 0.877
+     - 0.575
    * - cell, output resistance at 45 GHz (ohm)
-     - -56759
-     - 34122
-     - -17965
-     - 5623
-     - -6913
+     - -8277
+     - -14177
+     - -6659
+     - 42781
+     - -4735
    * - bias, cell line current IBC (uA)
      - 3004
      - 2989
      - 3018
-     - 2953
+     - 2952
      - 3030
    * - bias, driver current IBD (uA)
      - 1502
@@ -265,15 +260,17 @@ The block decks have no rows of their own. Their main figures follow, against tt
      - 0.360
      - 0.579
    * - bias, wake-up of the bias line (ns)
-     - 29.5
+     - 29.4
      - 30.9
-     - 28.1
+     - 28.2
      - 29.7
-     - 29.3
+     - 29.1
 
 Every block keeps working at every crossing. The passive blocks depend only on the resistor and
-capacitor corner and the temperature, so pairs of crossings give the same figures. At
-fast_devices_slow_passives the cell with its tuned tank is only conditionally stable (least mu
-0.964 at 62 GHz, common-mode mu 0.981), while tt and the other three crossings keep it above 1. slow_devices_fast_passives is the weakest crossing for
-gain, with 16.5 dB for the amplifier and 10.45 dB and 11.25 dBm for the cell alone. The output
+capacitor corner and the temperature, so pairs of crossings give the same figures. The block deck
+of the cell loads it with an ideal 200 pH tank and grounds its emitter and bypass returns directly,
+which the array does not, and there the cell is only conditionally stable at every corner but
+slow_devices_fast_passives (least mu 0.959 to 0.997, common-mode mu 0.575 to 0.877). In the
+amplifier the same cells hold mu and mu_cm above 1 and decay by 69 dB or more after a kick. The
+cell alone gives 8.97 dBm at its 1 dB point with slow devices and fast passives, but the output
 power of the whole amplifier at the crossings is not known, because ``large`` was not run.
