@@ -42,6 +42,16 @@ in them.
 
 ## Results
 
+### Whole amplifier, extracted array (CI)
+
+From `.ci/run` on a clean clone of commit 0a8a5ca (64 min 55 s wall, 500 min CPU), with pa_array
+extracted and circuit/array_returns and circuit/array_feeds beside it: worst over the five corners
+gain 13.73 dB and 13.14 dB over thirty seeds (slow_hot), OP1dB above 14.08 dBm (15.57 dBm at tt),
+compression -0.41 dB worst, PAE 10.77% at tt, quiescent power 52.3 mW, port spread 1.07% and
+7.22% over thirty seeds, power-down 12.1 nA, wake-up 36.99 ns, mu 1.0273, mu_cm 1.0074, kick decay
+69.3 dB. signoff/slokara.toml ends SIGNOFF OPEN with model_agreement alone open. The tables below
+are older runs on the schematic and the earlier drawing.
+
 ### Whole amplifier, schematic
 
 Figures from the `signoff run` of `.ci/run` on a clean clone of commit 00c1052, in which
