@@ -48,15 +48,21 @@ proc large_record {plot} {
         error [format "%s refused: supply current moved %.2f%% between windows 5 ns apart (limit 1%%)" $label $moved]
     }
 
-    # powers
-    set available [expr {[dict get $late vin] ** 2 / (8.0 * 100.0)}]
-    set output [expr {[dict get $late vout] ** 2 / (2.0 * 100.0)}]
-    set supply [expr {[dict get $late vcc] * [dict get $late icc]}]
+    large_powers $label $late
+}
+
+# powers of a window: vin is the source's differential EMF and vout the voltage across the
+# 100 ohm load
+proc large_powers {label window} {
+    set available [expr {[dict get $window vin] ** 2 / (8.0 * 100.0)}]
+    set output [expr {[dict get $window vout] ** 2 / (2.0 * 100.0)}]
+    set supply [expr {[dict get $window vcc] * [dict get $window icc]}]
     dict create name $label \
         pin_dbm [expr {10.0 * log10($available / 1e-3)}] \
         pout_dbm [expr {10.0 * log10($output / 1e-3)}] \
         gain_db [expr {10.0 * log10($output / $available)}] \
-        pae_pct [expr {100.0 * ($output - $available) / $supply}]
+        pae_pct [expr {100.0 * ($output - $available) / $supply}] \
+        icc_a [dict get $window icc] vcc_v [dict get $window vcc]
 }
 
 proc large_between {record next key fraction} {
