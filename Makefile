@@ -1,6 +1,6 @@
 CONFIG := signoff/slokara.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam large quiescent ports powerdown wakeup kick
+BENCHES := sparam large quiescent ports powerdown wakeup kick model model_wakeup
 BLOCKS := block_input_match block_interstage block_combiner block_cell block_bias
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
@@ -12,7 +12,11 @@ CROSSING_CONFIG := bench/crossings.toml
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
 CROSSING_BENCHES := $(BLOCKS) sparam ports quiescent powerdown wakeup kick
 
-.PHONY: all blocks crossings test layout check pending clean
+# sweeps of the model and of the transistors, outside CI
+SWEEP_CORNERS := tt slow_cold slow_hot
+SATURATION_CORNERS := tt slow_hot
+
+.PHONY: all blocks crossings model-sweeps saturation test layout check pending clean
 
 all: layout
 	@for bench in $(BENCHES); do \
@@ -30,6 +34,26 @@ crossings: layout
 	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 > $$log 2>&1 || status=1; \
 	    cat $$log; \
 	  done; \
+	done; exit $${status:-0}
+
+model-sweeps: layout
+	@mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+	  log=build/sweeps/model_$$corner.log; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/sweeps/run > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	  tclsh bench/model_sweeps.tcl $$(dirname $$(find build/sweeps/run -path "*/model/$$corner/command.log")) build/sweeps \
+	    > build/sweeps/model_sweep_$$corner.log 2>&1 || status=1; \
+	  cat build/sweeps/model_sweep_$$corner.log; \
+	done; exit $${status:-0}
+
+saturation: layout
+	@mkdir -p build/sweeps
+	@for corner in $(SATURATION_CORNERS); do \
+	  log=build/sweeps/saturation_$$corner.log; \
+	  signoff sim bench/sweeps.toml saturation --corner $$corner --samples 0 --out build/sweeps/run > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	  cp $$(find build/sweeps/run -path "*/saturation/$$corner/saturation.csv") build/sweeps/saturation_$$corner.csv || status=1; \
 	done; exit $${status:-0}
 
 test:

@@ -15,7 +15,7 @@ source [file join $model_here large.tcl]
 source [file join $model_root meas wakeup.tcl]
 source [file join $model_root model fit.tcl]
 
-# --- transistors -----------------------------------------------------------------------------
+# transistors
 
 # the band the model serves, and the one-sided margin of the fit around it
 set model_band {40e9 50e9}
@@ -33,14 +33,15 @@ proc model_ac_deck {header netlist} {
     }
 }
 
-# Drives relative to the input that the small-signal gain at 45 GHz puts at 11 dBm: two either
-# side of it, which bracket the 11 dBm point while the gain at 11 dBm stays within 2 dB of the
-# small-signal gain (the transistors expand by up to 2 dB), and two deep into compression for
-# the limit. Each runs 20 ns, because self-heating settles with a time constant near 5.4 ns.
+# Drives relative to the input that the small-signal gain at 45 GHz puts at 11 dBm: two that
+# bracket the 11 dBm point while the gain there stays within 2 dB of the small-signal gain (at
+# tt it is 1.1 dB over), and two into compression for the limit, where at tt the gain has just
+# turned at 3 dB over. Each runs 20 ns, because self-heating settles with a time constant near
+# 5.4 ns.
 proc model_grid {gain_db} {
     set center [expr {11.0 - $gain_db}]
     set index 0
-    lmap offset {-2.0 0.0 2.0 6.0} {
+    lmap offset {-2.0 0.0 3.0 8.0} {
         set pin [expr {$center + $offset}]
         dict create index [incr index] pin_dbm $pin stop 20e-9 start 13e-9 \
             amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
@@ -88,7 +89,7 @@ proc model_pin_11 {records} {
     error "the transistors' output ([join $powers {, }] dBm) does not rise through 11 dBm between two drives"
 }
 
-# --- model -----------------------------------------------------------------------------------
+# model
 
 proc model_compile {folder} {
     file mkdir $folder
@@ -127,14 +128,14 @@ proc model_fixture {osdi parameters vdd enable} {
 # has a time constant of q/(pi f0), near 10 ps), so each drive runs 1.5 ns and its last 1 ns is
 # measured. The step is 0.1 ps, because linear interpolation of a 0.5 ps grid loses 0.25% of
 # the 45 GHz amplitude.
-proc model_sweep_deck {osdi parameters vdd pins} {
+proc model_sweep_deck {osdi parameters vdd pins {frequency 45e9}} {
     set lines [model_fixture $osdi $parameters $vdd $vdd]
     lappend lines {set filetype=ascii}
     set index 0
     foreach pin $pins {
         set amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
-        lappend lines [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
-            [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
+        lappend lines [format {alter @vsp[sin] = [ 0 %.9e %.9e 0 0 0 ]} $amplitude $frequency] \
+            [format {alter @vsn[sin] = [ 0 %.9e %.9e 0 0 180 ]} $amplitude $frequency] \
             {tran 0.1p 1.5n 0.5n 0.1p} linearize {let vin = v(sp) - v(sn)} \
             {let vout = v(outp) - v(outn)} {let icc = -i(vcc)} {let vcc = v(vcc)} \
             "write model_$index.raw vin vout icc vcc"
@@ -143,17 +144,17 @@ proc model_sweep_deck {osdi parameters vdd pins} {
     join [concat $lines [list .endc .end ""]] \n
 }
 
-# powers of a model record, over its last 1 ns
-proc model_record {path} {
+# powers of a model record, over its last 1 ns, which holds whole periods at any whole GHz
+proc model_record {path {frequency 45e9}} {
     set plot [raw_read $path]
     raw_expect $plot real
     set times [raw_vector $plot time]
     foreach name {vin vout icc vcc} {
         dict set vectors $name [raw_vector $plot $name]
     }
-    set window [large_window $times [uniform_step $times] $vectors [lindex $times end]]
+    set window [large_window $times [uniform_step $times] $vectors [lindex $times end] $frequency]
     if {[dict get $window vin] <= 0 || [dict get $window vout] <= 0} {
-        error "[file tail $path]: no 45 GHz tone on vin or vout"
+        error "[file tail $path]: no tone on vin or vout"
     }
     if {[dict get $window icc] <= 0 || [dict get $window vcc] <= 0} {
         error "[file tail $path]: supply current or voltage is not positive"
@@ -167,7 +168,7 @@ proc model_run {folder deck} {
     large_log $folder $status
 }
 
-# --- bench model -----------------------------------------------------------------------------
+# bench model
 
 proc model_bench {folder header netlist vdd count} {
     if {![string is integer -strict $count] || $count < 1 || $count > 8} {
@@ -283,7 +284,7 @@ proc model_bench {folder header netlist vdd count} {
     return $lines
 }
 
-# --- bench model_wakeup ----------------------------------------------------------------------
+# bench model_wakeup
 
 proc model_wakeup_deck {header netlist} {
     join [list "* wake-up of the transistors for the model fit" ".include $header" ".include $netlist" \

@@ -4,11 +4,11 @@ source [file join $here complex.tcl]
 source [file join $here tone.tcl]
 source [file join $here report.tcl]
 
-proc large_window {times step vectors stop} {
+proc large_window {times step vectors stop {frequency 45e9}} {
     lassign [window_span $times $step [expr {$stop - 1e-9}] $stop] begin end
     set window [dict create]
     foreach name {vin vout} {
-        set phasor [tone_phasor $times [dict get $vectors $name] $begin $end 45e9]
+        set phasor [tone_phasor $times [dict get $vectors $name] $begin $end $frequency]
         dict set window $name [complex_magnitude $phasor]
     }
     foreach name {icc vcc} {

@@ -1,11 +1,5 @@
-# Fit of the Slokara behavioural model (model/slokara_pa.va) to runs of the transistors.
-#
-# Every procedure here is arithmetic on figures that bench/model.tcl measures; the equations are
-# the model's own, written once more in Tcl so that the fit can evaluate them:
-#   band-pass   |B(f)| = 1 / sqrt(1 + q^2 (f/f0 - f0/f)^2)
-#   AM-AM       y(x) = xe / (1 + (xe/vsat)^(2p))^(1/(2p)),  xe = x (1 + kexp x^2)
-#   supply      icc = iq + kcc (sqrt(x^2 + ecc^2) - ecc), averaged over a cycle
-#   enable      s(t) = P(8, t/tau), the step response of eight equal first-order sections
+# The model's equations (model/slokara_pa.va) once more, so that the fit can evaluate them.
+# The enable state is P(8, t/tau), the step response of eight equal first-order sections.
 
 # samples of a cycle for the describing functions; the functions are smooth and periodic, so
 # the mid-point rule converges fast (128 points hold the fundamental to 1e-9 relative)
@@ -18,7 +12,7 @@ proc fit_positive {name value} {
     return $value
 }
 
-# --- band-pass -------------------------------------------------------------------------------
+# band-pass
 
 # Solves the 3 x 3 system a x = b by Gaussian elimination with partial pivoting.
 proc fit_solve3 {a b} {
@@ -93,7 +87,7 @@ proc fit_bandpass_gain {f0 q frequency} {
     expr {1.0 / sqrt(1.0 + $q * $q * $ratio * $ratio)}
 }
 
-# --- AM-AM -----------------------------------------------------------------------------------
+# AM-AM
 
 proc fit_amam {x kexp vsat p} {
     set xe [expr {$x * (1.0 + $kexp * $x * $x)}]
@@ -234,7 +228,7 @@ proc fit_amam_points {points} {
         rms_db [expr {sqrt($error / [llength $points])}]
 }
 
-# --- supply ----------------------------------------------------------------------------------
+# supply
 
 # points: list of {x icc}. iq and kcc are linear given ecc; ecc is searched on a fixed
 # logarithmic grid from 1 mV to 10 V. Returns a dict of iq, kcc, ecc and rms_pct.
@@ -289,7 +283,7 @@ proc fit_supply {points} {
     return $best
 }
 
-# --- wake-up ---------------------------------------------------------------------------------
+# wake-up
 
 # the regularised lower incomplete gamma function P(n, x) for whole n
 proc fit_gamma {n x} {

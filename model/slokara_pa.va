@@ -1,29 +1,3 @@
-// Slokara behavioural model: a 45 GHz differential power amplifier with power-down.
-//
-// Pins as the macro: INP INN OUTP OUTN EN IREF VCC GND. The parameters are fitted at each corner
-// by model/fit.tcl from runs of the transistor-level amplifier (bench/model.tcl); the defaults
-// here are round typical values, not a fit.
-//
-// Continuous-time only (OpenVAF): states are internal nodes with ddt, and there is no delay,
-// transition or event operator.
-//
-//   input        u = V(INP, INN), 50 ohm from each input to GND
-//   band-pass    b'' : B(s) = (s w0/q) / (s^2 + s w0/q + w0^2), unity at f0
-//   drive        x = g s b, where g = 10^(gain_db/20) is the transducer voltage gain at f0 and s
-//                the enable state
-//   expansion    xe = x (1 + kexp x^2)
-//   AM-AM        y = xe / (1 + (xe/vsat)^(2p))^(1/(2p))       (Rapp limit)
-//   output       OUTP and OUTN are +y and -y behind 50 ohm each, so y is the differential
-//                voltage across a matched 100 ohm load
-//   supply       I(VCC) = ipd + s iq + kcc (sqrt(x^2 + ecc^2) - ecc)
-//   enable       s is the last of eight equal first-order sections of time constant tau, driven
-//                by a smooth step of V(EN) at V(VCC)/2
-//   reference    IREF is riref to GND when running and riref_off in power-down
-//
-// With u = A sin(wt) at f0 and a matched source, the available power is A^2/200 and the output
-// power y1^2/200, where y1 is the fundamental of y, so g is the square root of the transducer
-// power gain.
-
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -52,11 +26,16 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
 
     real w0, g, u, target, s, x, xe, y;
 
+    // The parameters are fitted at each corner by model/fit.tcl from runs of the transistors
+    // (bench/model.tcl); the defaults are round typical values, not a fit. g is the square root
+    // of the transducer power gain at f0, because with a matched source the available power
+    // is u^2/200 and the output power y^2/200.
+
     analog begin
         w0 = 2.0 * `M_PI * f0;
         g = pow(10.0, gain_db / 20.0);
 
-        // input
+        // input, 50 ohm a side
         I(inp, gnd) <+ V(inp, gnd) / rin;
         I(inn, gnd) <+ V(inn, gnd) / rin;
         u = V(inp, inn);
@@ -78,12 +57,12 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
         I(w8) <+ tau * ddt(V(w8)) + V(w8) - V(w7);
         s = V(w8);
 
-        // drive, expansion and Rapp limit
+        // drive, expansion ahead of the Rapp limit
         x = g * s * V(b);
         xe = x * (1.0 + kexp * x * x);
         y = xe / pow(1.0 + pow(xe * xe / (vsat * vsat), p), 0.5 / p);
 
-        // output
+        // output, +y and -y behind 50 ohm a side, so y is the voltage across a matched load
         I(outp, gnd) <+ (V(outp, gnd) - y) / rout;
         I(outn, gnd) <+ (V(outn, gnd) + y) / rout;
 

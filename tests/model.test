@@ -16,7 +16,7 @@ proc bandpass_points {f0 q peak frequencies} {
 
 set band [lmap f {40 41 42 43 44 45 46 47 48 49 50} {expr {$f * 1e9}}]
 
-# --- band-pass ---
+# band-pass
 
 test model-bandpass "a band-pass of centre 46.2 GHz, Q 2.3 and peak 12 comes back" -body {
     set fit [fit_bandpass [bandpass_points 46.2e9 2.3 12.0 $::band]]
@@ -50,7 +50,7 @@ test model-bandpass-garbled "a garbled or short list of points fails" -body {
         [catch {fit_bandpass {{40e9 3.0} {45e9 -4.0} {50e9 3.0}}}]
 } -result {1 1 1 1}
 
-# --- AM-AM ---
+# AM-AM
 
 test model-fundamental-cubic "with no limit, x (1 + k x^2) has fundamental A + 3/4 k A^3" -body {
     # A = 1.2, k = 0.1: 1.2 + 0.75 * 0.1 * 1.728 = 1.3296
@@ -89,7 +89,7 @@ test model-amam-garbled "a garbled, short or negative drive list fails" -body {
         [catch {fit_amam_points {{0.5 0.6} {-1.0 1.1} {2.0 2.1}}}]
 } -result {1 1 1 1}
 
-# --- supply ---
+# supply
 
 test model-supply-mean "far over ecc the mean is 2/pi of the amplitude less ecc" -body {
     near [fit_supply_mean 2.0 1e-6] [expr {4.0 / acos(-1.0)}] 5e-4
@@ -108,7 +108,7 @@ test model-supply-garbled "a garbled current or a short list fails" -body {
         [catch {fit_supply {{0 0.03} {1 -0.04} {2 0.05}}}]
 } -result {1 1 1}
 
-# --- wake-up ---
+# wake-up
 
 test model-gamma "one section reaches 97% at -ln 0.03 time constants" -body {
     list [near [fit_gamma_quantile 1 0.97] [expr {-log(0.03)}] 1e-9] \
@@ -124,7 +124,7 @@ test model-tau-garbled "a wake-up time that is not a positive number fails" -bod
     list [catch {fit_tau -3e-9}] [catch {fit_tau abc}] [catch {fit_tau 0}]
 } -result {1 1 1}
 
-# --- the transistors' 11 dBm point ---
+# the transistors' 11 dBm point
 
 proc record {name pin pout pae} {
     dict create name $name pin_dbm $pin pout_dbm $pout pae_pct $pae
@@ -143,7 +143,7 @@ test model-pin-11-missing "drives that never reach 11 dBm fail" -body {
         [string match "*does not rise through 11 dBm*" $message]
 } -result {1 1}
 
-# --- small-signal record ---
+# small-signal record
 
 proc ac_folder {name log {points 21} {gain {}}} {
     set folder [file join $::scratch $name]
@@ -173,7 +173,7 @@ test model-ac-garbled "a missing current, a short sweep or a missing record fail
         [catch {model_ac_record $gone 0}] [catch {model_ac_record [ac_folder ac5 "icc_q = 3.5e-02"] 1}]
 } -result {1 1 1 1}
 
-# --- the model in ngspice against its equations ---
+# the model in ngspice against its equations
 
 test model-ngspice "the compiled model gives the fundamental and supply that its equations give" -body {
     set parameters [dict create gain_db 20.0 f0 45e9 q 2.0 kexp 0.05 vsat 2.0 p 2.0 iq 0.035 kcc 0.02 ecc 0.3]
