@@ -16,7 +16,7 @@ CROSSING_BENCHES := $(BLOCKS) sparam ports quiescent powerdown wakeup kick
 SWEEP_CORNERS := tt slow_cold slow_hot
 SATURATION_CORNERS := tt slow_hot
 
-.PHONY: all blocks crossings model-sweeps saturation test layout check pending clean
+.PHONY: all blocks crossings model-sweeps saturation plots test layout check pending clean
 
 all: layout
 	@for bench in $(BENCHES); do \
@@ -55,6 +55,13 @@ saturation: layout
 	  cat $$log; \
 	  cp $$(find build/sweeps/run -path "*/saturation/$$corner/saturation.csv") build/sweeps/saturation_$$corner.csv || status=1; \
 	done; exit $${status:-0}
+
+# datasheet plots from runs at tt and the sweeps above
+plots: layout
+	signoff sim $(CONFIG) sparam --corner tt --samples 0
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0
+	tclsh doc/plots.tcl -sparam build/signoff/slokara.sim.sparam/spec/sparam/tt/sparam.raw \
+	  -wakeup build/signoff/slokara.sim.wakeup/spec/wakeup/tt/wakeup.raw -sweeps build/sweeps
 
 test:
 	tclsh tests/all.tcl

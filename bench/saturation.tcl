@@ -38,10 +38,12 @@ proc saturation_expansion {small records} {
         set pout [dict get $record pout_dbm]
         if {$pout < 11.0} {
             set largest [expr {max($largest, [dict get $record gain_db] - $small)}]
-        } elseif {$previous ne ""} {
-            set low [dict get $previous pout_dbm]
-            set fraction [expr {(11.0 - $low) / ($pout - $low)}]
-            set largest [expr {max($largest, [large_between $previous $record gain_db $fraction] - $small)}]
+        } else {
+            if {$previous ne ""} {
+                set low [dict get $previous pout_dbm]
+                set fraction [expr {(11.0 - $low) / ($pout - $low)}]
+                set largest [expr {max($largest, [large_between $previous $record gain_db $fraction] - $small)}]
+            }
             break
         }
         set previous $record

@@ -79,7 +79,29 @@ proc fit_bandpass {points} {
         error "the band-pass fit has no finite peak"
     }
     set peak [expr {1.0 / sqrt($inverse)}]
-    dict create f0 [expr {$f0 * 45e9}] q [expr {sqrt($qg) * $peak}] peak $peak
+    set q [expr {sqrt($qg) * $peak}]
+
+    # The linear fit weights the skirts, where 1/G^2 is large, so it is refined on the error in
+    # dB, which is what the model is judged by.
+    set start [list [expr {log($f0)}] [expr {log($q)}] [expr {log($peak)}]]
+    lassign [fit_simplex [list fit_bandpass_error $points] $start {0.02 0.2 0.05} 300] logs
+    lassign $logs lf lq lp
+    dict create f0 [expr {exp($lf) * 45e9}] q [expr {exp($lq)}] peak [expr {exp($lp)}]
+}
+
+# sum of squared dB errors of a band-pass; f0 in units of 45 GHz, all three as logarithms
+proc fit_bandpass_error {points logs} {
+    lassign $logs lf lq lp
+    if {abs($lf) > 5 || abs($lq) > 10 || abs($lp) > 50} {
+        return 1e30
+    }
+    set sum 0.0
+    foreach point $points {
+        lassign $point frequency gain
+        set model [expr {exp($lp) * [fit_bandpass_gain [expr {exp($lf) * 45e9}] [expr {exp($lq)}] $frequency]}]
+        set sum [expr {$sum + (20.0 * log10($model / $gain)) ** 2}]
+    }
+    return $sum
 }
 
 proc fit_bandpass_gain {f0 q frequency} {
