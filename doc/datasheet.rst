@@ -1,0 +1,211 @@
+Slokara datasheet
+=================
+
+Slokara is a 45 GHz differential power amplifier hard macro on IHP SG13G2 for the transmitter of a
+short-range multi-gigabit link. It delivers more than 11 dBm at its output 1 dB compression point
+into 100 ohm differential from a 1.425 to 1.575 V supply over -40 to 85 C, and pin EN powers it
+down between bursts. The macro is built from npn13G2 HBTs with HV MOS bias mirrors and switches.
+
+An input transformer feeds a class-AB cascode driver. The interstage transformer splits the driver's
+output to four pseudo-differential class-AB cascode power cells, and a fully symmetrical 8-way
+transformer combiner adds the four cell outputs in series, so that each cell sees a quarter of the
+load (about 70 ohm differential). The combiner has twin secondaries wound in opposite directions and
+a floating dummy of the output line. The cells share one bias line set by sixteen reference devices,
+four beside each cell, and a current-mirror generator copies the host's 100 uA on IREF into it.
+
+::
+
+               +-------+   +--------+   +------------+   +-----------+   +----------+
+    INP/INN -->| input |-->| driver |-->| interstage |==>| pa_array  |==>| combiner |--> OUTP/OUTN
+    100 ohm    | match |   | class  |   | transformer|   | 4 cells + |   | 8-way,   |    100 ohm
+               +-------+   | AB     |   +------------+   | bias line |   | series   |
+                           +--------+                    +-----------+   +----------+
+    IREF --> bias_generator --> IBC (cells), IBD (driver)     EN --> power_down --> ENA, ENB
+
+Sources of the figures
+----------------------
+
+Every figure below is marked with its source:
+
+- extracted: the transistor-level amplifier with the drawn array (pa_array) extracted by Magic
+  (capacitance only), the drawn strap, feed and output-line inductances beside it
+  (circuit/array_returns, circuit/array_feeds), and the other blocks as schematics with estimated
+  wire loads;
+- model: the Verilog-A behavioural model (model/slokara_pa.va) with the parameters fitted at that
+  corner.
+
+No figure here comes from the schematic of the array alone. The combiner, the input and interstage
+transformers are coupled lumped inductors with a Q of 15 at 45 GHz, because the kit has no inductor
+model, so every figure depends on that estimate.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - INP, INN
+     - RF in
+     - 100 ohm differential input, 0 V DC
+   * - OUTP, OUTN
+     - RF out
+     - 100 ohm differential output, 0 V DC
+   * - VCC
+     - supply
+     - 1.425 to 1.575 V
+   * - GND
+     - ground
+     - ground and substrate
+   * - EN
+     - digital in
+     - VCC runs the amplifier, 0 V powers it down
+   * - IREF
+     - analog in
+     - 100 uA sourced into the pin by the host; shunted to GND in power-down
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VCC
+     - 1.425
+     - 1.5
+     - 1.575
+     - V
+   * - Junction temperature range of the corners
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current into IREF
+     -
+     - 100
+     -
+     - uA
+   * - EN high
+     - VCC
+     -
+     -
+     -
+   * - EN low
+     -
+     -
+     - 0
+     - V
+   * - Source and load, differential
+     -
+     - 100
+     -
+     - ohm
+
+EN was simulated only at 0 V and at VCC, through 1 kohm, with a 0.1 ns edge. Its switching
+threshold and the behaviour at intermediate levels are not characterised. IREF sits near 0.92 V
+while the amplifier runs at tt.
+
+The five corners are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - HBT, resistors, capacitors
+     - VCC
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.5 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.425 V
+     - -40 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.425 V
+     - 85 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.575 V
+     - 85 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.575 V
+     - -40 C
+
+Behavioural model
+-----------------
+
+model/slokara_pa.va is a Verilog-A model of the macro for transmitter simulations, compiled by
+OpenVAF and loaded into ngspice with ``pre_osdi``. It has the macro's pins and is continuous-time
+only. Its equations are these, with u = V(INP, INN):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - Part
+     - Equation
+   * - Input
+     - 50 ohm from each input to GND
+   * - Band-pass
+     - b = B(s) u, with B(s) = (s w0/q) / (s^2 + s w0/q + w0^2) and w0 = 2 pi f0
+   * - Drive
+     - x = g s b, with g = 10^(gain_db/20) and s the enable state
+   * - Expansion
+     - xe = x (1 + kexp x^2)
+   * - AM-AM
+     - y = xe / (1 + (xe/vsat)^(2p))^(1/(2p))
+   * - Output
+     - OUTP and OUTN are +y and -y behind 50 ohm each
+   * - Supply
+     - I(VCC) = ipd + s iq + kcc (sqrt(x^2 + ecc^2) - ecc)
+   * - Enable
+     - s is the output of eight equal first-order sections of time constant tau, driven by a
+       smooth step of V(EN) at V(VCC)/2
+   * - Reference
+     - IREF is 9.2 kohm to GND when running and 500 ohm in power-down
+
+y is the differential output voltage across a matched 100 ohm load, and g is the square root of the
+transducer power gain at f0. The expansion term is needed because the transistors' gain rises by
+1.1 to 1.7 dB before it compresses, which a Rapp limit alone cannot follow.
+
+The parameters are fitted at each corner by ``bench/model.tcl`` (benches ``model`` and
+``model_wakeup``) from runs of the extracted amplifier at the same corner:
+
+- f0 and q from the small-signal gain from 40 to 50 GHz in 0.5 GHz steps, fitted in dB, and
+  gain_db so that the model's gain at 45 GHz equals the transistors';
+- kexp, vsat and p from four single-drive transients at 45 GHz, 2 dB under, at, 3 dB over and
+  8 dB over the drive that the small-signal gain puts at 11 dBm, through the describing function of
+  the AM-AM law (the fundamental of y for a sine x);
+- iq, kcc and ecc from the quiescent current and the supply current of the same four drives;
+- tau from the transistors' wake-up time (every cell current within 3% of its final value), so
+  that the model's state comes within 3% at the same time, and ipd from the supply current before
+  the enable edge.
+
+The ``model`` bench then runs the model in ngspice at the drive that gives 11 dBm from the
+transistors (row model_agreement) and over a drive sweep from 10 dB under to 15 dB over it, which
+gives Psat (the highest output of the sweep) and the peak PAE. The ``model_wakeup`` bench runs the
+model's own wake-up, which the project's row model_wakeup holds to 100 ns.
+
+The model has no AM-PM conversion, no memory beyond its band-pass and enable state, no
+self-heating, and ideal 50 ohm terminations in place of the amplifier's S11 and S22. Its
+second-order band-pass is symmetric, where the transistors' gain peaks near 42.6 GHz and falls
+faster above 45 GHz, so the model's gain is off by up to the band error listed with the parameters.

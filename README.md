@@ -131,8 +131,21 @@ the short benches at the four crossings of the ranges, which CI leaves out, and 
 output to build/crossings (doc/corner_crossings.rst).
 
 The `large` bench (bench/large.tcl) first runs a small-signal analysis that sets its grid, and
-then runs its eight drives as separate one-thread ngspice runs, all eight at once. The environment
-variable LARGE_RUNS sets fewer on a shared machine (`LARGE_RUNS=2 make`).
+then runs its eight drives as separate one-thread ngspice runs, all eight at once. The `model` bench
+(bench/model.tcl) runs its four drives the same way. The environment variable LARGE_RUNS sets fewer
+on a shared machine (`LARGE_RUNS=2 make`).
+
+Three targets make the records that CI leaves out, because they take an hour or more of CPU:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make model-sweeps` | the `model` bench at tt, slow_cold and slow_hot, then the fitted model from 40 to 50 GHz in 1 GHz steps (bench/model_sweeps.tcl) | build/sweeps/model_sweep_CORNER.csv and model_curve_CORNER.csv, with logs |
+| `make saturation` | the extracted transistors at tt and slow_hot, thirteen drives at 45 GHz from 20 dB under to 13 dB over the 11 dBm drive (bench/saturation.tcl, configuration bench/sweeps.toml) | build/sweeps/saturation_CORNER.csv, with logs |
+| `make plots` | `sparam` and `wakeup` at tt, then doc/plots.tcl on those runs and build/sweeps | the PNG plots of the datasheet in doc/ |
+
+SWEEP_CORNERS and SATURATION_CORNERS select the corners. Each sweep prints the CPU time of its
+runs, and a refused or failed drive is printed as such and makes the target fail. The results are
+recorded in doc/sweeps.rst.
 
 ## Tools
 
@@ -140,7 +153,9 @@ variable LARGE_RUNS sets fewer on a shared machine (`LARGE_RUNS=2 make`).
 |---|---|
 | ngspice 45 | every bench, with the PDK's OSDI models |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models for ngspice |
-| Tcl 8.6 with tcllib | measurement scripts and their tcltest cases |
+| Tcl 8.6 with tcllib | measurement scripts, the model fit and their tcltest cases |
+| OpenVAF | compiles the Verilog-A model for ngspice (the `model` benches compile it in their run folders) |
+| gnuplot with the pngcairo terminal | the datasheet plots (`make plots` only; Debian's gnuplot-nox) |
 | signoff | the project's sign-off: runs the benches at every corner and holds each figure to its row |
 | Magic 8.3 and the PDK's device generators | the array layout, and extraction for LVS |
 | KLayout 0.30 and its Python module | the PDK's npn13G2 PCells, DRC, doc/pa_array.png |
