@@ -42,21 +42,7 @@ proc run_label {path plot} {
 
 proc sparam_curves {path} {
     set plot [raw_read $path]
-    raw_expect $plot complex
-    set frequencies [raw_real $plot frequency]
-    foreach row {1 2 3 4} {
-        foreach column {1 2 3 4} {
-            set vector($row,$column) [raw_vector $plot s_${row}_$column]
-        }
-    }
-    set matrices {}
-    for {set point 0} {$point < [llength $frequencies]} {incr point} {
-        set matrix {}
-        foreach row {1 2 3 4} {
-            lappend matrix [lmap column {1 2 3 4} {lindex $vector($row,$column) $point}]
-        }
-        lappend matrices $matrix
-    }
+    lassign [sparam_matrices $plot] frequencies matrices
 
     # span and 45 GHz point checked as the bench checks them
     set figures [dict create]

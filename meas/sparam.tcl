@@ -96,8 +96,8 @@ proc sparam_figures {frequencies matrices} {
         [report_line mu_cm_min $worst_cm]
 }
 
-proc sparam_folder {folder} {
-    set plot [raw_read [file join $folder sparam.raw]]
+# frequencies and one 4 x 4 matrix a frequency from a plot of s_1_1 to s_4_4
+proc sparam_matrices {plot} {
     raw_expect $plot complex
     set frequencies [raw_real $plot frequency]
     foreach row {1 2 3 4} {
@@ -113,7 +113,11 @@ proc sparam_folder {folder} {
         }
         lappend matrices $matrix
     }
-    sparam_figures $frequencies $matrices
+    list $frequencies $matrices
+}
+
+proc sparam_folder {folder} {
+    sparam_figures {*}[sparam_matrices [raw_read [file join $folder sparam.raw]]]
 }
 
 if {[report_is_main]} {
