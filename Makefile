@@ -40,9 +40,9 @@ model-sweeps: layout
 	@mkdir -p build/sweeps
 	@for corner in $(SWEEP_CORNERS); do \
 	  log=build/sweeps/model_$$corner.log; \
-	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/sweeps/run > $$log 2>&1 || status=1; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/sweeps/model_run_$$corner > $$log 2>&1 || status=1; \
 	  cat $$log; \
-	  tclsh bench/model_sweeps.tcl $$(dirname $$(find build/sweeps/run -path "*/model/$$corner/command.log")) build/sweeps \
+	  tclsh bench/model_sweeps.tcl $$(dirname $$(find build/sweeps/model_run_$$corner -path "*/model/$$corner/command.log")) build/sweeps \
 	    > build/sweeps/model_sweep_$$corner.log 2>&1 || status=1; \
 	  cat build/sweeps/model_sweep_$$corner.log; \
 	done; exit $${status:-0}
@@ -51,9 +51,9 @@ saturation: layout
 	@mkdir -p build/sweeps
 	@for corner in $(SATURATION_CORNERS); do \
 	  log=build/sweeps/saturation_$$corner.log; \
-	  signoff sim bench/sweeps.toml saturation --corner $$corner --samples 0 --out build/sweeps/run > $$log 2>&1 || status=1; \
+	  signoff sim bench/sweeps.toml saturation --corner $$corner --samples 0 --out build/sweeps/saturation_run_$$corner > $$log 2>&1 || status=1; \
 	  cat $$log; \
-	  cp $$(find build/sweeps/run -path "*/saturation/$$corner/saturation.csv") build/sweeps/saturation_$$corner.csv || status=1; \
+	  cp $$(find build/sweeps/saturation_run_$$corner -path "*/saturation/$$corner/saturation.csv") build/sweeps/saturation_$$corner.csv || status=1; \
 	done; exit $${status:-0}
 
 # datasheet plots from runs at tt and the sweeps above

@@ -165,7 +165,13 @@ proc model_record {path {frequency 45e9}} {
 proc model_run {folder deck} {
     large_write $folder $deck
     set status [dict get [large_simulate [list $folder] 1] $folder]
-    large_log $folder $status
+    if {[catch {large_log $folder $status} text]} {
+        set channel [open [file join $folder run.log]]
+        set lines [regexp -all -line -inline -nocase {^.*error.*$} [read $channel]]
+        close $channel
+        error "$text[expr {[llength $lines] ? ": [join [lrange $lines 0 2] {; }]" : ""}]"
+    }
+    return $text
 }
 
 # bench model
@@ -198,15 +204,21 @@ proc model_bench {folder header netlist vdd count} {
     if {[llength $failures]} {
         error [join $failures "; "]
     }
+    model_fit $folder $ac_record $records $vdd
+}
+
+# the fit and the model runs, from the transistors' sweep record and drive records
+proc model_fit {folder ac_record records vdd} {
+    set gain45 [dict get $ac_record gain45]
+    set gain_ac_db [expr {20.0 * log10($gain45)}]
     set eleven [model_pin_11 $records]
 
     # fit: band shape from the sweep, gain at 45 GHz from the sweep, AM-AM and supply from
     # the drives (the quiescent current from the operating point is the supply at no drive)
-    set band [fit_bandpass [dict get $ac_record points]]
+    set band [fit_bandpass_anchored [dict get $ac_record points] 45e9 $gain45]
     set f0 [dict get $band f0]
     set q [dict get $band q]
-    set shape45 [fit_bandpass_gain $f0 $q 45e9]
-    set g [expr {$gain45 / $shape45}]
+    set g [dict get $band peak]
     set errors [lmap point [dict get $ac_record points] {
         lassign $point f gain
         expr {abs(20.0 * log10($g * [fit_bandpass_gain $f0 $q $f] / $gain))}

@@ -89,6 +89,28 @@ proc fit_bandpass {points} {
     dict create f0 [expr {exp($lf) * 45e9}] q [expr {exp($lq)}] peak [expr {exp($lp)}]
 }
 
+# As fit_bandpass, with the peak set so that the band-pass passes exactly through the gain at
+# one frequency, where the model is judged.
+proc fit_bandpass_anchored {points frequency gain} {
+    fit_positive frequency $frequency
+    fit_positive gain $gain
+    set free [fit_bandpass $points]
+    set start [list [expr {log([dict get $free f0] / 45e9)}] [expr {log([dict get $free q])}]]
+    set error [list apply {{points frequency gain logs} {
+        lassign $logs lf lq
+        if {abs($lf) > 5 || abs($lq) > 10} {
+            return 1e30
+        }
+        set peak [expr {$gain / [fit_bandpass_gain [expr {exp($lf) * 45e9}] [expr {exp($lq)}] $frequency]}]
+        fit_bandpass_error $points [list $lf $lq [expr {log($peak)}]]
+    }} $points $frequency $gain]
+    lassign [fit_simplex $error $start {0.02 0.2} 300] logs
+    lassign $logs lf lq
+    set f0 [expr {exp($lf) * 45e9}]
+    set q [expr {exp($lq)}]
+    dict create f0 $f0 q $q peak [expr {$gain / [fit_bandpass_gain $f0 $q $frequency]}]
+}
+
 # sum of squared dB errors of a band-pass; f0 in units of 45 GHz, all three as logarithms
 proc fit_bandpass_error {points logs} {
     lassign $logs lf lq lp
@@ -113,7 +135,11 @@ proc fit_bandpass_gain {f0 q frequency} {
 
 proc fit_amam {x kexp vsat p} {
     set xe [expr {$x * (1.0 + $kexp * $x * $x)}]
-    expr {$xe / pow(1.0 + pow($xe * $xe / ($vsat * $vsat), $p), 0.5 / $p)}
+    set r [expr {$xe * $xe / ($vsat * $vsat)}]
+    if {$r > 1.0} {
+        return [expr {$xe / (sqrt($r) * pow(1.0 + pow($r, -$p), 0.5 / $p))}]
+    }
+    expr {$xe / pow(1.0 + pow($r, $p), 0.5 / $p)}
 }
 
 # amplitude of the fundamental of y when x = amplitude sin(theta)
@@ -195,7 +221,7 @@ proc fit_simplex {function start scale steps} {
 # sum of squared dB errors of the fundamental; parameters are logarithms, so each stays positive
 proc fit_amam_error {points logs} {
     lassign $logs lk lv lp
-    if {$lk > 50 || $lv > 50 || abs($lp) > 10} {
+    if {$lk > 50 || $lv > 50 || $lp < log(0.5) || $lp > log(20.0)} {
         return 1e30
     }
     set kexp [expr {exp($lk)}]

@@ -12,7 +12,7 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
     parameter real q = 1.5 from (0:inf);        // quality factor of the band-pass
     parameter real kexp = 0.0 from [0:inf);     // expansion, 1/V^2
     parameter real vsat = 2.5 from (0:inf);     // limit of the Rapp law, V differential
-    parameter real p = 2.0 from (0:inf);        // Rapp smoothness
+    parameter real p = 2.0 from [0.5:20];       // Rapp smoothness
     parameter real iq = 35e-3 from [0:inf);     // quiescent supply current, A
     parameter real kcc = 20e-3 from [0:inf);    // supply current per volt of drive, A/V
     parameter real ecc = 0.2 from (0:inf);      // drive under which the supply current is quadratic, V
@@ -24,7 +24,7 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
     parameter real riref = 9.2e3 from (0:inf);  // IREF to GND when running, ohm
     parameter real riref_off = 500.0 from (0:inf);  // IREF to GND in power-down, ohm
 
-    real w0, g, u, target, s, x, xe, y;
+    real w0, g, u, target, s, x, xe, r, y;
 
     // The parameters are fitted at each corner by model/fit.tcl from runs of the transistors
     // (bench/model.tcl); the defaults are round typical values, not a fit. g is the square root
@@ -60,7 +60,12 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
         // drive, expansion ahead of the Rapp limit
         x = g * s * V(b);
         xe = x * (1.0 + kexp * x * x);
-        y = xe / pow(1.0 + pow(xe * xe / (vsat * vsat), p), 0.5 / p);
+        r = xe * xe / (vsat * vsat);
+        // far over the limit r^p overflows, so the root is taken as sqrt(r) (1 + r^-p)^(1/(2p))
+        if (r > 1.0)
+            y = xe / (sqrt(r) * pow(1.0 + pow(r, -p), 0.5 / p));
+        else
+            y = xe / pow(1.0 + pow(r, p), 0.5 / p);
 
         // output, +y and -y behind 50 ohm a side, so y is the voltage across a matched load
         I(outp, gnd) <+ (V(outp, gnd) - y) / rout;

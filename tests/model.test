@@ -23,6 +23,16 @@ test model-bandpass "a band-pass of centre 46.2 GHz, Q 2.3 and peak 12 comes bac
     list [near [dict get $fit f0] 46.2e9 1e3] [near [dict get $fit q] 2.3 1e-6] [near [dict get $fit peak] 12.0 1e-6]
 } -result {ok ok ok}
 
+test model-bandpass-anchored "anchored at its own gain at 45 GHz, a band-pass comes back, and the peak follows the anchor" -body {
+    set points [bandpass_points 46.2e9 2.3 12.0 $::band]
+    set at45 [expr {12.0 * [fit_bandpass_gain 46.2e9 2.3 45e9]}]
+    set fit [fit_bandpass_anchored $points 45e9 $at45]
+    set raised [fit_bandpass_anchored $points 45e9 [expr {2.0 * $at45}]]
+    list [near [dict get $fit f0] 46.2e9 1e3] [near [dict get $fit q] 2.3 1e-6] \
+        [near [dict get $fit peak] 12.0 1e-6] \
+        [near [expr {[dict get $raised peak] * [fit_bandpass_gain [dict get $raised f0] [dict get $raised q] 45e9]}] [expr {2.0 * $at45}] 1e-9]
+} -result {ok ok ok ok}
+
 test model-bandpass-gain "the band-pass shape: 1 at f0, 1/sqrt(2) where q (f/f0 - f0/f) = 1" -body {
     # f/f0 - f0/f = 1/q has f/f0 = (1/q + sqrt(1/q^2 + 4)) / 2; q = 2 gives 1.280776
     list [near [fit_bandpass_gain 45e9 2.0 45e9] 1.0 1e-12] \
