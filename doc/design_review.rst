@@ -181,8 +181,10 @@ so, and the run named beside it covers it.
      - A Rapp limiter never exceeds its linear gain, but the transistors expand by 1.3 to 2 dB
        before 11 dBm, so the model would miss the 11 dBm point.
      - high
-     - An expansion term ahead of the limiter. The model is not built yet.
-     - Row model_agreement, listed in signoff/pending.
+     - An expansion term x (1 + kexp x^2) ahead of the Rapp limit, fitted with the limit from
+       four drives of the transistors at each corner through the law's describing function; the
+       tcltest cases model-amam and model-amam-expansion fit known expanding laws.
+     - Row model_agreement at every corner.
    * - T4
      - Fanning the bias chain out would take the amplifier past 330 npn13G2 and ``large`` past its
        time-out.
@@ -195,8 +197,11 @@ so, and the run named beside it covers it.
      - A decoupling slip can't fail model_agreement, because the model is refitted on the patched
        circuit.
      - medium
-     - A row of the project's own on the model's wake-up time, with the model.
-     - Listed in signoff/pending with the model and the decoupling fault.
+     - Row model_wakeup of the project's own on the model's wake-up time (at most 100 ns), from
+       the bench ``model_wakeup``, which fits the model's enable sections to the transistors'
+       wake-up at the same corner.
+     - The fault tests/faults/wakeup_decoupling.patch, with one [[fault]] entry on model_wakeup
+       and one on wakeup.
 
 Review of the revision
 ----------------------
