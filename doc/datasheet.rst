@@ -209,3 +209,44 @@ The model has no AM-PM conversion, no memory beyond its band-pass and enable sta
 self-heating, and ideal 50 ohm terminations in place of the amplifier's S11 and S22. Its
 second-order band-pass is symmetric, where the transistors' gain peaks near 42.6 GHz and falls
 faster above 45 GHz, so the model's gain is off by up to the band error listed with the parameters.
+
+Integration notes
+-----------------
+
+Power-down and wake-up
+    With EN at 0 V every cell and driver base is clamped to GND, the cascode bases are pulled
+    down, the mirror's gate line is pulled to VCC and IREF is shunted to GND. VCC then draws only
+    leakage (row powerdown_current). The host's 100 uA keeps flowing into IREF and on to GND,
+    and it is not part of the VCC current. When EN rises, the gate line and the bias line with the
+    cells' input DC blocks charge from the mirror. The cell currents stay near zero for about
+    30 ns and then rise within about 6 ns, so the amplifier is ready (every cell current within 3%
+    of its final value) 35 to 37 ns after the edge. The wake-up was simulated with IREF already
+    flowing and VCC already up. A burst should start no earlier than 100 ns after EN rises.
+
+Bias reference
+    IREF expects 100 uA sourced into it. The pin sits near 0.92 V while the amplifier runs at tt,
+    and the host's source must hold its current there. The bias generator copies the current
+    7.5 times into its PMOS mirror, so the bias of every cell and of the driver scales with it.
+
+Supply and decoupling
+    Every bench feeds VCC from an ideal source, so the macro has no supply decoupling of its own
+    that the figures rely on. The collector feeds of the combiner end on VCC, and the supply
+    current moves with the envelope (from about 35 mA quiescent to about 130 mA at 15.6 dBm out
+    at tt), so VCC needs low impedance at 45 GHz and over the envelope bandwidth close to the
+    macro. A supply network was not simulated.
+
+Input and output
+    INP/INN and OUTP/OUTN sit at 0 V DC and are meant for 100 ohm differential lines. The input
+    match was tuned for S11 at tt. The output was characterised only into 100 ohm.
+
+Layout
+------
+
+The four cells and their bias line are drawn as one block, pa_array, 400 x 196.8 um, by
+layout/pa_array.tcl in Magic, with the kit's npn13G2 PCells. It passes the kit's DRC and LVS in
+its own configuration (signoff/pa_array.toml), whose row array_port_balance holds the port spread
+of the drawn array alone. The driver, the transformers, the combiner, the bias generator and the
+power-down network are not drawn yet, so the macro has no outline or pin placement yet.
+
+.. image:: pa_array.png
+   :width: 100%

@@ -431,3 +431,64 @@ Smaller primaries lower the real part of the load along with its reactance (64.1
 with 50 pH, 53.7 ohm with 42 pH), which costs PAE. The primaries are now 2 x 45 pH, which leaves
 about the same margin to both rows: 7.22% worst at slow_hot and 7.15% worst over tt, slow_cold,
 fast_hot and fast_cold against 8%, and 10.77% of PAE at tt against 10%.
+
+Model run stopped far over the Rapp limit
+-----------------------------------------
+
+The first ``model`` run at slow_cold (``make model-sweeps``, commit 77166c8) fitted its drives and
+then stopped in the ngspice run of the model with exit status 1. The make target wrote both corners
+into one output folder, so the slow_cold log was gone when the slow_hot run began, and the ngspice
+message was not read. The fit then let p run up to e^10, and the model sweep goes 15 dB over the
+11 dBm drive, where (xe/vsat)^(2p) overflows for a large p, which is the likely cause. The law
+is now evaluated as sqrt(r) (1 + r^-p)^(1/(2p)) for r = (xe/vsat)^2 over 1, in the Verilog-A
+model and in the fit alike, p is held between 0.5 and 20, each corner of the make targets has its
+own output folder, and a failed model run prints the error lines of its log. The rerun at slow_cold
+(commit 33138b9) fitted p = 20 and met model_agreement with 0.0717 dB.
+
+Band-pass fit weighted to the skirts
+------------------------------------
+
+The band-pass was first fitted by linear least squares on 1/G^2, which weights the skirts where
+the gain is low. At tt (a ``model`` run by hand before commit 77166c8) that gave f0 = 42.73 GHz and
+q = 6.96 with errors of 0.56 dB at the gain peak, and the model's gain was then scaled to meet the
+transistors at 45 GHz, which raised the largest error over 40 to 50 GHz to 0.69 dB. The fit now
+starts from that solution and minimises the error in dB with the gain at 45 GHz held exactly:
+0.56 dB largest over 40 to 50 GHz at tt. The rest is the shape of the transistors' response, which
+peaks near 42.6 GHz and falls faster above it than a second-order band-pass can.
+
+Supply law of the model
+-----------------------
+
+The model's supply current follows the linear drive x, as Iq + kcc (sqrt(x^2 + ecc^2) - ecc). At
+slow_hot the cells' current stops rising once the output saturates (135.3 mA at 14.12 dBm out and
+143.2 mA at 14.33 dBm, 5 dB more drive), while a law in x keeps rising, so the fit
+(``make model-sweeps``, commit 33138b9) missed the currents by 26.2% rms and set iq to 52.4 mA
+against 34.2 mA measured. The same law in the output y instead, which is the class-B relation of DC
+current to output current, was fitted by hand to the drive records of the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Law in x, rms error
+     - Law in y, rms error
+   * - tt
+     - 5.53%
+     - 2.67%
+   * - slow_cold
+     - 9.85%
+     - 0.48%
+   * - slow_hot
+     - 26.18%
+     - 2.22%
+   * - fast_hot
+     - 4.47%
+     - 4.27%
+   * - fast_cold
+     - 1.68%
+     - 8.12%
+
+At fast_cold the current keeps rising after the output saturates (181.3 mA at 16.70 dBm out, where
+the gain has fallen 3.5 dB), which a law in y can't follow. Neither law holds at every corner, so
+the model keeps the law in x for now, and its PAE is off by the supply error. No specification row
+judges the supply law. It stays on the open list as model_supply_law.
