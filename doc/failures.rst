@@ -492,3 +492,13 @@ At fast_cold the current keeps rising after the output saturates (181.3 mA at 16
 the gain has fallen 3.5 dB), which a law in y can't follow. Neither law holds at every corner, so
 the model keeps the law in x for now, and its PAE is off by the supply error. No specification row
 judges the supply law. It stays on the open list as model_supply_law.
+
+CI run past the time-out of large
+---------------------------------
+
+The first ``.ci/run`` with the model (clean clone of commit 1d51e47) was stopped by hand after
+63 min, because its ``large`` runs could not end within their 90 min. CI starts the eight drives
+of ``large`` at all five corners together, and here the four drives of ``model`` at each corner and
+two sweeps outside CI shared the 8 cores with them, so each top drive had used only 7.7 min of CPU
+after 63 min of wall time, where it needs 14 to 19 min. ``large`` and ``model`` now have 150 min
+each, and the sweeps are not run beside CI.
