@@ -150,6 +150,40 @@ The five corners are these:
      - 1.575 V
      - -40 C
 
+Electrical characteristics
+--------------------------
+
+@CHARACTERISTICS@
+
+Curves
+------
+
+Small-signal gain and input reflection at tt (extracted, ``make plots``, which runs ``sparam`` at
+tt). The gain peaks near 42.6 GHz, 1.3 dB over its value at 45 GHz. S22 at 45 GHz is -1.7 dB at
+tt, because the output is sized for power, not for a match to 100 ohm.
+
+.. image:: gain_s11.png
+   :width: 80%
+
+Output power, gain and PAE against available input power at 45 GHz, at tt and slow_hot: the
+transistors (extracted, ``make saturation``) as points and the fitted model (``make model-sweeps``)
+as lines.
+
+.. image:: pout_pae.png
+   :width: 80%
+
+The fitted model's gain, OP1dB, Psat and peak PAE from 40 to 50 GHz at tt, slow_cold and slow_hot
+(``make model-sweeps``, doc/sweeps.rst).
+
+.. image:: model_sweeps.png
+   :width: 80%
+
+Wake-up at tt (extracted, ``make plots``, which runs ``wakeup`` at tt): EN rises at 20 ns and the
+four cell currents settle within 3% about 35 ns later.
+
+.. image:: wakeup.png
+   :width: 80%
+
 Behavioural model
 -----------------
 

@@ -20,6 +20,11 @@ passes DRC and LVS in its own configuration. Each cell side's emitter and cascod
 pins of the array, and circuit/array_returns puts the inductance and resistance of the drawn straps
 in them.
 
+A Verilog-A model (model/slokara_pa.va, for OpenVAF) stands in for the amplifier in transmitter
+simulations. The `model` and `model_wakeup` benches fit its band-pass gain, AM-AM law with gain
+expansion, supply current and wake-up to the extracted amplifier at each corner, and the `model`
+bench compares its output power with the transistors' at the drive that gives 11 dBm.
+
 ```
             +-------+   +--------+   +------------+   +-----------+   +----------+
  INP/INN -->| input |-->| driver |-->| interstage |==>| pa_array  |==>| combiner |--> OUTP/OUTN
@@ -42,80 +47,26 @@ in them.
 
 ## Results
 
-### Whole amplifier, extracted array (CI)
+The datasheet (doc/datasheet.rst) gives every characteristic with its minimum, typical and maximum
+value, its source and its run, the curves, the behavioural model and the integration notes. The
+sweeps outside CI are recorded in doc/sweeps.rst.
 
-From `.ci/run` on a clean clone of commit 0a8a5ca (64 min 55 s wall, 500 min CPU), with pa_array
-extracted and circuit/array_returns and circuit/array_feeds beside it: worst over the five corners
-gain 13.73 dB and 13.14 dB over thirty seeds (slow_hot), OP1dB above 14.08 dBm (15.57 dBm at tt),
-compression -0.41 dB worst, PAE 10.77% at tt, quiescent power 52.3 mW, port spread 1.07% and
-7.22% over thirty seeds, power-down 12.1 nA, wake-up 36.99 ns, mu 1.0273, mu_cm 1.0074, kick decay
-69.3 dB. signoff/slokara.toml ends SIGNOFF OPEN with model_agreement alone open. The tables below
-are older runs on the schematic and the earlier drawing.
+The table below comes from `.ci/run` on a clean clone of commit @COMMIT@ (@WALL@ of wall time,
+@CPU@ of CPU), with pa_array extracted (capacitance only) and the drawn strap, feed and output-line
+inductances beside it in every bench. Worst is the worst of tt, slow_cold, slow_hot, fast_hot and
+fast_cold, and for the mismatch rows of thirty fixed seeds at each of them. Rows marked project
+are the project's own. The model rows come from the Verilog-A model fitted at each corner.
 
-### Whole amplifier, schematic
+@TABLE@
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of commit 00c1052, in which
-signoff/slokara.toml simulates the schematic of every block, the drawn array included (see below
-for why). The worst corner is the worst of tt, slow_cold, slow_hot, fast_hot and fast_cold, and the
-mismatch rows take the worst of thirty fixed seeds at each corner.
+signoff/pa_array.toml ended in SIGNOFF PASS and signoff/slokara.toml in @VERDICT@.
 
-| Figure | Limit | tt | Worst corner |
-|---|---|---|---|
-| Output 1 dB compression point | at least 11 dBm | above 15.34 dBm | above 13.81 dBm (slow_hot) |
-| Small-signal gain | at least 11 dB | 25.59 dB | 18.12 dB (slow_hot) |
-| The same, thirty mismatch seeds | at least 11 dB | | 17.70 dB (slow_hot) |
-| Compression at 11 dBm output | at most 1 dB | -0.38 dB | 0.004 dB (slow_cold) |
-| PAE at 11 dBm output | at least 10% (tt) | 10.96% | |
-| Quiescent supply power | at most 130 mW (tt) | 52.3 mW | |
-| Spread of the port resistances | at most 8% | 0.79% | 0.87% (slow_cold) |
-| The same, thirty mismatch seeds | at most 8% | | 7.71% (slow_hot, seed 27) |
-| Supply current, powered down | at most 20 uA | 0.15 nA | 12.1 nA (fast_hot) |
-| Wake-up, to 3% of every collector current | at most 100 ns | 34.7 ns | 37.0 ns (slow_hot) |
-| Least mu, differential, 1 to 100 GHz | above 1 | 1.026 | 1.024 (fast_cold) |
-| Least mu, common mode, 1 to 100 GHz | above 1 (project) | 1.008 | 1.007 (slow_hot) |
-| Decay of kicked internal modes in 10 ns | at least 40 dB (project) | 75.4 dB | 71.7 dB (slow_cold) |
-| Input reflection, differential, 45 GHz | | -41.9 dB | -11.3 dB (fast_cold) |
-| Model against transistors at the 11 dBm drive | at most 1 dB | not built | |
-
-In that run `large` refused two drives at fast_hot and one at fast_cold, because their output still
-moved 0.054 to 0.056 dB between the windows 5 ns apart (the limit is 0.05 dB), so the OP1dB and
-compression rows had no value at those two corners and the run ended in SIGNOFF FAIL. Since then the
-five highest drives of the grid run 20 ns, where the three highest did. With that change the whole
-`large` bench was run again by hand at both corners (`signoff sim` of commit f039a45, schematic):
-OP1dB above 17.57 dBm and compression -1.40 dB at fast_hot, above 14.68 dBm and -0.21 dB at
-fast_cold, every record passing the 0.05 dB and 1% test. The whole `.ci/run` was not repeated after
-the change.
-
-The cells are biased deep in class AB, so the gain rises by up to 2 dB before it compresses and
-the compression at 11 dBm is negative. At every corner the gain was still within 1 dB of its
-small-signal value at the highest drive of the bench, so the OP1dB figures are lower bounds (the
-bench prints op1db_lower_bound = 1).
-
-These schematic figures are optimistic, because the schematics of the drawn blocks no longer carry
-wire-load estimates (the kit's LVS refuses them) and the interstage is tuned to the extracted cells.
-The gain at slow_hot, for example, is 18.1 dB here and 15.3 dB on the extracted array.
-
-### Whole amplifier on the extracted array
-
-On the extracted array the `large` bench needs more than twice the CPU of the schematic (103.5 min
-at tt against 47.5 min, from `signoff sim` by hand), which would take a whole run past the time CI
-allows, so CI simulates the schematic and these figures come from `signoff sim` runs by hand with
-pa_array extracted (capacitance only) and its strap returns in place, on commit 606900f except where
-a row says otherwise.
-
-| Figure | Limit | Extracted, worst corner |
-|---|---|---|
-| Small-signal gain | at least 11 dB | 15.29 dB (slow_hot); 24.29 dB at tt |
-| The same, thirty mismatch seeds | at least 11 dB | 14.67 dB (slow_hot) |
-| Spread of the port resistances, thirty seeds | at most 8% | 7.71% (slow_hot); 6.24% at tt |
-| Least mu, differential and common mode | above 1 | 1.0234 (fast_cold), 1.0074 (slow_hot) |
-| Decay of kicked internal modes | at least 40 dB (project) | 26.7 dB (fast_cold), missed |
-| OP1dB, compression and PAE at tt | 11 dBm, 1 dB, 10% | above 15.73 dBm, -1.24 dB, 10.46% (the drawing of commit f5827cb, before the bypass damping, with the interstage of 606900f) |
-| Port spread of the array alone | at most 8% | 0.71% (slow_cold), signoff/pa_array.toml |
-
-The kick at fast_cold leaves a difference mode of the cells at 71 GHz that decays with a time
-constant of 3.3 ns, where the schematic decays by 73.4 dB. It is listed in signoff/pending with the
-next step.
+The cells are biased deep in class AB, so the gain rises with drive before it compresses (by
+1.7 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The `large` bench stops 3 dB over the drive that its
+small-signal gain puts at 11 dBm, where the gain at every corner is still within 1 dB of its
+small-signal value, so its OP1dB is a lower bound (it prints op1db_lower_bound = 1). Driven to
+saturation (`make saturation`, doc/sweeps.rst), the extracted amplifier reaches OP1dB of
+17.20 dBm at tt and 14.24 dBm at slow_hot.
 
 ## Commands
 
@@ -174,9 +125,4 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-The CI run on commit 00c1052 took 44 min 7 s of wall time on 8 cores and 321 min of CPU. Nearly all
-of it is the `large` bench, whose eight drives a corner run as parallel one-thread ngspice runs
-(about 47 min of CPU at tt on the schematic, more at fast_hot), and the `kick` bench (1.5 to 2.5 min
-a corner). The 30 min aim is missed, because each cell side is now sixteen devices and the amplifier
-holds 188 npn13G2. Each other bench takes seconds a corner. On the extracted array `large` took 103.5 min of CPU at tt, which is why CI simulates
-the array's schematic.
+@RUNTIMES@
