@@ -153,7 +153,196 @@ The five corners are these:
 Electrical characteristics
 --------------------------
 
-@CHARACTERISTICS@
+At 45 GHz, into 100 ohm differential from a 100 ohm differential source, over the five corners.
+Min and max are the least and greatest over the corners, and over the thirty fixed mismatch seeds
+at each corner where the row says so. The circuits and the drawing have not changed since commit
+320e9fb, so every transistor figure below holds for the current design. The runs are these:
+
+- A: ``.ci/run`` on a clean clone of commit 7e0e624, figures read from its run folders;
+- B: ``.ci/run`` on a clean clone of commit 0a8a5ca, the last complete CI record of ``large`` and
+  ``kick`` at every corner, of which only the worst corner was kept;
+- C: ``signoff sim`` of ``large`` at tt on commit f792384;
+- D: ``make saturation`` (doc/sweeps.rst);
+- E: ``model`` benches by hand with the fit of commit 33138b9 (doc/sweeps.rst and the model
+  parameters below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 9 9 9 6 9
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source, run
+   * - Small-signal gain |S21dd|
+     - at least 11
+     - 13.73
+     - 22.21
+     - 30.58
+     - dB
+     - extracted, A
+   * - The same, thirty mismatch seeds a corner
+     - at least 11
+     - 13.14
+     - 21.47 to 22.77
+     - 31.25
+     - dB
+     - extracted, A
+   * - Input reflection |S11dd|
+     -
+     - -36.5
+     - -36.5
+     - -12.0
+     - dB
+     - extracted, A
+   * - Output reflection |S22dd|
+     -
+     - -1.75
+     - -1.72
+     - -1.39
+     - dB
+     - extracted, A
+   * - OP1dB, single-drive transients to 3 dB over the 11 dBm drive
+     - at least 11
+     - above 14.08
+     - above 15.57
+     -
+     - dBm
+     - extracted, B and C (lower bounds)
+   * - OP1dB, driven to saturation (tt and slow_hot only)
+     - at least 11
+     - 14.24
+     - 17.20
+     -
+     - dBm
+     - extracted, D
+   * - Psat, highest output (tt and slow_hot only)
+     -
+     - 14.34
+     - 17.58
+     -
+     - dBm
+     - extracted, D
+   * - Gain compression at 11 dBm out
+     - at most 1
+     -
+     - -1.15
+     - -0.41
+     - dB
+     - extracted, B and C
+   * - Largest gain expansion below 11 dBm out (tt and slow_hot only)
+     -
+     - 1.15
+     - 1.15
+     - 1.54
+     - dB
+     - extracted, D
+   * - PAE at 11 dBm out
+     - at least 10 (tt)
+     -
+     - 10.77
+     -
+     - %
+     - extracted, C
+   * - Peak PAE (tt and slow_hot only)
+     -
+     - 12.84
+     - 19.77
+     -
+     - %
+     - extracted, D
+   * - Quiescent supply power
+     - at most 130 (tt)
+     -
+     - 52.29
+     -
+     - mW
+     - extracted, A
+   * - Spread of the four port resistances, all cells driven
+     - at most 8
+     - 0.465
+     - 0.588
+     - 1.067
+     - %
+     - extracted, A
+   * - The same, thirty mismatch seeds a corner
+     - at most 8
+     - 0.446
+     - 0.446 to 7.03
+     - 7.22
+     - %
+     - extracted, A
+   * - Supply current, powered down
+     - at most 20
+     - 0.00009
+     - 0.00015
+     - 0.0121
+     - uA
+     - extracted, A
+   * - Wake-up, every cell current within 3%
+     - at most 100
+     - 32.56
+     - 34.72
+     - 36.99
+     - ns
+     - extracted, A
+   * - Least mu, differential, 1 to 100 GHz
+     - above 1
+     - 1.0273
+     - 1.0303
+     - 1.0339
+     -
+     - extracted, A
+   * - Least mu, common mode, 1 to 100 GHz
+     - above 1 (project)
+     - 1.0074
+     - 1.0082
+     - 1.0092
+     -
+     - extracted, A
+   * - Decay of kicked internal modes in 10 ns
+     - at least 40 (project)
+     - 69.3
+     -
+     -
+     - dB
+     - extracted, B
+   * - Model output against transistors at the 11 dBm drive
+     - at most 1
+     - 0.0077
+     - 0.0130
+     - 0.0907
+     - dB
+     - model, E
+   * - Model Psat (highest output to 15 dB over the 11 dBm drive)
+     - at least 17 (tt, stretch)
+     - 14.70
+     - 18.02
+     - 18.76
+     - dBm
+     - model, E
+   * - Model peak PAE
+     - at least 18 (tt, stretch)
+     - 14.53
+     - 22.34
+     - 23.18
+     - %
+     - model, E
+   * - Model wake-up
+     - at most 100 (project)
+     -
+     - 34.71
+     -
+     - ns
+     - model, ``signoff sim`` of ``model_wakeup`` at tt on commit 02b347a
+
+The ``large`` bench stops 3 dB over the drive that the small-signal gain puts at 11 dBm, where the
+gain at every corner is still within 1 dB of its small-signal value, so its OP1dB is a lower
+bound. The compression at 11 dBm is negative, because the gain rises with drive before it
+compresses.
 
 Curves
 ------
@@ -238,6 +427,117 @@ The ``model`` bench then runs the model in ngspice at the drive that gives 11 dB
 transistors (row model_agreement) and over a drive sweep from 10 dB under to 15 dB over it, which
 gives Psat (the highest output of the sweep) and the peak PAE. The ``model_wakeup`` bench runs the
 model's own wake-up, which the project's row model_wakeup holds to 100 ns.
+
+The fitted parameters are these (run E of the table of characteristics: the fit of commit
+33138b9 on the drive records of ``model`` runs at each corner; tau from the same fit on the
+wake-up times of run A). ipd is the power-down current of the table above. The ``model`` bench
+prints them at every corner as a model card, ready for a ``.model`` line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - gain_db
+     - dB
+     - 23.85
+     - 24.40
+     - 17.29
+     - 23.57
+     - 30.61
+   * - f0
+     - GHz
+     - 42.68
+     - 41.60
+     - 41.60
+     - 44.73
+     - 44.69
+   * - q
+     - 
+     - 6.38
+     - 7.37
+     - 7.15
+     - 5.70
+     - 5.76
+   * - kexp
+     - 1/V^2
+     - 0.0896
+     - 0.0134
+     - 0.1377
+     - 0.2272
+     - 0.0890
+   * - vsat
+     - V
+     - 2.842
+     - 2.117
+     - 1.923
+     - 3.105
+     - 2.545
+   * - p
+     - 
+     - 2.95
+     - 20.00
+     - 7.41
+     - 1.53
+     - 3.19
+   * - iq
+     - mA
+     - 35.4
+     - 38.3
+     - 52.4
+     - 36.1
+     - 35.2
+   * - kcc
+     - mA/V
+     - 69.3
+     - 47.5
+     - 42.9
+     - 78.8
+     - 70.3
+   * - ecc
+     - V
+     - 0.299
+     - 0.001
+     - 0.001
+     - 0.355
+     - 0.531
+   * - tau
+     - ns
+     - 2.463
+     - 2.615
+     - 2.624
+     - 2.441
+     - 2.310
+   * - band error, largest over 40 to 50 GHz
+     - dB
+     - 0.56
+     - 0.84
+     - 0.79
+     - 0.52
+     - 0.53
+   * - AM-AM fit error, rms
+     - dB
+     - 0.027
+     - 0.133
+     - 0.148
+     - 0.040
+     - 0.042
+   * - supply fit error, rms
+     - %
+     - 5.53
+     - 9.85
+     - 26.18
+     - 4.47
+     - 1.68
+
+Note that at slow_hot the supply law misses the transistors' current by 26% rms and sets iq to
+52.4 mA against 34.2 mA measured (doc/failures.rst, Supply law of the model), so the model's PAE
+there is not to be trusted.
 
 The model has no AM-PM conversion, no memory beyond its band-pass and enable state, no
 self-heating, and ideal 50 ohm terminations in place of the amplifier's S11 and S22. Its

@@ -74,7 +74,132 @@ transistors, and then ``bench/model_sweeps.tcl`` drives the fitted model at ever
 11 dBm, with a small-signal reference 30 dB under. OP1dB is taken against that reference, Psat is
 the highest output of the sweep and the PAE the highest PAE.
 
-@MODEL@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB (dBm)
+     - Psat (dBm)
+     - Model card from
+     - CPU of the model sweep
+   * - tt
+     - 17.47
+     - 18.13
+     - the fit of commit 33138b9 by hand on the drive records of a ``model`` run at tt
+     - 53.9 s
+   * - slow_cold
+     - 14.60
+     - 15.58
+     - ``make model-sweeps``, commit 33138b9
+     - 61.3 s
+   * - slow_hot
+     - 14.11
+     - 14.75
+     - ``make model-sweeps``, commit 33138b9
+     - 57.9 s
+
+The drives of the ``model`` runs that the fits came from are not part of the sweep's CPU time, and
+the ``model`` bench does not print theirs (about 40 min of CPU a corner on a quiet machine, the
+deepest drive near 20 min). At tt the model card was put together by hand: the drives came from a
+``model`` run by hand before commit 77166c8, with the same drives as now, and were refitted with
+the code of commit 33138b9, because the tt run of ``make model-sweeps`` was stopped to leave the
+cores to CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - Gain, tt (dB)
+     - Gain, slow_cold (dB)
+     - Gain, slow_hot (dB)
+     - Peak PAE, tt (%)
+     - Peak PAE, slow_cold (%)
+     - Peak PAE, slow_hot (%)
+   * - 40
+     - 21.59
+     - 23.14
+     - 16.11
+     - 22.32
+     - 16.93
+     - 14.75
+   * - 41
+     - 22.85
+     - 24.20
+     - 17.11
+     - 22.35
+     - 16.95
+     - 14.82
+   * - 42
+     - 23.68
+     - 24.31
+     - 17.21
+     - 22.37
+     - 16.96
+     - 14.83
+   * - 43
+     - 23.81
+     - 23.47
+     - 16.41
+     - 22.37
+     - 16.94
+     - 14.77
+   * - 44
+     - 23.24
+     - 22.14
+     - 15.12
+     - 22.36
+     - 16.91
+     - 14.66
+   * - 45
+     - 22.21
+     - 20.70
+     - 13.73
+     - 22.34
+     - 16.86
+     - 14.51
+   * - 46
+     - 21.02
+     - 19.34
+     - 12.40
+     - 22.30
+     - 16.80
+     - 14.31
+   * - 47
+     - 19.84
+     - 18.11
+     - 11.19
+     - 22.25
+     - 16.73
+     - 14.07
+   * - 48
+     - 18.72
+     - 17.01
+     - 10.11
+     - 22.20
+     - 16.64
+     - 13.79
+   * - 49
+     - 17.70
+     - 16.02
+     - 9.13
+     - 22.13
+     - 16.54
+     - 13.47
+   * - 50
+     - 16.76
+     - 15.14
+     - 8.25
+     - 22.05
+     - 16.43
+     - 13.11
+
+Against the transistors driven to saturation at 45 GHz, the model gives OP1dB of 17.47 dBm at tt
+(17.20 dBm) and 14.11 dBm at slow_hot (14.24 dBm), and Psat of 18.13 dBm (17.58 dBm) and
+14.75 dBm (14.34 dBm). Its Rapp limit keeps rising slowly past the transistors' saturation, where
+the transistors' output falls slightly, so its Psat reads 0.4 to 0.6 dB high. Its peak PAE reads
+2.6 points high at tt (22.34% against 19.77%) and 1.7 points high at slow_hot (14.51% against
+12.84%). The PAE rests on the model's supply law, whose errors are listed in doc/failures.rst
+(Supply law of the model).
 
 The model limits its output after its band-pass, so its OP1dB and Psat are the same at every
 frequency, and only the drive that reaches them follows the gain. The transistors' compression
