@@ -584,3 +584,18 @@ power-down network are not drawn yet, so the macro has no outline or pin placeme
 
 .. image:: pa_array.png
    :width: 100%
+
+Open items
+----------
+
+signoff/pending lists what is not met or not built. It now holds one item, model_supply_law: the
+model's supply law misses the transistors' supply current by up to 26% rms at slow_hot, so the
+model's PAE is off by as much (doc/failures.rst). Beside it, these limits of this datasheet stand:
+
+- Only the array is drawn. The transformers and the combiner are coupled lumped inductors with an
+  estimated Q of 15, and the other blocks are schematics with estimated wire loads.
+- OP1dB at every corner is a lower bound from ``large``. The true OP1dB, Psat and peak PAE of the
+  transistors were run at tt and slow_hot only.
+- The EN threshold, the power-down time, a supply network and an output other than 100 ohm were
+  not simulated.
+- CI takes longer than its 30 min aim (doc/sweeps.rst and the README give the run times).

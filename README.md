@@ -51,15 +51,40 @@ The datasheet (doc/datasheet.rst) gives every characteristic with its minimum, t
 value, its source and its run, the curves, the behavioural model and the integration notes. The
 sweeps outside CI are recorded in doc/sweeps.rst.
 
-The table below comes from `.ci/run` on a clean clone of commit @COMMIT@ (@WALL@ of wall time,
-@CPU@ of CPU), with pa_array extracted (capacitance only) and the drawn strap, feed and output-line
-inductances beside it in every bench. Worst is the worst of tt, slow_cold, slow_hot, fast_hot and
-fast_cold, and for the mismatch rows of thirty fixed seeds at each of them. Rows marked project
-are the project's own. The model rows come from the Verilog-A model fitted at each corner.
+The table below gives the main figures with pa_array extracted (capacitance only) and the drawn
+strap, feed and output-line inductances beside it in every bench. Worst is the worst of tt,
+slow_cold, slow_hot, fast_hot and fast_cold, and for the mismatch rows of thirty fixed seeds at each
+of them. Rows marked project are the project's own, and the model rows come from the Verilog-A
+model fitted at each corner.
 
-@TABLE@
+| Figure | Limit | tt | Worst | Source |
+|---|---|---|---|---|
+| Small-signal gain at 45 GHz | at least 11 dB | 22.21 dB | 13.73 dB (slow_hot) | A |
+| The same, thirty mismatch seeds | at least 11 dB | | 13.14 dB (slow_hot) | A |
+| OP1dB | at least 11 dBm | above 15.57 dBm | above 14.08 dBm (slow_hot) | B, C |
+| OP1dB, driven to saturation | at least 11 dBm | 17.20 dBm | 14.24 dBm (slow_hot) | D |
+| Compression at 11 dBm out | at most 1 dB | -1.15 dB | -0.41 dB | B, C |
+| PAE at 11 dBm out | at least 10% (tt) | 10.77% | | C |
+| Quiescent supply power | at most 130 mW (tt) | 52.3 mW | | A |
+| Spread of the port resistances | at most 8% | 0.59% | 1.07% (fast_cold) | A |
+| The same, thirty mismatch seeds | at most 8% | | 7.22% (slow_hot) | A |
+| Supply current, powered down | at most 20 uA | 0.15 nA | 12.1 nA (fast_hot) | A |
+| Wake-up, every cell current within 3% | at most 100 ns | 34.72 ns | 36.99 ns (slow_hot) | A |
+| Least mu, differential, 1 to 100 GHz | above 1 | 1.0303 | 1.0273 (fast_cold) | A |
+| Least mu, common mode (project) | above 1 | 1.0082 | 1.0074 (slow_hot) | A |
+| Decay of kicked internal modes (project) | at least 40 dB | | 69.3 dB (fast_cold) | B |
+| Model against transistors at the 11 dBm drive | at most 1 dB | 0.013 dB | 0.091 dB (slow_hot) | E |
+| Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | E |
+| Model peak PAE (stretch) | at least 18% (tt) | 22.34% | | E |
+| Model wake-up (project) | at most 100 ns | 34.71 ns | | model_wakeup by hand, commit 02b347a |
 
-signoff/pa_array.toml ended in SIGNOFF PASS and signoff/slokara.toml in @VERDICT@.
+The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 7e0e624,
+read from the run folders of its `sparam`, `ports`, `quiescent`, `powerdown` and `wakeup` benches; B is `.ci/run` on commit 0a8a5ca, the last complete CI
+record of `large` and `kick`; C is `signoff sim` of `large` at tt on commit f792384; D is
+`make saturation`; E is the `model` bench by hand at each corner with the fit of commit 33138b9.
+The circuits and the drawing have not changed since commit 320e9fb.
+
+In run A the tcltest cases passed (134 of 134) and signoff/pa_array.toml ended in SIGNOFF PASS.
 
 The cells are biased deep in class AB, so the gain rises with drive before it compresses (by
 1.7 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The `large` bench stops 3 dB over the drive that its
@@ -125,4 +150,12 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-@RUNTIMES@
+The last complete CI run, on commit 0a8a5ca before the model, took 64 min 55 s of wall time on
+8 cores and 500 min of CPU. Nearly all of it is `large`, whose eight drives a corner run as
+parallel one-thread ngspice runs: 56 min of CPU and 11 min of wall time at tt on a quiet machine
+(`signoff sim` on commit f792384), the top drive near 18 min. The `model` bench adds four drives a
+corner, 39 min of CPU at tt (`signoff sim` by hand before commit 77166c8, on a loaded machine), the
+deepest near 20 min. With both at every corner CI needs an estimated 700 min of CPU, so it takes
+about 1.5 hours on 8 cores and misses its 30 min aim. `kick` takes 4.5 min a corner, and every other bench
+seconds. `make saturation` took 135.5 min of CPU at slow_hot and 159.5 min at tt (shared with CI),
+and the model sweep itself about one minute a corner.
