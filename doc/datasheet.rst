@@ -554,8 +554,8 @@ Power-down and wake-up
     and it is not part of the VCC current. When EN rises, the gate line and the bias line with the
     cells' input DC blocks charge from the mirror. The cell currents stay near zero for about
     30 ns and then rise within about 6 ns, so the amplifier is ready (every cell current within 3%
-    of its final value) 33 to 37 ns after the edge over the five corners. The wake-up was simulated with IREF already
-    flowing and VCC already up. A burst should start no earlier than 100 ns after EN rises.
+    of its final value) 33 to 37 ns after the edge over the five corners. The wake-up was
+    simulated with IREF already flowing and VCC already up. A burst should start no earlier than 100 ns after EN rises.
 
 Bias reference
     IREF expects 100 uA sourced into it. The pin sits near 0.92 V while the amplifier runs at tt,
