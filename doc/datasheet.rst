@@ -159,9 +159,8 @@ at each corner where the row says so. The circuits and the drawing have not chan
 320e9fb, so every transistor figure below holds for the current design. The runs are these:
 
 - A: ``.ci/run`` on a clean clone of commit 7e0e624, figures read from its run folders;
-- B: ``.ci/run`` on a clean clone of commit 0a8a5ca, the last complete CI record of ``large`` and
-  ``kick`` at every corner, of which only the worst corner was kept;
-- C: ``signoff sim`` of ``large`` at tt on commit f792384;
+- B: ``.ci/run`` on a clean clone of commit 0a8a5ca, the last complete CI record of ``kick`` at
+  every corner, of which only the worst corner was kept;
 - D: ``make saturation`` (doc/sweeps.rst);
 - E: ``model`` benches by hand with the fit of commit 33138b9 (doc/sweeps.rst and the model
   parameters below).
@@ -209,9 +208,9 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - at least 11
      - above 14.08
      - above 15.57
-     -
+     - above 16.42
      - dBm
-     - extracted, B and C (lower bounds)
+     - extracted, A (lower bounds)
    * - OP1dB, driven to saturation (tt and slow_hot only)
      - at least 11
      - 14.24
@@ -228,11 +227,11 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, D
    * - Gain compression at 11 dBm out
      - at most 1
-     -
+     - -1.87
      - -1.15
      - -0.41
      - dB
-     - extracted, B and C
+     - extracted, A
    * - Largest gain expansion below 11 dBm out (tt and slow_hot only)
      -
      - 1.15
@@ -242,11 +241,11 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, D
    * - PAE at 11 dBm out
      - at least 10 (tt)
-     -
+     - 9.20
      - 10.77
-     -
+     - 11.02
      - %
-     - extracted, C
+     - extracted, A
    * - Peak PAE (tt and slow_hot only)
      -
      - 12.84

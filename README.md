@@ -61,10 +61,10 @@ model fitted at each corner.
 |---|---|---|---|---|
 | Small-signal gain at 45 GHz | at least 11 dB | 22.21 dB | 13.73 dB (slow_hot) | A |
 | The same, thirty mismatch seeds | at least 11 dB | | 13.14 dB (slow_hot) | A |
-| OP1dB | at least 11 dBm | above 15.57 dBm | above 14.08 dBm (slow_hot) | B, C |
+| OP1dB | at least 11 dBm | above 15.57 dBm | above 14.08 dBm (slow_cold) | A |
 | OP1dB, driven to saturation | at least 11 dBm | 17.20 dBm | 14.24 dBm (slow_hot) | D |
-| Compression at 11 dBm out | at most 1 dB | -1.15 dB | -0.41 dB | B, C |
-| PAE at 11 dBm out | at least 10% (tt) | 10.77% | | C |
+| Compression at 11 dBm out | at most 1 dB | -1.15 dB | -0.41 dB (slow_cold) | A |
+| PAE at 11 dBm out | at least 10% (tt) | 10.77% | | A |
 | Quiescent supply power | at most 130 mW (tt) | 52.3 mW | | A |
 | Spread of the port resistances | at most 8% | 0.59% | 1.07% (fast_cold) | A |
 | The same, thirty mismatch seeds | at most 8% | | 7.22% (slow_hot) | A |
@@ -73,15 +73,16 @@ model fitted at each corner.
 | Least mu, differential, 1 to 100 GHz | above 1 | 1.0303 | 1.0273 (fast_cold) | A |
 | Least mu, common mode (project) | above 1 | 1.0082 | 1.0074 (slow_hot) | A |
 | Decay of kicked internal modes (project) | at least 40 dB | | 69.3 dB (fast_cold) | B |
-| Model against transistors at the 11 dBm drive | at most 1 dB | 0.013 dB | 0.091 dB (slow_hot) | E |
+| Model against transistors at the 11 dBm drive | at most 1 dB | 0.013 dB | 0.091 dB (slow_hot) | A, E |
 | Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | E |
 | Model peak PAE (stretch) | at least 18% (tt) | 22.34% | | E |
 | Model wake-up (project) | at most 100 ns | 34.71 ns | | model_wakeup by hand, commit 02b347a |
 
 The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 7e0e624,
-read from the run folders of its `sparam`, `ports`, `quiescent`, `powerdown` and `wakeup` benches; B is `.ci/run` on commit 0a8a5ca, the last complete CI
-record of `large` and `kick`; C is `signoff sim` of `large` at tt on commit f792384; D is
-`make saturation`; E is the `model` bench by hand at each corner with the fit of commit 33138b9.
+read from its run folders (the `model` rows at tt, slow_cold, slow_hot and fast_hot there agree
+with E to the printed digit); B is `.ci/run` on commit 0a8a5ca, the last complete CI record of
+`kick`; D is `make saturation`; E is the `model` bench by hand at each corner with the fit of
+commit 33138b9.
 The circuits and the drawing have not changed since commit 320e9fb.
 
 In run A the tcltest cases passed (134 of 134) and signoff/pa_array.toml ended in SIGNOFF PASS.
