@@ -158,12 +158,11 @@ Min and max are the least and greatest over the corners, and over the thirty fix
 at each corner where the row says so. The circuits and the drawing have not changed since commit
 320e9fb, so every transistor figure below holds for the current design. The runs are these:
 
-- A: ``.ci/run`` on a clean clone of commit 7e0e624, figures read from its run folders;
-- B: ``.ci/run`` on a clean clone of commit 0a8a5ca, the last complete CI record of ``kick`` at
-  every corner, of which only the worst corner was kept;
+- A: ``.ci/run`` on a clean clone of commit 7e0e624, which ended in SIGNOFF PASS, figures read
+  from its run folders;
 - D: ``make saturation`` (doc/sweeps.rst);
 - E: ``model`` benches by hand with the fit of commit 33138b9 (doc/sweeps.rst and the model
-  parameters below).
+  parameters below), whose figures run A gives again to the printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -305,38 +304,38 @@ at each corner where the row says so. The circuits and the drawing have not chan
    * - Decay of kicked internal modes in 10 ns
      - at least 40 (project)
      - 69.3
-     -
-     -
+     - 70.3
+     - 70.7
      - dB
-     - extracted, B
+     - extracted, A
    * - Model output against transistors at the 11 dBm drive
      - at most 1
      - 0.0077
      - 0.0130
      - 0.0907
      - dB
-     - model, E
+     - model, A and E
    * - Model Psat (highest output to 15 dB over the 11 dBm drive)
      - at least 17 (tt, stretch)
      - 14.70
      - 18.02
      - 18.76
      - dBm
-     - model, E
+     - model, A and E
    * - Model peak PAE
      - at least 18 (tt, stretch)
      - 14.53
      - 22.34
      - 23.18
      - %
-     - model, E
+     - model, A and E
    * - Model wake-up
      - at most 100 (project)
-     -
+     - 32.55
      - 34.71
-     -
+     - 36.97
      - ns
-     - model, ``signoff sim`` of ``model_wakeup`` at tt on commit 02b347a
+     - model, A
 
 The ``large`` bench stops 3 dB over the drive that the small-signal gain puts at 11 dBm, where the
 gain at every corner is still within 1 dB of its small-signal value, so its OP1dB is a lower

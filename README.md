@@ -72,20 +72,21 @@ model fitted at each corner.
 | Wake-up, every cell current within 3% | at most 100 ns | 34.72 ns | 36.99 ns (slow_hot) | A |
 | Least mu, differential, 1 to 100 GHz | above 1 | 1.0303 | 1.0273 (fast_cold) | A |
 | Least mu, common mode (project) | above 1 | 1.0082 | 1.0074 (slow_hot) | A |
-| Decay of kicked internal modes (project) | at least 40 dB | | 69.3 dB (fast_cold) | B |
-| Model against transistors at the 11 dBm drive | at most 1 dB | 0.013 dB | 0.091 dB (slow_hot) | A, E |
-| Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | E |
-| Model peak PAE (stretch) | at least 18% (tt) | 22.34% | | E |
-| Model wake-up (project) | at most 100 ns | 34.71 ns | | model_wakeup by hand, commit 02b347a |
+| Decay of kicked internal modes (project) | at least 40 dB | 70.3 dB | 69.3 dB (fast_cold) | A |
+| Model against transistors at the 11 dBm drive | at most 1 dB | 0.013 dB | 0.091 dB (slow_hot) | A |
+| Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | A |
+| Model peak PAE (stretch) | at least 18% (tt) | 22.34% | | A |
+| Model wake-up (project) | at most 100 ns | 34.71 ns | 36.97 ns (slow_hot) | A |
 
-The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 7e0e624,
-read from its run folders (the `model` rows at tt, slow_cold, slow_hot and fast_hot there agree
-with E to the printed digit); B is `.ci/run` on commit 0a8a5ca, the last complete CI record of
-`kick`; D is `make saturation`; E is the `model` bench by hand at each corner with the fit of
-commit 33138b9.
+The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 7e0e624
+(101 min 53 s of wall time on 8 cores, 740 min of CPU); D is `make saturation`. The `model` figures
+of run A agree to the printed digit with the `model` runs by hand that the datasheet's parameter
+table comes from.
 The circuits and the drawing have not changed since commit 320e9fb.
 
-In run A the tcltest cases passed (134 of 134) and signoff/pa_array.toml ended in SIGNOFF PASS.
+In run A the tcltest cases passed (134 of 134), and signoff/pa_array.toml and signoff/slokara.toml
+both ended in SIGNOFF PASS, with every planted fault caught (one in the layout, three entries in
+the circuits).
 
 The cells are biased deep in class AB, so the gain rises with drive before it compresses (by
 1.7 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The `large` bench stops 3 dB over the drive that its
@@ -151,12 +152,11 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-The last complete CI run, on commit 0a8a5ca before the model, took 64 min 55 s of wall time on
-8 cores and 500 min of CPU. Nearly all of it is `large`, whose eight drives a corner run as
+`.ci/run` on commit 7e0e624 took 101 min 53 s of wall time on 8 cores and 740 min of CPU; the
+run on commit 0a8a5ca, before the model, took 64 min 55 s and 500 min. Nearly all of it is `large`, whose eight drives a corner run as
 parallel one-thread ngspice runs: 56 min of CPU and 11 min of wall time at tt on a quiet machine
 (`signoff sim` on commit f792384), the top drive near 18 min. The `model` bench adds four drives a
 corner, 39 min of CPU at tt (`signoff sim` by hand before commit 77166c8, on a loaded machine), the
-deepest near 20 min. With both at every corner CI needs an estimated 700 min of CPU, so it takes
-about 1.5 hours on 8 cores and misses its 30 min aim. `kick` takes 4.5 min a corner, and every other bench
+deepest near 20 min. With both at every corner CI misses its 30 min aim by far. `kick` takes 4.5 min a corner, and every other bench
 seconds. `make saturation` took 135.5 min of CPU at slow_hot and 159.5 min at tt (shared with CI),
 and the model sweep itself about one minute a corner.
