@@ -345,11 +345,9 @@ proc model_wakeup_bench {folder header netlist vdd} {
     if {![regexp -line {^twake_ns = (\S+)$} [join $transistors \n] -> twake_ns]} {
         error "no wake-up time of the transistors"
     }
-    # power-down current before the edge, once the start-up of the record has passed
-    set ipd [model_mean $times [raw_vector $plot icc] 10e-9 19e-9]
-    if {!($ipd > 0)} {
-        set ipd 1e-12
-    }
+    # power-down current before the edge, once the start-up of the record has passed; its
+    # magnitude, as bench powerdown takes it, because leakage can flow out of vcc
+    set ipd [expr {abs([model_mean $times [raw_vector $plot icc] 10e-9 19e-9])}]
     set tau [fit_tau [expr {$twake_ns * 1e-9}]]
 
     set osdi [model_compile [file join $folder model]]
