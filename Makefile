@@ -1,7 +1,9 @@
 CONFIG := signoff/slokara.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam large quiescent ports powerdown wakeup kick model model_wakeup
+BENCHES := sparam large quiescent ports powerdown wakeup kick model_wakeup
 BLOCKS := block_input_match block_interstage block_combiner block_cell block_bias
+# block decks, outside CI
+BLOCK_CONFIG := bench/blocks.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -18,13 +20,14 @@ SATURATION_CORNERS := tt slow_hot
 
 .PHONY: all blocks crossings model-sweeps saturation plots test layout check pending clean
 
+# large runs its four drives side by side when it runs alone
 all: layout
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || status=1; \
+	  LARGE_RUNS=$${LARGE_RUNS:-4} signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || status=1; \
 	done; exit $${status:-0}
 
 blocks:
-	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER)
+	signoff sim $(BLOCK_CONFIG) $(BLOCKS) --corner $(CORNER)
 
 crossings: layout
 	@mkdir -p build/crossings
@@ -39,10 +42,10 @@ crossings: layout
 model-sweeps: layout
 	@mkdir -p build/sweeps
 	@for corner in $(SWEEP_CORNERS); do \
-	  log=build/sweeps/model_$$corner.log; \
-	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/sweeps/model_run_$$corner > $$log 2>&1 || status=1; \
+	  log=build/sweeps/large_$$corner.log; \
+	  LARGE_RUNS=$${LARGE_RUNS:-4} signoff sim $(CONFIG) large --corner $$corner --samples 0 --out build/sweeps/large_run_$$corner > $$log 2>&1 || status=1; \
 	  cat $$log; \
-	  tclsh bench/model_sweeps.tcl $$(dirname $$(find build/sweeps/model_run_$$corner -path "*/model/$$corner/command.log")) build/sweeps \
+	  tclsh bench/model_sweeps.tcl $$(dirname $$(find build/sweeps/large_run_$$corner -path "*/large/$$corner/command.log")) build/sweeps \
 	    > build/sweeps/model_sweep_$$corner.log 2>&1 || status=1; \
 	  cat build/sweeps/model_sweep_$$corner.log; \
 	done; exit $${status:-0}
@@ -51,7 +54,7 @@ saturation: layout
 	@mkdir -p build/sweeps
 	@for corner in $(SATURATION_CORNERS); do \
 	  log=build/sweeps/saturation_$$corner.log; \
-	  signoff sim bench/sweeps.toml saturation --corner $$corner --samples 0 --out build/sweeps/saturation_run_$$corner > $$log 2>&1 || status=1; \
+	  LARGE_RUNS=$${LARGE_RUNS:-4} signoff sim bench/sweeps.toml saturation --corner $$corner --samples 0 --out build/sweeps/saturation_run_$$corner > $$log 2>&1 || status=1; \
 	  cat $$log; \
 	  cp $$(find build/sweeps/saturation_run_$$corner -path "*/saturation/$$corner/saturation.csv") build/sweeps/saturation_$$corner.csv || status=1; \
 	done; exit $${status:-0}

@@ -1,115 +1,198 @@
 set large_here [file dirname [file normalize [info script]]]
-source [file join [file dirname $large_here] meas large.tcl]
+source [file join $large_here model.tcl]
 
-# line-buffered, so that warnings and results keep their order in the log
-set large_ngspice {stdbuf -oL ngspice -b}
+# Drives relative to the input that the small-signal gain at 45 GHz puts at 11 dBm: -2 and 0 dB
+# bracket the 11 dBm point at every corner (the gain there is 0.4 to 1.4 dB over its small-signal
+# value), +3 dB bounds OP1dB, and +8 dB takes the model's limit. Each record runs 9 ns from a
+# thermal state estimated by a coarse run of the same drive (large_thermal_start), so that only
+# the bias network (about 2.5 ns) has to settle before the settling windows at 3 to 4 and 8 to 9 ns.
+set large_offsets {-2.0 0.0 3.0 8.0}
 
-# The reference drive sits 20 dB under the input that this corner's small-signal gain puts at
-# 11 dBm, not at a fixed -20 dBm, because at fast_cold the gain of 35 dB puts -20 dBm above the
-# 11 dBm point. Each drive runs 16 ns so that self-heating settles, and its last 7 ns are kept.
-# The five drives from 1 dB under the grid centre up dissipate the most and run 20 ns, because
-# at 16 ns the top one still moved 0.065 dB between windows 5 ns apart at slow_hot, and the two
-# at and under the centre 0.056 dB at fast_hot.
-proc large_grid {gain_db} {
+proc large_grid {gain_db offsets} {
     set center [expr {11.0 - $gain_db}]
-    lmap index {0 1 2 3 4 5 6 7} {
-        set pin [expr {$index == 0 ? $center - 20.0 : $center + $index - 4.0}]
-        set stop [expr {$index > 2 ? 20e-9 : 16e-9}]
-        dict create index $index pin_dbm $pin stop $stop start [expr {$stop - 7e-9}] \
+    set index 0
+    lmap offset $offsets {
+        set pin [expr {$center + $offset}]
+        dict create index [incr index] pin_dbm $pin stop 9e-9 start 2e-9 \
             amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
     }
 }
 
-proc large_deck {title header netlist body} {
-    join [list "* $title" ".include $header" ".include $netlist" ".include $::large_here/fixture.sp" \
-        ".include $::large_here/drive.sp" "ven enable 0 {vdd}" "" .control "set num_threads=1" {*}$body .endc .end ""] \n
-}
-
-proc large_gain_deck {header netlist} {
-    large_deck "small-signal gain that sets the large-signal grid" $header $netlist {
-        {ac lin 1 45e9 45e9}
-        {let gain_ac_db = db(2*mag(v(outp)-v(outn))/mag(v(sp)-v(sn)))}
-        {print gain_ac_db}
+# small-signal sweep and quiescent current, the reference of the drives and the model's band
+proc large_ac_deck {header netlist} {
+    ngspice_deck "small-signal sweep and quiescent current" $header $netlist {
+        {save v(sp) v(sn) v(outp) v(outn) vcc#branch}
+        op
+        {let icc_q = -i(vcc)}
+        {print icc_q}
+        {ac lin 21 40e9 50e9}
+        {let gain = 2*mag(v(outp)-v(outn))/mag(v(sp)-v(sn))}
+        {set filetype=ascii}
+        {write large_ac.raw gain}
     }
 }
 
-proc large_drive_deck {header netlist drive} {
+proc large_ac_record {folder status} {
+    set text [ngspice_log $folder $status]
+    set found [regexp -all -line -inline {^icc_q = (\S+)$} $text]
+    if {[llength $found] != 2 || ![raw_number [lindex $found 1]] || !([lindex $found 1] > 0)} {
+        error "ac: expected one line icc_q = positive number in the log"
+    }
+    set plot [raw_read [file join $folder large_ac.raw]]
+    raw_expect $plot complex
+    set frequencies [raw_real $plot frequency]
+    set gains [raw_real $plot gain]
+    if {[llength $frequencies] != 21} {
+        error "ac: [llength $frequencies] frequencies, expected 21 from 40 to 50 GHz"
+    }
+    set points [lmap f $frequencies g $gains {list $f $g}]
+    set at45 [lsearch -real -exact -index 0 $points 45e9]
+    if {$at45 < 0} {
+        error "ac: no point at 45 GHz"
+    }
+    dict create icc_q [lindex $found 1] points $points gain45 [lindex $points $at45 1]
+}
+
+# thermal start
+
+# The thermal node of every npn13G2 below the fixture's xdut, from the subcircuits of the
+# netlist and of the top level. A subcircuit's first definition holds, as in ngspice.
+proc large_thermal_nodes {paths} {
+    set subckts [dict create]
+    set current ""
+    foreach path $paths {
+        set channel [open $path]
+        set text [string tolower [read $channel]]
+        close $channel
+        set lines {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {[string match +* $line] && [llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } elseif {$line ne "" && ![string match {[*;]*} $line]} {
+                lappend lines $line
+            }
+        }
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            switch -glob -- [lindex $words 0] {
+                .subckt {
+                    set current [lindex $words 1]
+                    if {[dict exists $subckts $current]} {
+                        set current ""
+                    } else {
+                        dict set subckts $current {}
+                    }
+                }
+                .ends {
+                    set current ""
+                }
+                x* {
+                    if {$current ne ""} {
+                        set plain [lsearch -all -inline -not $words *=*]
+                        dict lappend subckts $current [list [lindex $plain 0] [lindex $plain end]]
+                    }
+                }
+            }
+        }
+    }
+    if {![dict exists $subckts slokara_pa]} {
+        error "no subcircuit slokara_pa in [join $paths {, }]"
+    }
+    set nodes [large_thermal_walk $subckts xdut slokara_pa]
+    if {![llength $nodes]} {
+        error "no npn13G2 in slokara_pa"
+    }
+    return $nodes
+}
+
+proc large_thermal_walk {subckts path cell} {
+    set nodes {}
+    foreach instance [dict get $subckts $cell] {
+        lassign $instance name child
+        if {$child eq "npn13g2"} {
+            lappend nodes $path.$name.t
+        } elseif {[dict exists $subckts $child]} {
+            lappend nodes {*}[large_thermal_walk $subckts $path.$name $child]
+        }
+    }
+    return $nodes
+}
+
+# A coarse run of the drive (reltol 1e-3) for 3 ns, by when the bias network has settled, that
+# keeps the thermal nodes of its last 0.4 ns.
+proc large_thermal_deck {header netlist drive nodes} {
     dict with drive {}
-    large_deck [format "large-signal drive %d at %.4f dBm available" $index $pin_dbm] $header $netlist [list \
+    ngspice_deck [format "thermal start of drive %d at %.4f dBm available" $index $pin_dbm] $header $netlist [list \
+        {option reltol=1e-3} \
+        "save [join [lmap node $nodes {format v(%s) $node}]]" \
+        [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
+        [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
+        {tran 0.5p 3n 2.6n 0.5p} {set filetype=ascii} "write thermal_$index.raw"] {.options klu}
+}
+
+# The temperature rise T of each device obeys tau dT/dt = Rth P - T, so T + tau dT/dt is the
+# rise that the power of the moment settles to. tau = rth cth of the kit's npn13G2 lies between
+# 4.9 ns (Nx=1) and 5.2 ns (Nx=4); 5 ns is taken for all. T and its slope come from a line
+# through the last 0.3 ns of the record, taken at the middle of that span, where a line holds
+# the value and slope of the exponential best, and which averages the ripple of the carrier.
+proc large_thermal_start {plot nodes} {
+    raw_expect $plot real
+    set times [raw_vector $plot time]
+    set end [lindex $times end]
+    set starts {}
+    foreach node $nodes {
+        set span {}
+        foreach time $times value [raw_vector $plot v($node)] {
+            if {$time >= $end - 0.3e-9} {
+                lappend span $time $value
+            }
+        }
+        set n [expr {[llength $span] / 2}]
+        if {$n < 10} {
+            error "thermal record: $n samples of $node in its last 0.3 ns"
+        }
+        set st 0.0
+        set sv 0.0
+        foreach {time value} $span {
+            set st [expr {$st + $time}]
+            set sv [expr {$sv + $value}]
+        }
+        set middle [expr {$st / $n}]
+        set mean [expr {$sv / $n}]
+        set stt 0.0
+        set stv 0.0
+        foreach {time value} $span {
+            set stt [expr {$stt + ($time - $middle) ** 2}]
+            set stv [expr {$stv + ($time - $middle) * ($value - $mean)}]
+        }
+        set rise [expr {$mean + 5e-9 * $stv / $stt}]
+        if {![string is double -strict $rise] || abs($rise) > 1e3} {
+            error "thermal record: $node would start at $rise K"
+        }
+        lappend starts $node $rise
+    }
+    return $starts
+}
+
+# drives
+
+# KLU takes about a quarter off these transients, where it slows the AC analyses of the benches.
+proc large_drive_deck {header netlist drive starts} {
+    dict with drive {}
+    set ic [lmap {node rise} $starts {format ".ic v(%s)=%.6g" $node $rise}]
+    lappend ic ".options klu"
+    ngspice_deck [format "large-signal drive %d at %.4f dBm available" $index $pin_dbm] $header $netlist [list \
         {save v(sp) v(sn) v(outp) v(outn) v(vcc) vcc#branch} \
         [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
         [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
-        [format {tran 0.25p %gn %gn 0.5p} [expr {$stop * 1e9}] [expr {$start * 1e9}]] \
+        [format {tran 0.25p %gn %gn 0.25p} [expr {$stop * 1e9}] [expr {$start * 1e9}]] \
         linearize {let vin = v(sp) - v(sn)} {let vout = v(outp) - v(outn)} {let icc = -i(vcc)} \
-        {set filetype=ascii} "write large_$index.raw vin vout icc vcc"]
-}
-
-proc large_write {folder deck} {
-    file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    return $folder
-}
-
-# runs every folder's run.sp, at most count at once, and returns each folder's exit status
-proc large_simulate {folders count} {
-    set queue $folders
-    set ::large_status [dict create]
-    set running 0
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $count} {
-            set queue [lassign $queue folder]
-            set here [pwd]
-            cd $folder
-            set pipe [open |[list {*}$::large_ngspice run.sp 2>@1] r]
-            cd $here
-            set log [open [file join $folder run.log] w]
-            fcopy $pipe $log -command [list large_finished $folder $pipe $log]
-            incr running
-        }
-        vwait ::large_status
-        set running [expr {[llength $folders] - [llength $queue] - [dict size $::large_status]}]
-    }
-    return $::large_status
-}
-
-proc large_finished {folder pipe log args} {
-    close $log
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code end] : $message}]
-    }
-    dict set ::large_status $folder $status
-}
-
-# An aborted analysis leaves ngspice's exit status at 0, so its log is read too.
-proc large_log {folder status} {
-    set label [file tail $folder]
-    if {$status ne "0"} {
-        error "$label: ngspice exited with status $status"
-    }
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line -nocase {^\s*(error|fatal).*$|^.*simulation\(s\) aborted.*$|^.*transient op started.*$} $text line]} {
-        error "$label: [string trim $line]"
-    }
-    return $text
-}
-
-proc large_gain {text} {
-    set found [regexp -all -line -inline {^gain_ac_db = (\S+)$} $text]
-    if {[llength $found] != 2 || ![raw_number [lindex $found 1]]} {
-        error "gain: expected one line gain_ac_db = number in the log"
-    }
-    lindex $found 1
+        {set filetype=ascii} "write large_$index.raw vin vout icc vcc"] $ic
 }
 
 proc large_drive_record {folder drive status} {
-    large_log $folder $status
+    ngspice_log $folder $status
     set plot [raw_read [file join $folder large_[dict get $drive index].raw]]
     set stop [lindex [raw_vector $plot time] end]
     if {abs($stop - [dict get $drive stop]) > 1e-13} {
@@ -119,40 +202,102 @@ proc large_drive_record {folder drive status} {
     large_record $plot
 }
 
-proc large_bench {folder header netlist count} {
+# Runs the folders, at most count at once, and reads each with reader. Returns for each folder
+# the reader's result, or the error that it raised, as a list of {ok result}.
+proc large_batch {folders count reader} {
+    set statuses [ngspice_simulate $folders $count]
+    lmap folder $folders {
+        list [expr {![catch {{*}$reader $folder [dict get $statuses $folder]} result]}] $result
+    }
+}
+
+proc large_thermal_read {nodes folder status} {
+    ngspice_log $folder $status
+    set index [string range [file tail [file dirname $folder]] 6 end]
+    large_thermal_start [raw_read [file join $folder thermal_$index.raw]] $nodes
+}
+
+# The small-signal sweep and the drives at offsets from the grid centre. Returns the sweep's
+# record, the grid, each drive's outcome ({1 record} or {0 message}) and the CPU minutes of
+# every run.
+proc large_transistors {folder header netlist count offsets} {
     if {![string is integer -strict $count] || $count < 1 || $count > 8} {
         error "the number of parallel runs must be 1 to 8, not '$count'"
     }
+    set nodes [large_thermal_nodes [list $netlist [file join [file dirname $::large_here] circuit slokara_pa.sp]]]
 
-    # grid from the small-signal gain
-    set gain [large_write [file join $folder gain] [large_gain_deck $header $netlist]]
-    set status [dict get [large_simulate [list $gain] 1] $gain]
-    set gain_db [large_gain [large_log $gain $status]]
-    set grid [large_grid $gain_db]
+    set ac [ngspice_write [file join $folder ac] [large_ac_deck $header $netlist]]
+    lassign [lindex [large_batch [list $ac] 1 large_ac_record] 0] ok ac_record
+    if {!$ok} {
+        error $ac_record
+    }
+    set grid [large_grid [expr {20.0 * log10([dict get $ac_record gain45])}] $offsets]
 
-    # drives
-    set folders [lmap drive $grid {
-        large_write [file join $folder large_[dict get $drive index]] [large_drive_deck $header $netlist $drive]
-    }]
     # highest drives first, because they take longest
-    set statuses [large_simulate [lreverse $folders] $count]
+    set order [lreverse $grid]
+    set thermal [lmap drive $order {
+        ngspice_write [file join $folder large_[dict get $drive index] thermal] \
+            [large_thermal_deck $header $netlist $drive $nodes]
+    }]
+    set starts [large_batch $thermal $count [list large_thermal_read $nodes]]
+    set drives {}
+    set outcomes [dict create]
+    foreach drive $order start $starts {
+        lassign $start ok result
+        if {$ok} {
+            lappend drives [ngspice_write [file join $folder large_[dict get $drive index]] \
+                [large_drive_deck $header $netlist $drive $result]]
+        } else {
+            dict set outcomes [dict get $drive index] $start
+        }
+    }
+    foreach run $drives outcome [large_batch $drives $count [list apply {{grid folder status} {
+        set index [string range [file tail $folder] 6 end]
+        large_drive_record $folder [lindex $grid $index-1] $status
+    }} $grid]] {
+        dict set outcomes [string range [file tail $run] 6 end] $outcome
+    }
 
+    # left empty when a run has no CPU time, which only a failed run may lack
+    set cpu 0.0
+    foreach run [concat [list $ac] $thermal $drives] {
+        if {[catch {expr {$cpu + [ngspice_cpu $run]}} cpu]} {
+            set cpu ""
+            break
+        }
+    }
+    dict create ac $ac_record grid $grid cpu_min [expr {$cpu eq "" ? "" : $cpu / 60.0}] \
+        outcomes [lmap drive $grid {dict get $outcomes [dict get $drive index]}]
+}
+
+proc large_bench {folder header netlist vdd count} {
+    set transistors [large_transistors $folder $header $netlist $count $::large_offsets]
     set failures {}
     set records {}
-    foreach drive $grid run $folders {
-        if {[catch {large_drive_record $run $drive [dict get $statuses $run]} record]} {
-            lappend failures $record
-        } else {
-            lappend records $record
-        }
+    foreach outcome [dict get $transistors outcomes] {
+        lassign $outcome ok result
+        lappend [expr {$ok ? "records" : "failures"}] $result
     }
     if {[llength $failures]} {
         error [join $failures "; "]
     }
-    concat [list [report_line gain_ac_db $gain_db]] [large_figures [lindex $records 0] [lrange $records 1 end]]
+    set ac [dict get $transistors ac]
+    set lines [large_figures [expr {20.0 * log10([dict get $ac gain45])}] $records]
+    foreach record $records {
+        lappend lines [format "transistors, %s: %.3f dBm in, %.3f dBm out, %.3f dB, PAE %.3f%%, %.3f mA" \
+            [dict get $record name] [dict get $record pin_dbm] [dict get $record pout_dbm] \
+            [dict get $record gain_db] [dict get $record pae_pct] [expr {1e3 * [dict get $record icc_a]}]]
+    }
+    lappend lines {*}[model_fit $folder $ac $records $vdd]
+    if {[dict get $transistors cpu_min] eq ""} {
+        error "a run of the drives has no CPU time in its log"
+    }
+    set cpu [expr {[dict get $transistors cpu_min] + [ngspice_cpu [file join $folder model]] / 60.0}]
+    lappend lines [report_line cpu_min $cpu 2]
 }
 
 if {[report_is_main]} {
-    set count [expr {[info exists env(LARGE_RUNS)] ? $env(LARGE_RUNS) : 8}]
-    report_run large {large_bench $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $count}
+    set count [expr {[info exists env(LARGE_RUNS)] ? $env(LARGE_RUNS) : 1}]
+    report_run large {large_bench $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+        $env(SIGNOFF_VDD) $count}
 }

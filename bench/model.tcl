@@ -1,73 +1,11 @@
-# Fit of the behavioural model at one corner, and the model against the transistors.
-#
-#   tclsh bench/model.tcl          the small-signal sweep and four drives of the transistors, the
-#                                  fit of gain, AM-AM and supply, and the model run in ngspice at
-#                                  the drive that gives 11 dBm from the transistors and over a
-#                                  sweep to saturation (bench model)
-#   tclsh bench/model.tcl wakeup   the wake-up transient of the transistors, the fit of the enable
-#                                  sections, and the model's own wake-up (bench model_wakeup)
-#
-# The wake-up is a bench of its own, so that a fault that moves it reruns the wake-up transient
-# alone at every corner and not the drives.
+# The behavioural model: its fit to the transistors' drives at one corner, which bench large
+# calls on its own records, its runs in ngspice, and the wake-up bench model_wakeup.
 set model_here [file dirname [file normalize [info script]]]
 set model_root [file dirname $model_here]
-source [file join $model_here large.tcl]
+source [file join $model_here ngspice.tcl]
+source [file join $model_root meas large.tcl]
 source [file join $model_root meas wakeup.tcl]
 source [file join $model_root model fit.tcl]
-
-# transistors
-
-# the band the model serves, and the one-sided margin of the fit around it
-set model_band {40e9 50e9}
-
-proc model_ac_deck {header netlist} {
-    large_deck "small-signal sweep and quiescent current for the model fit" $header $netlist {
-        {save v(sp) v(sn) v(outp) v(outn) vcc#branch}
-        op
-        {let icc_q = -i(vcc)}
-        {print icc_q}
-        {ac lin 21 40e9 50e9}
-        {let gain = 2*mag(v(outp)-v(outn))/mag(v(sp)-v(sn))}
-        {set filetype=ascii}
-        {write model_ac.raw gain}
-    }
-}
-
-# Drives relative to the input that the small-signal gain at 45 GHz puts at 11 dBm: two that
-# bracket the 11 dBm point while the gain there stays within 2 dB of the small-signal gain (at
-# tt it is 1.1 dB over), and two into compression for the limit, where at tt the gain has just
-# turned at 3 dB over. Each runs 20 ns, because self-heating settles with a time constant near
-# 5.4 ns.
-proc model_grid {gain_db} {
-    set center [expr {11.0 - $gain_db}]
-    set index 0
-    lmap offset {-2.0 0.0 3.0 8.0} {
-        set pin [expr {$center + $offset}]
-        dict create index [incr index] pin_dbm $pin stop 20e-9 start 13e-9 \
-            amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
-    }
-}
-
-proc model_ac_record {folder status} {
-    set text [large_log $folder $status]
-    set found [regexp -all -line -inline {^icc_q = (\S+)$} $text]
-    if {[llength $found] != 2 || ![raw_number [lindex $found 1]] || !([lindex $found 1] > 0)} {
-        error "ac: expected one line icc_q = positive number in the log"
-    }
-    set plot [raw_read [file join $folder model_ac.raw]]
-    raw_expect $plot complex
-    set frequencies [raw_real $plot frequency]
-    set gains [raw_real $plot gain]
-    if {[llength $frequencies] != 21} {
-        error "ac: [llength $frequencies] frequencies, expected 21 from 40 to 50 GHz"
-    }
-    set points [lmap f $frequencies g $gains {list $f $g}]
-    set at45 [lsearch -real -exact -index 0 $points 45e9]
-    if {$at45 < 0} {
-        error "ac: no point at 45 GHz"
-    }
-    dict create icc_q [lindex $found 1] points $points gain45 [lindex $points $at45 1]
-}
 
 # pin where the transistors' output rises through 11 dBm, between neighbouring drives,
 # with the output in dB taken as linear in the input in dB between them
@@ -105,7 +43,7 @@ proc model_compile {folder} {
 
 proc model_card {parameters} {
     set words {}
-    foreach name {gain_db f0 q kexp vsat p iq kcc ecc ipd tau} {
+    foreach name {gain_db f0 q kexp vsat p iq kcc kout ecc ipd tau} {
         if {[dict exists $parameters $name]} {
             lappend words [format "%s=%.9g" $name [dict get $parameters $name]]
         }
@@ -163,9 +101,9 @@ proc model_record {path {frequency 45e9}} {
 }
 
 proc model_run {folder deck} {
-    large_write $folder $deck
-    set status [dict get [large_simulate [list $folder] 1] $folder]
-    if {[catch {large_log $folder $status} text]} {
+    ngspice_write $folder $deck
+    set status [dict get [ngspice_simulate [list $folder] 1] $folder]
+    if {[catch {ngspice_log $folder $status} text]} {
         set channel [open [file join $folder run.log]]
         set lines [regexp -all -line -inline -nocase {^.*error.*$} [read $channel]]
         close $channel
@@ -174,47 +112,15 @@ proc model_run {folder deck} {
     return $text
 }
 
-# bench model
-
-proc model_bench {folder header netlist vdd count} {
-    if {![string is integer -strict $count] || $count < 1 || $count > 8} {
-        error "the number of parallel runs must be 1 to 8, not '$count'"
-    }
-    fit_positive vdd $vdd
-
-    # transistors: small-signal sweep first, because its gain sets the drives
-    set ac [large_write [file join $folder ac] [model_ac_deck $header $netlist]]
-    set ac_record [model_ac_record $ac [dict get [large_simulate [list $ac] 1] $ac]]
-    set gain45 [dict get $ac_record gain45]
-    set gain_ac_db [expr {20.0 * log10($gain45)}]
-    set grid [model_grid $gain_ac_db]
-    set folders [lmap drive $grid {
-        large_write [file join $folder drive_[dict get $drive index]] [large_drive_deck $header $netlist $drive]
-    }]
-    set statuses [large_simulate [lreverse $folders] $count]
-    set failures {}
-    set records {}
-    foreach drive $grid run $folders {
-        if {[catch {large_drive_record $run $drive [dict get $statuses $run]} record]} {
-            lappend failures $record
-        } else {
-            lappend records $record
-        }
-    }
-    if {[llength $failures]} {
-        error [join $failures "; "]
-    }
-    model_fit $folder $ac_record $records $vdd
-}
-
-# the fit and the model runs, from the transistors' sweep record and drive records
+# The fit and the model runs, from the transistors' small-signal sweep and drive records. Every
+# figure is printed with the prefix model_.
 proc model_fit {folder ac_record records vdd} {
+    fit_positive vdd $vdd
     set gain45 [dict get $ac_record gain45]
-    set gain_ac_db [expr {20.0 * log10($gain45)}]
     set eleven [model_pin_11 $records]
 
-    # fit: band shape from the sweep, gain at 45 GHz from the sweep, AM-AM and supply from
-    # the drives (the quiescent current from the operating point is the supply at no drive)
+    # band shape from the sweep, gain at 45 GHz from the sweep, AM-AM and then supply from the
+    # drives (the quiescent current from the operating point is the supply at no drive)
     set band [fit_bandpass_anchored [dict get $ac_record points] 45e9 $gain45]
     set f0 [dict get $band f0]
     set q [dict get $band q]
@@ -234,9 +140,9 @@ proc model_fit {folder ac_record records vdd} {
         lappend supply_points [list $x [dict get $record icc_a]]
     }
     set amam [fit_amam_points $amam_points]
-    set supply [fit_supply $supply_points]
+    set supply [fit_supply $supply_points $amam]
     set parameters [dict merge [dict create gain_db [expr {20.0 * log10($g)}] f0 $f0 q $q] \
-        [dict filter $amam key kexp vsat p] [dict filter $supply key iq kcc ecc]]
+        [dict filter $amam key kexp vsat p] [dict filter $supply key iq kcc kout ecc]]
 
     # model in ngspice: at the transistors' 11 dBm drive, far under it for the small-signal
     # reference, and in 1 dB steps from 10 dB under to 15 dB over it for saturation and PAE
@@ -252,47 +158,38 @@ proc model_fit {folder ac_record records vdd} {
     }]
     set at11 [lindex $model_records 0]
     set sweep [lrange $model_records 2 end]
-    set model_lines [large_figures [lindex $model_records 1] $sweep]
     set psat [tcl::mathfunc::max {*}[lmap record $sweep {dict get $record pout_dbm}]]
     set pae_peak [tcl::mathfunc::max {*}[lmap record $sweep {dict get $record pae_pct}]]
     set error_db [expr {[dict get $at11 pout_dbm] - 11.0}]
 
     set lines [list \
-        [report_line pout_error_db [expr {abs($error_db)}]] \
-        [report_line psat_dbm $psat] \
-        [report_line pae_peak_pct $pae_peak] \
+        [report_line model_pout_error_db [expr {abs($error_db)}]] \
+        [report_line model_psat_dbm $psat] \
+        [report_line model_pae_peak_pct $pae_peak] \
         [report_line model_pout_11_dbm [dict get $at11 pout_dbm]] \
-        [report_line model_pae_11_pct [dict get $at11 pae_pct]] \
-        [report_line pin_11_dbm $pin11] \
-        [report_line pae_11_pct [dict get $eleven pae]] \
-        [report_line gain_ac_db $gain_ac_db]]
-    foreach line $model_lines {
+        [report_line model_pae_11_pct [dict get $at11 pae_pct]]]
+    foreach line [large_figures [dict get [lindex $model_records 1] gain_db] $sweep] {
         if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            lappend lines "model_$name = $value"
+            lappend lines "model_sweep_$name = $value"
         } else {
-            lappend lines "model: $line"
+            lappend lines "model sweep: $line"
         }
     }
     lappend lines \
-        [report_line gain_db [dict get $parameters gain_db]] \
-        [report_line f0_ghz [expr {$f0 / 1e9}]] \
-        [report_line q $q] \
-        [report_line band_error_db $band_error] \
-        [report_line kexp [dict get $amam kexp] 6] \
-        [report_line vsat_v [dict get $amam vsat]] \
-        [report_line p [dict get $amam p]] \
-        [report_line amam_rms_db [dict get $amam rms_db]] \
-        [report_line iq_ma [expr {1e3 * [dict get $supply iq]}]] \
-        [report_line kcc_ma_per_v [expr {1e3 * [dict get $supply kcc]}]] \
-        [report_line ecc_v [dict get $supply ecc]] \
-        [report_line supply_rms_pct [dict get $supply rms_pct]]
-    foreach record [lsort -real -index 1 [lmap r $records {list $r [dict get $r pin_dbm]}]] {
-        set record [lindex $record 0]
-        lappend lines [format "transistors, %s: %.3f dBm in, %.3f dBm out, %.3f dB, PAE %.3f%%, %.3f mA" \
-            [dict get $record name] [dict get $record pin_dbm] [dict get $record pout_dbm] \
-            [dict get $record gain_db] [dict get $record pae_pct] [expr {1e3 * [dict get $record icc_a]}]]
-    }
-    lappend lines "model card: [model_card $parameters]"
+        [report_line model_gain_db [dict get $parameters gain_db]] \
+        [report_line model_f0_ghz [expr {$f0 / 1e9}]] \
+        [report_line model_q $q] \
+        [report_line model_band_error_db $band_error] \
+        [report_line model_kexp [dict get $amam kexp] 6] \
+        [report_line model_vsat_v [dict get $amam vsat]] \
+        [report_line model_p [dict get $amam p]] \
+        [report_line model_amam_rms_db [dict get $amam rms_db]] \
+        [report_line model_iq_ma [expr {1e3 * [dict get $supply iq]}]] \
+        [report_line model_kcc_ma_per_v [expr {1e3 * [dict get $supply kcc]}]] \
+        [report_line model_kout_ma_per_v [expr {1e3 * [dict get $supply kout]}]] \
+        [report_line model_ecc_v [dict get $supply ecc]] \
+        [report_line model_supply_rms_pct [dict get $supply rms_pct]] \
+        "model card: [model_card $parameters]"
     return $lines
 }
 
@@ -300,7 +197,7 @@ proc model_fit {folder ac_record records vdd} {
 
 proc model_wakeup_deck {header netlist} {
     join [list "* wake-up of the transistors for the model fit" ".include $header" ".include $netlist" \
-        ".include $::model_here/fixture.sp" ".include $::model_here/drive.sp" \
+        ".include $::ngspice_here/fixture.sp" ".include $::ngspice_here/drive.sp" \
         "ven enable 0 pwl(0 0 20n 0 20.1n {vdd})" "" .control "set num_threads=1" \
         "save v(en) v(vcc) vcc#branch l.xdut.xcombiner.lfeed1#branch l.xdut.xcombiner.lfeed2#branch l.xdut.xcombiner.lfeed3#branch l.xdut.xcombiner.lfeed4#branch" \
         "tran 50p 400n 0 0.5n" \
@@ -366,15 +263,6 @@ proc model_wakeup_bench {folder header netlist vdd} {
 }
 
 if {[report_is_main]} {
-    if {$argv eq "wakeup"} {
-        report_run model_wakeup {model_wakeup_bench $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) \
-            $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)}
-    } elseif {$argv eq ""} {
-        set count [expr {[info exists env(LARGE_RUNS)] ? $env(LARGE_RUNS) : 8}]
-        report_run model {model_bench $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-            $env(SIGNOFF_VDD) $count}
-    } else {
-        puts stderr "usage: tclsh bench/model.tcl ?wakeup?"
-        exit 1
-    }
+    report_run model_wakeup {model_wakeup_bench $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) \
+        $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)}
 }

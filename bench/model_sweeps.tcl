@@ -1,11 +1,9 @@
 # The fitted model's compression and PAE from 40 to 50 GHz, outside CI (make model-sweeps):
 #   tclsh bench/model_sweeps.tcl RUN OUT
-# RUN is the folder of a model bench run at one corner (its command.log holds the model card
+# RUN is the folder of a large bench run at one corner (its command.log holds the model card
 # and its header.spice the supply), OUT the folder for the CSV files.
 set sweeps_here [file dirname [file normalize [info script]]]
 source [file join $sweeps_here model.tcl]
-
-set large_ngspice {/usr/bin/time -f "cpu %U %S" stdbuf -oL ngspice -b}
 
 proc sweeps_card {run} {
     set channel [open [file join $run command.log]]
@@ -22,7 +20,7 @@ proc sweeps_card {run} {
         }
         dict set parameters $name $value
     }
-    foreach name {gain_db f0 q kexp vsat p iq kcc ecc} {
+    foreach name {gain_db f0 q kexp vsat p iq kcc kout ecc} {
         if {![dict exists $parameters $name]} {
             error "the model card has no $name"
         }
@@ -38,16 +36,6 @@ proc sweeps_vdd {run} {
         error "[file join $run header.spice]: no .param vdd line"
     }
     return $vdd
-}
-
-proc sweeps_cpu {folder} {
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^cpu (\S+) (\S+)$} $text -> user system]} {
-        error "[file tail $folder]: no CPU time in its log"
-    }
-    expr {$user + $system}
 }
 
 # at each whole GHz: a small-signal reference 30 dB under the drive that the model's own gain
@@ -71,23 +59,23 @@ proc sweeps_corner {run out count} {
     set frequencies [lmap step {0 1 2 3 4 5 6 7 8 9 10} {expr {40e9 + $step * 1e9}}]
     set folders [lmap frequency $frequencies {
         set pins [sweeps_pins $parameters $frequency]
-        large_write [file join $work [format f%02d [expr {round($frequency / 1e9)}]]] \
+        ngspice_write [file join $work [format f%02d [expr {round($frequency / 1e9)}]]] \
             [model_sweep_deck $osdi $parameters $vdd $pins $frequency]
     }]
-    set statuses [large_simulate $folders $count]
+    set statuses [ngspice_simulate $folders $count]
 
     set rows {}
     set lines {}
     set cpu 0.0
     foreach frequency $frequencies folder $folders {
-        large_log $folder [dict get $statuses $folder]
-        set cpu [expr {$cpu + [sweeps_cpu $folder]}]
+        ngspice_log $folder [dict get $statuses $folder]
+        set cpu [expr {$cpu + [ngspice_cpu $folder]}]
         set pins [sweeps_pins $parameters $frequency]
         set records [lmap index [lsearch -all $pins *] {
             model_record [file join $folder model_$index.raw] $frequency
         }]
         set figures [dict create]
-        foreach line [large_figures [lindex $records 0] [lrange $records 1 end]] {
+        foreach line [large_figures [dict get [lindex $records 0] gain_db] [lrange $records 1 end]] {
             if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
                 dict set figures $name $value
             }

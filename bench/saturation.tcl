@@ -1,31 +1,12 @@
 # Transistors driven to saturation at 45 GHz, outside CI (make saturation). The CI bench large
-# stops 3 dB over the drive that its small-signal gain puts at 11 dBm, where the gain has not
-# yet fallen 1 dB, so its OP1dB is a lower bound. This sweep goes 13 dB over.
+# takes only four drives, up to 8 dB over the drive that its small-signal gain puts at 11 dBm,
+# so its OP1dB is a lower bound. This sweep takes twelve, up to 13 dB over.
 set saturation_here [file dirname [file normalize [info script]]]
 source [file join $saturation_here large.tcl]
 
-# ngspice under time(1), so that each run's log ends with its CPU seconds
-set large_ngspice {/usr/bin/time -f "cpu %U %S" stdbuf -oL ngspice -b}
-
-proc saturation_grid {gain_db} {
-    set center [expr {11.0 - $gain_db}]
-    set index -1
-    lmap offset {-20 -3 -2 -1 0 1 2 3 5 7 9 11 13} {
-        set pin [expr {$center + $offset}]
-        dict create index [incr index] pin_dbm $pin stop 20e-9 start 13e-9 \
-            amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
-    }
-}
-
-proc saturation_cpu {folder} {
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^cpu (\S+) (\S+)$} $text -> user system]} {
-        error "[file tail $folder]: no CPU time in its log"
-    }
-    expr {$user + $system}
-}
+# 1 dB steps from 3 dB under to 3 dB over the drive that the small-signal gain puts at 11 dBm,
+# then 2 dB steps on to 13 dB over
+set saturation_offsets {-3 -2 -1 0 1 2 3 5 7 9 11 13}
 
 # largest gain over the small-signal gain below 11 dBm out, the 11 dBm point included
 proc saturation_expansion {small records} {
@@ -55,47 +36,39 @@ proc saturation_expansion {small records} {
 }
 
 proc saturation_bench {folder header netlist count} {
-    set gain [large_write [file join $folder gain] [large_gain_deck $header $netlist]]
-    set status [dict get [large_simulate [list $gain] 1] $gain]
-    set gain_db [large_gain [large_log $gain $status]]
-    set grid [saturation_grid $gain_db]
-    set folders [lmap drive $grid {
-        large_write [file join $folder drive_[dict get $drive index]] [large_drive_deck $header $netlist $drive]
-    }]
-    set statuses [large_simulate [lreverse $folders] $count]
-
+    set transistors [large_transistors $folder $header $netlist $count $::saturation_offsets]
     set lines {}
     set records {}
     set refused 0
-    set cpu [saturation_cpu $gain]
-    foreach drive $grid run $folders {
-        if {[catch {large_drive_record $run $drive [dict get $statuses $run]} record]} {
-            lappend lines "refused: $record"
-            incr refused
+    foreach drive [dict get $transistors grid] outcome [dict get $transistors outcomes] {
+        lassign $outcome ok result
+        if {$ok} {
+            lappend records $result
         } else {
-            lappend records $record
+            lappend lines "refused: $result"
+            incr refused
         }
-        if {![catch {saturation_cpu $run} seconds]} {
-            set cpu [expr {$cpu + $seconds}]
+        set run [file join $folder large_[dict get $drive index]]
+        if {![catch {expr {[ngspice_cpu $run] + [ngspice_cpu [file join $run thermal]]}} seconds]} {
             lappend lines [format "cpu of %s: %.1f min" [file tail $run] [expr {$seconds / 60.0}]]
         } else {
             lappend lines "cpu of [file tail $run]: $seconds"
         }
     }
-    if {[llength $records] < 2 || [dict get [lindex $records 0] name] ne "large_0.raw"} {
-        error "the small-signal drive or every other drive was refused: [join $lines {; }]"
+    if {[llength $records] < 2} {
+        error "fewer than two drives were taken: [join $lines {; }]"
     }
 
-    # figures
-    set reference [lindex $records 0]
-    set small [dict get $reference gain_db]
-    set curve [lrange $records 1 end]
-    lappend lines {*}[large_figures $reference $curve] \
-        [report_line psat_dbm [tcl::mathfunc::max {*}[lmap record $curve {dict get $record pout_dbm}]]] \
-        [report_line pae_peak_pct [tcl::mathfunc::max {*}[lmap record $curve {dict get $record pae_pct}]]] \
-        [report_line expansion_db [saturation_expansion $small $curve]] \
-        [report_line refused_drives $refused 0] \
-        [format "cpu of the sweep: %.1f min" [expr {$cpu / 60.0}]]
+    # figures, against the small-signal gain of the sweep at 45 GHz
+    set small [expr {20.0 * log10([dict get $transistors ac gain45])}]
+    lappend lines {*}[large_figures $small $records] \
+        [report_line psat_dbm [tcl::mathfunc::max {*}[lmap record $records {dict get $record pout_dbm}]]] \
+        [report_line pae_peak_pct [tcl::mathfunc::max {*}[lmap record $records {dict get $record pae_pct}]]] \
+        [report_line expansion_db [saturation_expansion $small $records]] \
+        [report_line refused_drives $refused 0]
+    if {[dict get $transistors cpu_min] ne ""} {
+        lappend lines [format "cpu of the sweep: %.1f min" [dict get $transistors cpu_min]]
+    }
 
     # curve for the datasheet
     set channel [open [file join $folder saturation.csv] w]
@@ -111,6 +84,6 @@ proc saturation_bench {folder header netlist count} {
 }
 
 if {[report_is_main]} {
-    set count [expr {[info exists env(LARGE_RUNS)] ? $env(LARGE_RUNS) : 8}]
+    set count [expr {[info exists env(LARGE_RUNS)] ? $env(LARGE_RUNS) : 4}]
     report_run saturation {saturation_bench $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $count}
 }

@@ -70,43 +70,42 @@ proc large_between {record next key fraction} {
     expr {$low + $fraction * ([dict get $next $key] - $low)}
 }
 
-# The reference is the small-signal record and the others may come in any
-# order. Crossings are taken only between neighbouring drives of the 1 dB grid,
-# never across the wide step from the reference to the grid.
-proc large_figures {reference records} {
-    set grid [lsort -real -index 1 [lmap record [concat [list $reference] $records] {
-        list $record [dict get $record pin_dbm]
-    }]]
-    set grid [lmap entry $grid {lindex $entry 0}]
-    if {[dict get [lindex $grid 0] name] ne [dict get $reference name]} {
-        error "[dict get $reference name] is not the lowest drive of the grid"
+# small is the small-signal gain in dB, and the records may come in any order. OP1dB is
+# interpolated only between drives at most 2 dB apart in input; across a wider step the output
+# of the drive under it is printed as a lower bound.
+proc large_figures {small records} {
+    if {![string is double -strict $small]} {
+        error "small-signal gain '$small' is not a number"
     }
-    set grid [lrange $grid 1 end]
-    set small [dict get $reference gain_db]
+    if {[llength $records] < 2} {
+        error "the figures need at least two drives, not [llength $records]"
+    }
+    set grid [lsort -real -index 1 [lmap record $records {list $record [dict get $record pin_dbm]}]]
+    set grid [lmap entry $grid {lindex $entry 0}]
     set lines [list [report_line gain_ss_db $small]]
 
     # output 1 dB compression
     set compressions [lmap record $grid {expr {$small - [dict get $record gain_db]}}]
-    set found 0
-    for {set index 1} {$index < [llength $grid]} {incr index} {
-        set low [lindex $compressions [expr {$index - 1}]]
-        set high [lindex $compressions $index]
-        if {$low < 1.0 && $high >= 1.0} {
-            set fraction [expr {(1.0 - $low) / ($high - $low)}]
-            lappend lines [report_line op1db_dbm [large_between [lindex $grid [expr {$index - 1}]] [lindex $grid $index] pout_dbm $fraction]]
-            lappend lines [report_line op1db_lower_bound 0 0]
-            set found 1
-            break
-        }
-    }
-    if {!$found && [tcl::mathfunc::max {*}$compressions] < 1.0} {
-        # the gain never falls 1 dB on the grid, so the highest output is a lower bound
+    set over [lsearch -exact [lmap c $compressions {expr {$c >= 1.0}}] 1]
+    if {$over == 0} {
+        lappend lines [format "op1db_dbm is not measured because the lowest drive is already %.2f dB compressed." [lindex $compressions 0]]
+    } elseif {$over < 0} {
         set highest [tcl::mathfunc::max {*}[lmap record $grid {dict get $record pout_dbm}]]
-        lappend lines [report_line op1db_dbm $highest]
-        lappend lines [report_line op1db_lower_bound 1 0]
-        lappend lines [format "op1db_dbm is a lower bound, the highest output on the grid, because the gain stays within 1 dB of the small-signal gain up to there (%.2f dB compression at the highest drive)." [lindex $compressions end]]
-    } elseif {!$found} {
-        lappend lines [format "op1db_dbm is not measured because the first drive of the grid is already %.2f dB compressed." [lindex $compressions 0]]
+        lappend lines [report_line op1db_dbm $highest] [report_line op1db_lower_bound 1 0]
+        lappend lines [format "op1db_dbm is a lower bound, the highest output of the drives, because the gain stays within 1 dB of the small-signal gain up to there (%.2f dB compression at the highest drive)." [lindex $compressions end]]
+    } else {
+        set low [lindex $grid $over-1]
+        set high [lindex $grid $over]
+        if {[dict get $high pin_dbm] - [dict get $low pin_dbm] <= 2.0 + 1e-9} {
+            set before [lindex $compressions $over-1]
+            set fraction [expr {(1.0 - $before) / ([lindex $compressions $over] - $before)}]
+            lappend lines [report_line op1db_dbm [large_between $low $high pout_dbm $fraction]] \
+                [report_line op1db_lower_bound 0 0]
+        } else {
+            lappend lines [report_line op1db_dbm [dict get $low pout_dbm]] [report_line op1db_lower_bound 1 0] \
+                [format "op1db_dbm is a lower bound, the output of the drive under the 1 dB point, because the gain falls 1 dB under its small-signal value between %.2f and %.2f dBm out, drives %.1f dB apart." \
+                [dict get $low pout_dbm] [dict get $high pout_dbm] [expr {[dict get $high pin_dbm] - [dict get $low pin_dbm]}]]
+        }
     }
 
     # at 11 dBm output
@@ -128,25 +127,10 @@ proc large_figures {reference records} {
     }
     if {!$found} {
         set powers [lmap record $grid {dict get $record pout_dbm}]
-        lappend lines [format "compression_db, pae_pct and pin_11_dbm are not measured because the output power on the grid (%.2f to %.2f dBm) does not rise through 11 dBm." \
+        lappend lines [format "compression_db, pae_pct and pin_11_dbm are not measured because the output power of the drives (%.2f to %.2f dBm) does not rise through 11 dBm." \
             [tcl::mathfunc::min {*}$powers] [tcl::mathfunc::max {*}$powers]]
     }
 
     lappend lines [report_line pout_dbm [dict get [lindex $grid end] pout_dbm]]
     return $lines
-}
-
-proc large_folder {folder} {
-    set names [lmap index {0 1 2 3 4 5 6 7} {format large_%d.raw $index}]
-    foreach path [glob -nocomplain -directory $folder large_*.raw] {
-        if {[file tail $path] ni $names} {
-            error "unexpected record [file tail $path], the grid is large_0.raw to large_7.raw"
-        }
-    }
-    set records [lmap name $names {large_record [raw_read [file join $folder $name]]}]
-    large_figures [lindex $records 0] [lrange $records 1 end]
-}
-
-if {[report_is_main]} {
-    report_run large {large_folder [report_folder $argv]}
 }

@@ -278,12 +278,57 @@ proc fit_amam_points {points} {
 
 # supply
 
-# points: list of {x icc}. iq and kcc are linear given ecc; ecc is searched on a fixed
-# logarithmic grid from 1 mV to 10 V. Returns a dict of iq, kcc, ecc and rms_pct.
-proc fit_supply {points} {
-    if {[llength $points] < 3} {
-        error "a supply fit needs at least three drives, not [llength $points]"
+# cycle mean of sqrt(y^2 + ecc^2) - ecc when x = amplitude sin(theta) and y follows the AM-AM law
+proc fit_output_mean {amplitude ecc kexp vsat p} {
+    set n $::fit_samples
+    set sum 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        set y [fit_amam [expr {$amplitude * sin(2.0 * acos(-1.0) * ($k + 0.5) / $n)}] $kexp $vsat $p]
+        set sum [expr {$sum + sqrt($y * $y + $ecc * $ecc) - $ecc}]
     }
+    expr {$sum / $n}
+}
+
+# least squares of rows . c = 1 for two or three unknowns
+proc fit_normal {rows} {
+    set size [llength [lindex $rows 0]]
+    set ata [lrepeat $size [lrepeat $size 0.0]]
+    set atb [lrepeat $size 0.0]
+    foreach row $rows {
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
+                lset ata $i $j [expr {[lindex $ata $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lset atb $i [expr {[lindex $atb $i] + [lindex $row $i]}]
+        }
+    }
+    if {$size == 3} {
+        return [fit_solve3 $ata $atb]
+    }
+    lassign $ata first second
+    set det [expr {[lindex $first 0] * [lindex $second 1] - [lindex $first 1] * [lindex $second 0]}]
+    if {abs($det) < 1e-300} {
+        error "singular system"
+    }
+    list [expr {([lindex $atb 0] * [lindex $second 1] - [lindex $first 1] * [lindex $atb 1]) / $det}] \
+        [expr {([lindex $first 0] * [lindex $atb 1] - [lindex $second 0] * [lindex $atb 0]) / $det}]
+}
+
+# points: list of {x icc}; amam: the fitted kexp, vsat and p. The current is
+#   iq + kcc <sqrt(x^2 + ecc^2) - ecc> + kout <sqrt(y^2 + ecc^2) - ecc>
+# over a cycle, a term in the drive and one in the output. Given ecc the law is linear in iq,
+# kcc and kout, fitted on the relative error with neither slope negative; ecc is searched on
+# a fixed logarithmic grid from 1 mV to 10 V. Returns a dict of iq, kcc, kout, ecc and rms_pct.
+proc fit_supply {points amam} {
+    if {[llength $points] < 4} {
+        error "a supply fit needs at least four drives, not [llength $points]"
+    }
+    foreach name {kexp vsat p} {
+        if {![dict exists $amam $name]} {
+            error "the supply fit needs the AM-AM law's $name"
+        }
+    }
+    dict with amam {}
     foreach point $points {
         if {[llength $point] != 2} {
             error "supply point '$point' is not a drive and a current"
@@ -297,34 +342,32 @@ proc fit_supply {points} {
     set best {}
     for {set step 0} {$step <= 160} {incr step} {
         set ecc [expr {1e-3 * 10.0 ** ($step / 40.0)}]
-        # least squares of icc = iq + kcc m
-        set n 0; set sm 0.0; set smm 0.0; set si 0.0; set smi 0.0
-        foreach point $points {
+        set rows [lmap point $points {
             lassign $point x icc
-            set m [fit_supply_mean $x $ecc]
-            incr n
-            set sm [expr {$sm + $m}]
-            set smm [expr {$smm + $m * $m}]
-            set si [expr {$si + $icc}]
-            set smi [expr {$smi + $m * $icc}]
-        }
-        set det [expr {$n * $smm - $sm * $sm}]
-        if {abs($det) < 1e-30} continue
-        set kcc [expr {($n * $smi - $sm * $si) / $det}]
-        set iq [expr {($si - $kcc * $sm) / $n}]
-        if {$kcc < 0 || $iq <= 0} continue
-        set error 0.0
-        foreach point $points {
-            lassign $point x icc
-            set model [expr {$iq + $kcc * [fit_supply_mean $x $ecc]}]
-            set error [expr {$error + (100.0 * ($model / $icc - 1.0)) ** 2}]
-        }
-        if {$best eq "" || $error < [dict get $best error]} {
-            set best [dict create iq $iq kcc $kcc ecc $ecc error $error]
+            list [expr {1.0 / $icc}] [expr {[fit_supply_mean $x $ecc] / $icc}] \
+                [expr {[fit_output_mean $x $ecc $kexp $vsat $p] / $icc}]
+        }]
+        # both slopes, and each alone for where the other would turn negative
+        foreach keep {{0 1 2} {0 1} {0 2}} {
+            if {[catch {fit_normal [lmap row $rows {lmap i $keep {lindex $row $i}}]} solved]} continue
+            set coefficients {0.0 0.0 0.0}
+            foreach i $keep value $solved {
+                lset coefficients $i $value
+            }
+            lassign $coefficients iq kcc kout
+            if {$iq <= 0 || $kcc < 0 || $kout < 0} continue
+            set error 0.0
+            foreach row $rows {
+                set model [expr {$iq * [lindex $row 0] + $kcc * [lindex $row 1] + $kout * [lindex $row 2]}]
+                set error [expr {$error + (100.0 * ($model - 1.0)) ** 2}]
+            }
+            if {$best eq "" || $error < [dict get $best error]} {
+                set best [dict create iq $iq kcc $kcc kout $kout ecc $ecc error $error]
+            }
         }
     }
     if {$best eq ""} {
-        error "no supply fit with a positive quiescent current and a rising current"
+        error "no supply fit with a positive quiescent current and rising terms"
     }
     dict set best rms_pct [expr {sqrt([dict get $best error] / [llength $points])}]
     dict unset best error

@@ -15,7 +15,8 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
     parameter real p = 2.0 from [0.5:20];       // Rapp smoothness
     parameter real iq = 35e-3 from [0:inf);     // quiescent supply current, A
     parameter real kcc = 20e-3 from [0:inf);    // supply current per volt of drive, A/V
-    parameter real ecc = 0.2 from (0:inf);      // drive under which the supply current is quadratic, V
+    parameter real kout = 0.0 from [0:inf);     // supply current per volt of output, A/V
+    parameter real ecc = 0.2 from (0:inf);      // level under which the supply terms are quadratic, V
     parameter real ipd = 10e-9 from [0:inf);    // supply current in power-down, A
     parameter real tau = 4e-9 from (0:inf);     // time constant of each enable section, s
     parameter real ven_width = 0.03 from (0:inf);   // width of the enable threshold, V
@@ -27,7 +28,7 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
     real w0, g, u, target, s, x, xe, r, y;
 
     // The parameters are fitted at each corner by model/fit.tcl from runs of the transistors
-    // (bench/model.tcl); the defaults are round typical values, not a fit. g is the square root
+    // (bench/large.tcl); the defaults are round typical values, not a fit. g is the square root
     // of the transducer power gain at f0, because with a matched source the available power
     // is u^2/200 and the output power y^2/200.
 
@@ -71,8 +72,9 @@ module slokara_pa(inp, inn, outp, outn, en, iref, vcc, gnd);
         I(outp, gnd) <+ (V(outp, gnd) - y) / rout;
         I(outn, gnd) <+ (V(outn, gnd) + y) / rout;
 
-        // supply
-        I(vcc, gnd) <+ ipd + s * iq + kcc * (sqrt(x * x + ecc * ecc) - ecc);
+        // supply: a term in the drive, which keeps rising past the limit as the devices' base
+        // current does, and one in the output, which levels off with it
+        I(vcc, gnd) <+ ipd + s * iq + kcc * (sqrt(x * x + ecc * ecc) - ecc) + kout * (sqrt(y * y + ecc * ecc) - ecc);
 
         // reference input
         I(iref, gnd) <+ V(iref, gnd) * (s / riref + (1.0 - s) / riref_off);

@@ -46,25 +46,18 @@ proc drive_plot {name args} {
         names {time vin vout icc vcc} points [llength [lindex $columns 0]] vectors $vectors
 }
 
-# drives and their compression, large_0 first
-set drives {-20 -11 -10 -9 -8 -7 -6 -5}
-set currents {40 52 56 60 64 68 72 76}
-set nominal {0 0.05 0.10 0.20 0.40 0.65 0.90 1.30}
-set expansion {0 -0.10 -0.25 -0.40 -0.50 -0.45 -0.20 0.30}
-set mild {0 0.02 0.05 0.10 0.20 0.30 0.45 0.60}
+# four drives around a grid centre of -8 dBm at 19 dB small-signal gain, as the bench takes
+# them (-2, 0, +3 and +8 dB), and their compression and supply current
+set drives {-10 -8 -5 0}
+set currents {52 60 72 90}
+set nominal {-0.40 -0.20 0.50 2.00}
+set mild {0.05 0.10 0.30 0.60}
 
-proc grid_records {compressions {order {1 2 3 4 5 6 7}} args} {
-    set records {}
-    foreach index [concat 0 $order] {
-        lappend records [large_record [drive_plot large_$index.raw [lindex $::drives $index] \
-            [lindex $compressions $index] [lindex $::currents $index] {*}$args]]
+proc drive_records {pins compressions {order {0 1 2 3}} args} {
+    lmap index $order {
+        large_record [drive_plot large_[expr {$index + 1}].raw [lindex $pins $index] \
+            [lindex $compressions $index] [lindex $::currents $index] {*}$args]
     }
-    return $records
-}
-
-proc grid_lines {compressions {order {1 2 3 4 5 6 7}} args} {
-    set records [grid_records $compressions $order {*}$args]
-    large_figures [lindex $records 0] [lrange $records 1 end]
 }
 
 proc figures {lines} {
@@ -88,20 +81,6 @@ proc near {figures name expected tolerance} {
     return ok
 }
 
-proc run_script {folder} {
-    set error [file join $::scratch stderr.txt]
-    set channel [open |[list [info nameofexecutable] [file join $::root meas large.tcl] $folder 2> $error]]
-    set output [read -nonewline $channel]
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set code [lindex [dict get $options -errorcode] end]
-    }
-    set channel [open $error]
-    set message [string trim [read $channel]]
-    close $channel
-    list $code [split $output \n] $message
-}
-
 # record powers
 test large-powers "a -10 dBm drive at 19 dB gives 9 dBm out and 10.4577% PAE" -body {
     # PAE = (10^0.9 - 10^-1) mW / (1.5 V * 50 mA) = 7.843282 / 75
@@ -110,63 +89,65 @@ test large-powers "a -10 dBm drive at 19 dB gives 9 dBm out and 10.4577% PAE" -b
         [near $record gain_db 19 1e-4] [near $record pae_pct 10.4577 1e-3]
 } -result {ok ok ok ok}
 
-# known compression law
-test large-curve "op1db, compression, PAE and input at 11 dBm on the plan's grid" -body {
-    # 11 dBm out lies 0.40/0.75 of the way from -8 dBm (10.60 out) to -7 dBm (11.35 out)
-    # compression 0.40 + 0.5333 * 0.25 = 0.5333 dB, input -7.4667 dBm
-    # PAE 11.7948% at -8 dBm and 13.1827% at -7 dBm, so 12.5350% between
-    # 1 dB compression lies a quarter of the way from -6 dBm (12.10 out) to -5 dBm (12.70 out)
-    set result [figures [grid_lines $nominal]]
-    list [near $result gain_ss_db 19 0.01] [near $result op1db_dbm 12.25 0.01] \
-        [near $result compression_db 0.5333 0.01] [near $result pae_pct 12.535 0.01] \
-        [near $result pin_11_dbm -7.4667 0.01] [near $result pout_dbm 12.70 0.01] \
-        [near $result op1db_lower_bound 0 0] [dict size $result]
-} -result {ok ok ok ok ok ok ok 7}
+# figures of a known law
+test large-curve "compression, PAE and input at 11 dBm between the drives 2 dB apart, OP1dB bounded" -body {
+    # 11 dBm lies 1.6/1.8 of the way from -10 dBm (9.40 out) to -8 dBm (11.20 out):
+    # compression -0.40 + 0.8889 * 0.20 = -0.2222 dB, input -8.2222 dBm
+    # PAE (10^0.94 - 10^-1) / 78 = 11.0380% and (10^1.12 - 10^-0.8) / 90 = 14.4712%, so 14.0897%
+    # 1 dB compression lies between -5 dBm (13.50 out) and 0 dBm (17.00 out), 5 dB apart
+    set lines [large_figures 19.0 [drive_records $drives $nominal]]
+    set result [figures $lines]
+    list [near $result gain_ss_db 19 1e-9] [near $result op1db_dbm 13.50 0.005] \
+        [near $result op1db_lower_bound 1 0] [near $result compression_db -0.2222 0.005] \
+        [near $result pae_pct 14.0897 0.005] [near $result pin_11_dbm -8.2222 0.005] \
+        [near $result pout_dbm 17.00 0.005] [dict size $result] \
+        [llength [lsearch -all -glob $lines "op1db_dbm is a lower bound, the output of the drive under the 1 dB point*between 13.50 and 17.00 dBm out, drives 5.0 dB apart."]]
+} -result {ok ok ok ok ok ok ok 7 1}
 
-test large-shuffled "records in shuffled order give the same lines" -body {
-    set sorted [grid_lines $nominal]
-    list [expr {[grid_lines $nominal {5 2 7 1 4 6 3}] eq $sorted}] \
-        [expr {[grid_lines $nominal {7 6 5 4 3 2 1}] eq $sorted}]
+test large-shuffled "drives in any order give the same lines" -body {
+    set sorted [large_figures 19.0 [drive_records $drives $nominal]]
+    list [expr {[large_figures 19.0 [drive_records $drives $nominal {2 0 3 1}]] eq $sorted}] \
+        [expr {[large_figures 19.0 [drive_records $drives $nominal {3 2 1 0}]] eq $sorted}]
 } -result {1 1}
 
-test large-expansion "gain expansion gives a negative compression" -body {
-    # 11 dBm out lies 0.6/1.1 of the way from -9 dBm (10.40 out) to -8 dBm (11.50 out)
-    # compression -0.40 - 0.5455 * 0.10 = -0.4545 dB, PAE 12.0432% to 14.5488%
-    set result [figures [grid_lines $expansion]]
-    list [near $result compression_db -0.4545 0.01] [near $result pae_pct 13.4099 0.01] \
-        [near $result pin_11_dbm -8.4545 0.01] [near $result pout_dbm 13.70 0.01]
-} -result {ok ok ok ok}
+test large-op1db-close "OP1dB is interpolated between drives 2 dB apart" -body {
+    # 1 dB lies a quarter of the way from -6 dBm (0.8 dB, 12.2 out) to -4 dBm (1.6 dB, 13.4 out)
+    set result [figures [large_figures 19.0 [drive_records {-10 -8 -6 -4} {0.0 0.3 0.8 1.6}]]]
+    list [near $result op1db_dbm 12.5 0.005] [near $result op1db_lower_bound 0 0]
+} -result {ok ok}
 
-test large-no-op1db "a grid without 1 dB compression prints its highest output as a lower bound" -body {
-    # 11 dBm out lies 0.2/0.9 of the way from -8 dBm (10.80 out) to -7 dBm (11.70 out)
-    # the highest drive, -5 dBm, gives 19 - 0.60 - 5 = 13.40 dBm out
-    set lines [grid_lines $mild]
+test large-small-reference "the small-signal gain moves compression by as much, and the 1 dB point" -body {
+    # at 19.5 dB every drive is 0.5 dB more compressed; 1 dB then lies between -5 dBm (1.0) and
+    # 0 dBm, 5 dB apart, so the drive at -5 dBm gives the bound
+    set result [figures [large_figures 19.5 [drive_records $drives $nominal]]]
+    list [near $result compression_db 0.2778 0.005] [near $result op1db_dbm 13.50 0.005] \
+        [near [figures [large_figures 18.5 [drive_records $drives $nominal]]] compression_db -0.7222 0.005]
+} -result {ok ok ok}
+
+test large-no-op1db "drives without 1 dB compression print their highest output as a lower bound" -body {
+    # the highest drive, 0 dBm, gives 19 - 0.60 = 18.40 dBm out
+    set lines [large_figures 19.0 [drive_records $drives $mild]]
     set result [figures $lines]
-    list [near $result op1db_dbm 13.40 0.01] [near $result op1db_lower_bound 1 0] \
-        [near $result compression_db 0.2222 0.01] \
-        [llength [lsearch -all -glob $lines "op1db_dbm is a lower bound*"]] \
-        [llength [lsearch -all -glob $lines "*=*"]]
-} -result {ok ok ok 1 7}
+    list [near $result op1db_dbm 18.40 0.005] [near $result op1db_lower_bound 1 0] \
+        [llength [lsearch -all -glob $lines "op1db_dbm is a lower bound, the highest output*"]]
+} -result {ok ok 1}
 
-test large-compressed-grid "a grid already 1 dB compressed at its first drive prints no op1db_dbm" -body {
-    set lines [grid_lines {0 1.5 2.0 2.5 3.0 3.5 4.0 4.5}]
+test large-compressed "drives already 1 dB compressed at the lowest print no op1db_dbm" -body {
+    set lines [large_figures 19.0 [drive_records $drives {1.5 2.0 2.5 3.0}]]
     list [dict exists [figures $lines] op1db_dbm] \
-        [llength [lsearch -all -glob $lines "op1db_dbm is not measured because the first drive*"]]
+        [llength [lsearch -all -glob $lines "op1db_dbm is not measured because the lowest drive*"]]
 } -result {0 1}
 
-test large-no-reference-step "11 dBm is not taken between the reference and the grid" -body {
-    # at 30 dB gain the reference gives 10 dBm and the first grid drive 19 dBm
-    set lines [grid_lines $nominal {1 2 3 4 5 6 7} -gain 30.0]
-    list [dict exists [figures $lines] compression_db] \
-        [llength [lsearch -all -glob $lines "compression_db, pae_pct and pin_11_dbm are not measured*"]]
-} -result {0 1}
-
-test large-no-11dbm "a grid that never reaches 11 dBm prints none of its figures" -body {
-    set lines [grid_lines $nominal {1 2 3 4 5 6 7} -gain 5.0]
-    set result [figures $lines]
-    list [lsort [dict keys $result]] \
+test large-no-11dbm "drives that never reach 11 dBm print none of the 11 dBm figures" -body {
+    set lines [large_figures 10.0 [drive_records $drives $nominal {0 1 2 3} -gain 10.0]]
+    list [lsort [dict keys [figures $lines]]] \
         [llength [lsearch -all -glob $lines "compression_db, pae_pct and pin_11_dbm are not measured*"]]
 } -result {{gain_ss_db op1db_dbm op1db_lower_bound pout_dbm} 1}
+
+test large-figures-garbled "a gain that is no number or a single drive fails" -body {
+    set records [drive_records $drives $nominal]
+    list [catch {large_figures nan $records}] [catch {large_figures 19.0 [lrange $records 0 0]}]
+} -result {1 1}
 
 # settled records only
 test large-drift-output "a fundamental that moves 0.2 dB is refused" -body {
@@ -196,76 +177,132 @@ test large-uneven "a record that is not linearised fails" -body {
     large_record $plot
 } -returnCodes error -match glob -result {time step is not uniform*}
 
-test large-reference "large_0 above another drive fails" -body {
-    set records [grid_records $nominal]
-    set low [lindex $records 1]
-    large_figures $low [lreplace $records 1 1 [lindex $records 0]]
-} -returnCodes error -result {large_1.raw is not the lowest drive of the grid}
+# grid and decks
+test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm input, 9 ns each" -body {
+    # 24 dB of gain puts 11 dBm out at -13 dBm in, 0.100119 V a source
+    set grid [large_grid 24.0 $large_offsets]
+    list [lmap drive $grid {format %.4f [dict get $drive pin_dbm]}] \
+        [format %.6f [dict get [lindex $grid 1] amplitude]] \
+        [lmap drive $grid {format %g [expr {[dict get $drive stop] * 1e9}]}] \
+        [lmap drive $grid {format %g [expr {[dict get $drive start] * 1e9}]}] \
+        [lmap drive [large_grid 35.0 $large_offsets] {format %.4f [dict get $drive pin_dbm]}]
+} -result {{-15.0000 -13.0000 -10.0000 -5.0000} 0.100119 {9 9 9 9} {2 2 2 2} {-26.0000 -24.0000 -21.0000 -16.0000}}
 
-# the script on a folder, with names as ngspice writes typed vectors
-set folder [file join $scratch run]
-file mkdir $folder
-foreach index {0 1 2 3 4 5 6 7} drive {0 4 1 7 2 6 3 5} {
-    raw_write [file join $folder large_$index.raw] synthetic {Transient Analysis (linearized)} \
-        {time vin vout i(icc) v(vcc)} [drive_columns [lindex $drives $drive] [lindex $nominal $drive] \
-        [lindex $currents $drive] -step 0.25e-12 -start 9e-9]
+test large-deck "a drive's deck starts its thermal nodes, runs 9 ns, keeps 7 ns and writes its record" -body {
+    set deck [large_drive_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 2] {xdut.xq1.t 3.5 xdut.xq2.t 12.25}]
+    list [lindex [split $deck \n] 0] [regexp -all {alter @vs[pn]\[sin\] = \[ 0 1.414213562e-01 45e9} $deck] \
+        [regexp -line -all {^tran 0.25p 9n 2n 0.25p$} $deck] [regexp -line -all {^write large_3.raw } $deck] \
+        [regexp -line -all {^\.ic v\(xdut.xq1.t\)=3.5$|^\.ic v\(xdut.xq2.t\)=12.25$} $deck] \
+        [expr {[string first .ic $deck] < [string first .control $deck]}]
+} -result {{* large-signal drive 3 at -10.0000 dBm available} 2 1 1 2 1}
+
+test large-thermal-deck "the thermal run is coarse, 3 ns long and keeps every thermal node of its last 0.4 ns" -body {
+    set deck [large_thermal_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 3] {xdut.xq1.t xdut.xq2.t}]
+    list [regexp -line -all {^option reltol=1e-3$} $deck] [regexp -line -all {^save v\(xdut.xq1.t\) v\(xdut.xq2.t\)$} $deck] \
+        [regexp -line -all {^tran 0.5p 3n 2.6n 0.5p$} $deck] [regexp -line -all {^write thermal_4.raw$} $deck] \
+        [regexp -all {\.ic} $deck]
+} -result {1 1 1 1 0}
+
+# thermal nodes of a netlist
+proc spice_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
 }
 
-test large-script "the script prints the figures of a shuffled folder" -body {
-    lassign [run_script $folder] code lines message
-    set result [figures $lines]
-    list $code $message [llength $lines] [near $result op1db_dbm 12.25 0.01] \
-        [near $result compression_db 0.5333 0.01] [near $result pae_pct 12.535 0.01] \
-        [near $result pin_11_dbm -7.4667 0.01] [near $result gain_ss_db 19 0.01] \
-        [near $result pout_dbm 12.70 0.01]
-} -result {0 {} 7 ok ok ok ok ok ok}
+set top [spice_file top.sp {
+.subckt slokara_pa inp inn
+xdriver inp inn driver
+xarray inp inn pa_array
+r1 inp inn 50
+.ends slokara_pa
+}]
 
-test large-script-missing "a folder without large_0.raw fails with one line" -body {
-    set partial [file join $scratch partial]
-    file mkdir $partial
-    foreach index {1 2 3 4 5 6 7} {
-        file copy -force [file join $folder large_$index.raw] $partial
+test large-thermal-nodes "every npn13G2 under xdut, nested, continued or with parameters, and the first definition of a cell" -body {
+    set netlist [spice_file cells.sp {
+* cells
+.subckt driver a b
+xq1 a b 0 0 npn13G2 Nx=1
+xq2 a
++ b 0 0 npn13G2 Nx=2 le=0.9u
+xhalf a b half
+.ends driver
+.subckt half a b
+XQ3 a b 0 0 NPN13G2 nx=4
+xc a b cap_cmim w=10u l=10u
+.ends half
+.subckt pa_array a b
+x7 a b 0 0 npn13g2 nx=1
+.ends pa_array
+.subckt pa_array a b
+x8 a b 0 0 npn13g2 nx=1
+x9 a b 0 0 npn13g2 nx=1
+.ends pa_array
+}]
+    large_thermal_nodes [list $netlist $top]
+} -result {xdut.xdriver.xq1.t xdut.xdriver.xq2.t xdut.xdriver.xhalf.xq3.t xdut.xarray.x7.t}
+
+test large-thermal-nodes-missing "no top level or no npn13G2 fails" -body {
+    set plain [spice_file plain.sp ".subckt driver a b\nr1 a b 1k\n.ends driver\n.subckt pa_array a b\n.ends pa_array"]
+    list [catch {large_thermal_nodes [list $plain]} message] $message \
+        [catch {large_thermal_nodes [list $plain $top]} message] $message
+} -result {1 {no subcircuit slokara_pa in */plain.sp} 1 {no npn13G2 in slokara_pa}} -match glob
+
+# thermal start from a warming record
+proc warming_plot {name nodes finals starts args} {
+    set options [dict merge {-tau 5e-9 -from 2.6e-9 -to 3e-9 -step 0.5e-12 -ripple 0.005} $args]
+    set times {}
+    for {set t [dict get $options -from]} {$t <= [dict get $options -to] + 1e-15} {set t [expr {$t + [dict get $options -step]}]} {
+        lappend times $t
     }
-    lassign [run_script $partial] code lines message
-    list $code $lines [llength [split $message \n]] [string match "large: large_0.raw: no such raw file*" $message]
-} -result {1 {} 1 1}
-
-test large-script-extra "a stray record beside the grid fails" -body {
-    set extra [file join $scratch extra]
-    file mkdir $extra
-    foreach index {0 1 2 3 4 5 6 7} {
-        file copy -force [file join $folder large_$index.raw] $extra
+    set columns [list $times]
+    foreach final $finals start $starts {
+        lappend columns [lmap t $times {
+            expr {$final - ($final - $start) * exp(-$t / [dict get $options -tau]) \
+                + [dict get $options -ripple] * sin(2.0 * acos(-1.0) * 90e9 * $t)}
+        }]
     }
-    file copy [file join $folder large_7.raw] [file join $extra large_8.raw]
-    lassign [run_script $extra] code lines message
-    list $code $message
-} -result {1 {large: unexpected record large_8.raw, the grid is large_0.raw to large_7.raw}}
+    set path [file join $::scratch $name]
+    raw_write $path warming {Transient Analysis} [concat time [lmap node $nodes {format v(%s) $node}]] $columns
+    raw_read $path
+}
 
-# the bench on fake ngspice runs
-test large-grid "the grid lies 20 dB under and 3 dB either side of the 11 dBm input, the upper five drives for 20 ns" -body {
-    # 24 dB of gain puts 11 dBm out at -13 dBm in, 0.100119 V a source
-    set grid [large_grid 24.0]
-    list [lmap drive $grid {format %.4f [dict get $drive pin_dbm]}] \
-        [format %.6f [dict get [lindex $grid 4] amplitude]] \
-        [lmap drive $grid {format %g [expr {[dict get $drive stop] * 1e9}]}] \
-        [lmap drive $grid {format %g [expr {[dict get $drive start] * 1e9}]}]
-} -result {{-33.0000 -16.0000 -15.0000 -14.0000 -13.0000 -12.0000 -11.0000 -10.0000} 0.100119 {16 16 16 20 20 20 20 20} {9 9 9 13 13 13 13 13}}
+test large-thermal-start "each device starts at the rise its power settles to, in either order of size" -body {
+    set plot [warming_plot warm.raw {xdut.xa.t xdut.xb.t} {12.0 4.0} {0.5 6.0}]
+    set starts [large_thermal_start $plot {xdut.xa.t xdut.xb.t}]
+    set reversed [large_thermal_start $plot {xdut.xb.t xdut.xa.t}]
+    lmap {node rise} [concat $starts $reversed] expected {12.0 4.0 4.0 12.0} {
+        expr {abs($rise - $expected) < 0.02 ? $node : "$node $rise"}
+    }
+} -result {xdut.xa.t xdut.xb.t xdut.xb.t xdut.xa.t}
 
-test large-grid-gain "more gain moves every drive down by as much" -body {
-    lmap drive [large_grid 35.0] {format %.4f [dict get $drive pin_dbm]}
-} -result {-44.0000 -27.0000 -26.0000 -25.0000 -24.0000 -23.0000 -22.0000 -21.0000}
+test large-thermal-start-tau "a device twice as slow starts short of its final rise" -body {
+    # with tau 10 ns the estimate is T + 5 ns dT/dt, half the way from T to the final rise, with
+    # T taken in the middle of the last 0.3 ns
+    set plot [warming_plot slow.raw {xdut.xa.t} {12.0} {0.0} -tau 10e-9 -ripple 0.0]
+    set t 2.85e-9
+    set now [expr {12.0 * (1.0 - exp(-$t / 10e-9))}]
+    expr {abs([lindex [large_thermal_start $plot {xdut.xa.t}] 1] - ($now + 0.5 * (12.0 - $now))) < 1e-3}
+} -result 1
 
-test large-deck "a high drive's deck runs 20 ns, keeps 7 ns and writes its own record" -body {
-    set deck [large_drive_deck /h.spice /n.spice [lindex [large_grid 24.0] 6]]
-    list [lindex [split $deck \n] 0] [regexp -all {alter @vs[pn]\[sin\] = \[ 0 1.260419164e-01 45e9} $deck] \
-        [regexp -line -all {^tran 0.25p 20n 13n 0.5p$} $deck] [regexp -line -all {^write large_6.raw } $deck]
-} -result {{* large-signal drive 6 at -11.0000 dBm available} 2 1 1}
+test large-thermal-start-garbled "a missing node, a record too short or a huge rise fails" -body {
+    set plot [warming_plot warm2.raw {xdut.xa.t} {12.0} {0.5}]
+    set short [warming_plot short.raw {xdut.xa.t} {12.0} {0.5} -from 2.99e-9 -step 2e-12]
+    set wild [warming_plot wild.raw {xdut.xa.t} {5e4} {0.0}]
+    list [catch {large_thermal_start $plot {xdut.xz.t}}] [catch {large_thermal_start $short {xdut.xa.t}} message] $message \
+        [catch {large_thermal_start $wild {xdut.xa.t}}]
+} -result {1 1 {thermal record: 6 samples of xdut.xa.t in its last 0.3 ns} 1}
 
-# A fake ngspice answers the gain deck with 19 dB and copies each drive's record from the
-# records folder, unless LARGE_FAKE names that run and what goes wrong in it.
+# A fake ngspice answers the sweep deck with the quiescent current and a band-pass of 19 dB at
+# 45 GHz, each thermal deck with a flat record of its nodes at 3 K, and each drive's deck with
+# the record from the records folder, unless LARGE_FAKE names that run and what goes wrong in
+# it. It ends each log with a CPU line, as time(1) does.
 set fake [file join $scratch fake.tcl]
 set channel [open $fake w]
-puts $channel {
+puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
+    source @RAW@
     set channel [open [lindex $argv end]]
     set deck [read $channel]
     close $channel
@@ -274,67 +311,104 @@ puts $channel {
         set trace [open $env(LARGE_TRACE) a]
         puts $trace +
         close $trace
-        after 500
+        after 300
         set trace [open $env(LARGE_TRACE) a]
         puts $trace -
         close $trace
     }
-    if {![regexp {write (large_[0-9])\.raw} $deck -> name]} {
-        set name gain
+    if {[regexp {write (large_[0-9])\.raw} $deck -> name]} {
+        set kind drive
+    } elseif {[regexp -line {^write (thermal_[0-9])\.raw$} $deck -> name]} {
+        set kind thermal
+    } else {
+        set name ac
+        set kind ac
     }
     set action [expr {[lindex $fault 0] eq $name ? [lindex $fault 1] : {}}]
     puts "Circuit: $name"
-    if {$name eq "gain"} {
-        puts [expr {$action eq "garbled" ? "gain_ac_db = nan" : "gain_ac_db = 1.9000000000e+01"}]
-        exit 0
-    }
     switch -- $action {
         error {puts "Error: The operating point could not be simulated successfully."}
         fallback {puts "Note: Transient op started"}
         status {exit 3}
-        missing {exit 0}
+        missing {puts "cpu 1.0 0.0"; exit 0}
         garbled {
             file copy [file join $env(LARGE_CASES) garbled.raw] $name.raw
+            puts "cpu 1.0 0.0"
             exit 0
         }
         short {
-            file copy [file join $env(LARGE_RECORDS) large_1.raw] $name.raw
+            file copy [file join $env(LARGE_RECORDS) short.raw] $name.raw
+            puts "cpu 1.0 0.0"
+            exit 0
+        }
+        nocpu {
+            file copy [file join $env(LARGE_RECORDS) $name.raw] $name.raw
             exit 0
         }
     }
-    file copy [file join $env(LARGE_RECORDS) $name.raw] $name.raw
-}
+    switch -- $kind {
+        ac {
+            puts "icc_q = 3.4000000000e-02"
+            set frequencies [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {expr {40e9 + $k * 0.5e9}}]
+            raw_write large_ac.raw ac {AC Analysis} {frequency gain} \
+                [list [lmap f $frequencies {list $f 0.0}] [lmap f $frequencies {
+                    list [expr {abs($f - 45e9) < 1.0 ? 10.0 ** (19.0 / 20.0) : 8.0}] 0.0
+                }]] complex
+        }
+        thermal {
+            regexp -line {^save (.*)$} $deck -> saved
+            set times [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {expr {2.6e-9 + $k * 0.02e-9}}]
+            raw_write $name.raw thermal {Transient Analysis} [concat time $saved] \
+                [concat [list $times] [lmap node $saved {lrepeat [llength $times] 3.0}]]
+        }
+        drive {
+            file copy [file join $env(LARGE_RECORDS) $name.raw] $name.raw
+        }
+    }
+    puts "cpu 30.0 0.0"
+}]
 close $channel
-set large_ngspice [list [info nameofexecutable] $fake]
+set ngspice_command [list [info nameofexecutable] $fake]
 
 set records [file join $scratch records]
 file mkdir $records
-foreach index {0 1 2 3 4 5 6 7} {
-    set stop [expr {$index > 2 ? 20e-9 : 16e-9}]
+foreach index {1 2 3 4} {
     raw_write [file join $records large_$index.raw] synthetic {Transient Analysis (linearized)} \
-        {time vin vout i(icc) v(vcc)} [drive_columns [lindex $drives $index] [lindex $nominal $index] \
-        [lindex $currents $index] -step 0.5e-12 -start [expr {$stop - 7e-9}] -stop $stop]
+        {time vin vout i(icc) v(vcc)} [drive_columns [lindex $drives $index-1] [lindex $nominal $index-1] \
+        [lindex $currents $index-1] -step 1e-12 -start 2e-9 -stop 9e-9]
 }
+raw_write [file join $records short.raw] synthetic {Transient Analysis (linearized)} \
+    {time vin vout i(icc) v(vcc)} [drive_columns -10 0.0 52 -step 1e-12 -start 2e-9 -stop 8e-9]
 set env(LARGE_RECORDS) $records
 set env(LARGE_CASES) [file join $root tests cases]
+set netlist [spice_file netlist.sp ".subckt driver a b\nxq1 a b 0 0 npn13G2 Nx=1\n.ends driver"]
 
-proc bench_run {name {fault {}} {count 8}} {
+proc bench_run {name {fault {}} {count 4}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set ::env(LARGE_FAKE) $fault
-    set code [catch {large_bench $folder /h.spice /n.spice $count} result]
+    set code [catch {large_transistors $folder /h.spice $::netlist $count $::large_offsets} result]
     unset ::env(LARGE_FAKE)
     list $code $result
 }
 
-test large-bench "eight good runs give the gain and the figures of their records" -body {
-    lassign [bench_run good] code lines
-    set result [figures $lines]
-    list $code [near $result gain_ac_db 19 1e-9] [near $result op1db_dbm 12.25 0.01] \
-        [near $result compression_db 0.5333 0.01] [near $result pae_pct 12.535 0.01] \
-        [near $result pin_11_dbm -7.4667 0.01] [dict size $result] \
-        [file exists [file join $scratch good large_6 run.sp]] [file exists [file join $scratch good large_6 run.log]]
-} -result {0 ok ok ok ok ok 8 1 1}
+proc failures {result} {
+    lmap outcome [dict get $result outcomes] {
+        expr {[lindex $outcome 0] ? "ok" : [lindex $outcome 1]}
+    }
+}
+
+test large-bench "a good run gives the sweep, four records in grid order and the CPU of nine runs" -body {
+    lassign [bench_run good] code result
+    set thermal [file join $scratch good large_4 thermal run.sp]
+    set channel [open [file join $scratch good large_4 run.sp]]
+    set deck [read $channel]
+    close $channel
+    list $code [format %.4f [expr {20.0 * log10([dict get $result ac gain45])}]] [dict get $result ac icc_q] \
+        [lmap outcome [dict get $result outcomes] {dict get [lindex $outcome 1] name}] \
+        [format %.2f [dict get $result cpu_min]] [file exists $thermal] \
+        [regexp -all -line {^\.ic v\(xdut\.xdriver\.xq1\.t\)=3$} $deck]
+} -result {0 19.0000 3.4000000000e-02 {large_1.raw large_2.raw large_3.raw large_4.raw} 4.50 1 1}
 
 test large-bench-count "no more runs than the count are ever under way" -body {
     set trace [file join $scratch trace.txt]
@@ -356,34 +430,48 @@ test large-bench-count-range "a count outside 1 to 8 fails" -body {
     list [lindex [bench_run zero {} 0] 1] [lindex [bench_run nine {} 9] 0] [lindex [bench_run two {} two] 0]
 } -result {{the number of parallel runs must be 1 to 8, not '0'} 1 1}
 
-test large-bench-error "an ngspice error in one run fails the bench" -body {
-    bench_run error {large_3 error}
-} -result {1 {large_3: Error: The operating point could not be simulated successfully.}}
+test large-bench-error "an ngspice error in a drive fails that drive alone" -body {
+    failures [lindex [bench_run error {large_3 error}] 1]
+} -result {ok ok {large_3: Error: The operating point could not be simulated successfully.} ok}
 
-test large-bench-fallback "an operating point taken from a transient fails the bench" -body {
-    bench_run fallback {large_5 fallback}
-} -result {1 {large_5: Note: Transient op started}}
+test large-bench-thermal "a thermal run that fails leaves its drive unrun" -body {
+    lassign [bench_run thermal {thermal_2 fallback}] code result
+    list [failures $result] [file exists [file join $scratch thermal large_2 run.sp]]
+} -result {{ok {thermal: Note: Transient op started} ok ok} 0}
 
-test large-bench-status "a run that exits non-zero fails the bench" -body {
-    bench_run status {large_0 status}
-} -result {1 {large_0: ngspice exited with status 3}}
+test large-bench-status "a run that exits non-zero fails its drive" -body {
+    failures [lindex [bench_run status {large_1 status}] 1]
+} -result {{large_1: ngspice exited with status 3} ok ok ok}
 
-test large-bench-missing "a run without its record fails the bench" -body {
-    lassign [bench_run missing {large_7 missing}] code message
-    list $code [string match "large_7.raw: no such raw file in *large_7" $message]
-} -result {1 1}
+test large-bench-missing "a run without its record fails its drive" -body {
+    string match "large_4.raw: no such raw file in *large_4" [lindex [failures [lindex [bench_run missing {large_4 missing}] 1]] 3]
+} -result 1
 
-test large-bench-garbled "a garbled record fails the bench" -body {
-    bench_run garbled {large_2 garbled}
-} -result {1 {large_2.raw: point 1 of vout is not a number: 'Note:'}}
+test large-bench-garbled "a garbled record fails its drive" -body {
+    lindex [failures [lindex [bench_run garbled {large_2 garbled}] 1]] 1
+} -result {large_2.raw: point 1 of vout is not a number: 'Note:'}
 
-test large-bench-short "a high drive's record that ends at 16 ns fails the bench" -body {
-    bench_run short {large_6 short}
-} -result {1 {large_6: record ends at 16.0000 ns, not at 20.0000 ns}}
+test large-bench-short "a record that ends at 8 ns fails its drive" -body {
+    lindex [failures [lindex [bench_run short {large_3 short}] 1]] 2
+} -result {large_3: record ends at 8.0000 ns, not at 9.0000 ns}
 
-test large-bench-gain "a gain line that is not a number fails before any drive runs" -body {
-    list [bench_run gainless {gain garbled}] [glob -nocomplain -directory [file join $scratch gainless] large_*]
-} -result {{1 {gain: expected one line gain_ac_db = number in the log}} {}}
+test large-bench-cpu "a run without a CPU line leaves the CPU unknown" -body {
+    lassign [bench_run nocpu {large_2 nocpu}] code result
+    list $code [failures $result] [dict get $result cpu_min]
+} -result {0 {ok ok ok ok} {}}
+
+test large-bench-ac "a sweep that fails stops the bench before any drive runs" -body {
+    list [bench_run noac {ac error}] [glob -nocomplain -directory [file join $scratch noac] large_*]
+} -result {{1 {ac: Error: The operating point could not be simulated successfully.}} {}}
+
+test large-bench-figures "the bench fails with every failed drive before the model fit" -body {
+    set folder [file join $scratch whole]
+    file mkdir $folder
+    set env(LARGE_FAKE) {large_2 status}
+    set code [catch {large_bench $folder /h.spice $netlist 1.5 4} message]
+    unset env(LARGE_FAKE)
+    list $code $message [file exists [file join $folder model]]
+} -result {1 {large_2: ngspice exited with status 3} 0}
 
 cleanupTests
 file delete -force $scratch

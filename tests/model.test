@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] slokara-model-[pid]]
 file mkdir $scratch
-source [file join $root bench model.tcl]
+source [file join $root bench large.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance ? "ok" : "$value is not $expected"}
@@ -105,18 +105,39 @@ test model-supply-mean "far over ecc the mean is 2/pi of the amplitude less ecc"
     near [fit_supply_mean 2.0 1e-6] [expr {4.0 / acos(-1.0)}] 5e-4
 } -result ok
 
-test model-supply "iq 35 mA, kcc 20 mA/V and ecc 0.3 V come back" -body {
-    set points [lmap x {0.0 0.4 1.0 2.0 3.0} {list $x [expr {0.035 + 0.020 * [fit_supply_mean $x 0.3]}]}]
-    set fit [fit_supply $points]
-    list [near [dict get $fit iq] 0.035 1e-4] [near [dict get $fit kcc] 0.020 2e-4] \
-        [near [dict get $fit ecc] 0.3 0.02]
-} -result {ok ok ok}
+test model-output-mean "the output term follows the drive under the limit and the limit over it" -body {
+    list [near [fit_output_mean 0.8 0.3 0.0 1e3 2.0] [fit_supply_mean 0.8 0.3] 1e-9] \
+        [near [fit_output_mean 50.0 1e-6 0.0 1.0 20.0] 1.0 0.01]
+} -result {ok ok}
 
-test model-supply-garbled "a garbled current or a short list fails" -body {
-    list [catch {fit_supply {{0 0.03} {1 0.04} {2 bad}}}] \
-        [catch {fit_supply {{0 0.03} {1 0.04}}}] \
-        [catch {fit_supply {{0 0.03} {1 -0.04} {2 0.05}}}]
-} -result {1 1 1}
+set law {kexp 0.02 vsat 2.0 p 2.0}
+
+proc supply_points {iq kcc kout ecc} {
+    lmap x {0.0 0.4 1.0 2.0 3.0 5.0 8.0} {
+        list $x [expr {$iq + $kcc * [fit_supply_mean $x $ecc] + $kout * [fit_output_mean $x $ecc 0.02 2.0 2.0]}]
+    }
+}
+
+test model-supply "iq 35 mA, kcc 8 mA/V, kout 15 mA/V and ecc 0.3 V come back" -body {
+    set fit [fit_supply [supply_points 0.035 0.008 0.015 0.3] $law]
+    list [near [dict get $fit iq] 0.035 1e-4] [near [dict get $fit kcc] 0.008 2e-4] \
+        [near [dict get $fit kout] 0.015 2e-4] [near [dict get $fit ecc] 0.3 0.02] \
+        [expr {[dict get $fit rms_pct] < 0.2}]
+} -result {ok ok ok ok 1}
+
+test model-supply-one-term "a law in the drive alone or in the output alone comes back as such" -body {
+    set drive [fit_supply [supply_points 0.035 0.020 0.0 0.3] $law]
+    set output [fit_supply [supply_points 0.035 0.0 0.020 0.3] $law]
+    list [near [dict get $drive kcc] 0.020 3e-4] [near [dict get $drive kout] 0.0 3e-4] \
+        [near [dict get $output kcc] 0.0 3e-4] [near [dict get $output kout] 0.020 3e-4]
+} -result {ok ok ok ok}
+
+test model-supply-garbled "a garbled current, a short list or a missing law fails" -body {
+    list [catch {fit_supply {{0 0.03} {1 0.04} {2 0.05} {3 bad}} $law}] \
+        [catch {fit_supply {{0 0.03} {1 0.04} {2 0.05}} $law}] \
+        [catch {fit_supply {{0 0.03} {1 -0.04} {2 0.05} {3 0.06}} $law}] \
+        [catch {fit_supply [supply_points 0.035 0.008 0.015 0.3] {kexp 0.02 vsat 2.0}}]
+} -result {1 1 1 1}
 
 # wake-up
 
@@ -163,13 +184,13 @@ proc ac_folder {name log {points 21} {gain {}}} {
     close $channel
     set frequencies [lmap k [lsearch -all [lrepeat $points x] x] {expr {40e9 + $k * 10e9 / ($points - 1)}}]
     set gains [lmap f $frequencies {expr {$gain eq "" ? 10.0 * [fit_bandpass_gain 45e9 2.0 $f] : $gain}}]
-    raw_write [file join $folder model_ac.raw] "ac" "AC Analysis" {frequency gain} \
+    raw_write [file join $folder large_ac.raw] "ac" "AC Analysis" {frequency gain} \
         [list [lmap f $frequencies {list $f 0.0}] [lmap g $gains {list $g 0.0}]] complex
     return $folder
 }
 
 test model-ac "the sweep record gives the quiescent current and the gain at 45 GHz" -body {
-    set record [model_ac_record [ac_folder ac1 "icc_q = 3.5e-02"] 0]
+    set record [large_ac_record [ac_folder ac1 "icc_q = 3.5e-02"] 0]
     list [near [dict get $record icc_q] 0.035 1e-12] [near [dict get $record gain45] 10.0 1e-9] \
         [llength [dict get $record points]]
 } -result {ok ok 21}
@@ -178,15 +199,15 @@ test model-ac-garbled "a missing current, a short sweep or a missing record fail
     set missing [ac_folder ac2 "no current here"]
     set short [ac_folder ac3 "icc_q = 3.5e-02" 11]
     set gone [ac_folder ac4 "icc_q = 3.5e-02"]
-    file delete [file join $gone model_ac.raw]
-    list [catch {model_ac_record $missing 0}] [catch {model_ac_record $short 0}] \
-        [catch {model_ac_record $gone 0}] [catch {model_ac_record [ac_folder ac5 "icc_q = 3.5e-02"] 1}]
+    file delete [file join $gone large_ac.raw]
+    list [catch {large_ac_record $missing 0}] [catch {large_ac_record $short 0}] \
+        [catch {large_ac_record $gone 0}] [catch {large_ac_record [ac_folder ac5 "icc_q = 3.5e-02"] 1}]
 } -result {1 1 1 1}
 
 # the model in ngspice against its equations
 
 test model-ngspice "the compiled model gives the fundamental and supply that its equations give" -body {
-    set parameters [dict create gain_db 20.0 f0 45e9 q 2.0 kexp 0.05 vsat 2.0 p 2.0 iq 0.035 kcc 0.02 ecc 0.3]
+    set parameters [dict create gain_db 20.0 f0 45e9 q 2.0 kexp 0.05 vsat 2.0 p 2.0 iq 0.035 kcc 0.02 kout 0.01 ecc 0.3]
     set folder [file join $::scratch ngspice]
     set osdi [model_compile $folder]
     # -10 dBm available: u = sqrt(200 * 1e-4) = 0.1414 V, x = 1.414 V
@@ -195,7 +216,7 @@ test model-ngspice "the compiled model gives the fundamental and supply that its
     set x [expr {10.0 * sqrt(200.0 * 1e-4)}]
     set y [fit_fundamental $x 0.05 2.0 2.0]
     set pout [expr {10.0 * log10($y * $y / 200.0 / 1e-3)}]
-    set icc [expr {0.035 + 10e-9 + 0.02 * [fit_supply_mean $x 0.3]}]
+    set icc [expr {0.035 + 10e-9 + 0.02 * [fit_supply_mean $x 0.3] + 0.01 * [fit_output_mean $x 0.3 0.05 2.0 2.0]}]
     list [near [dict get $measured pout_dbm] $pout 0.01] [near [dict get $measured icc_a] $icc [expr {1e-3 * $icc}]]
 } -result {ok ok}
 

@@ -35,11 +35,11 @@ test sweeps-expansion-none "no drive under 11 dBm out fails" -body {
     catch {saturation_expansion 22.0 [list [record -10 12.0] [record -8 14.0]]}
 } -result 1
 
-test sweeps-grid "the saturation grid starts 20 dB under the 11 dBm drive and ends 13 dB over" -body {
-    set grid [saturation_grid 22.0]
-    list [llength $grid] [near [dict get [lindex $grid 0] pin_dbm] -31.0 1e-12] \
+test sweeps-grid "the saturation drives run from 3 dB under the 11 dBm drive to 13 dB over" -body {
+    set grid [large_grid 22.0 $saturation_offsets]
+    list [llength $grid] [near [dict get [lindex $grid 0] pin_dbm] -14.0 1e-12] \
         [near [dict get [lindex $grid end] pin_dbm] 2.0 1e-12] [dict get [lindex $grid end] index]
-} -result {13 ok ok 12}
+} -result {12 ok ok 12}
 
 proc run_folder {name log {header ".param vdd=1.425"}} {
     set folder [file join $::scratch $name]
@@ -53,13 +53,13 @@ proc run_folder {name log {header ".param vdd=1.425"}} {
     return $folder
 }
 
-set card "model card: .model slokara slokara_pa gain_db=15.2 f0=4.6e10 q=1.8 kexp=0.07 vsat=2.4 p=1.9 iq=0.035 kcc=0.02 ecc=0.3"
+set card "model card: .model slokara slokara_pa gain_db=15.2 f0=4.6e10 q=1.8 kexp=0.07 vsat=2.4 p=1.9 iq=0.035 kcc=0.02 kout=0.01 ecc=0.3"
 
 test sweeps-card "the model card and the supply come back from a run folder" -body {
     set folder [run_folder card1 "pout_error_db = 0.1\n$card"]
     set parameters [sweeps_card $folder]
     list [dict get $parameters gain_db] [dict get $parameters f0] [dict size $parameters] [sweeps_vdd $folder]
-} -result {15.2 4.6e10 9 1.425}
+} -result {15.2 4.6e10 10 1.425}
 
 test sweeps-card-garbled "a garbled, doubled or partial card, or no supply, fails" -body {
     list [catch {sweeps_card [run_folder card2 [string map {q=1.8 q=x} $card]]}] \
