@@ -3,9 +3,11 @@ source [file join $large_here model.tcl]
 
 # Drives relative to the input that the small-signal gain at 45 GHz puts at 11 dBm: -2 and 0 dB
 # bracket the 11 dBm point at every corner (the gain there is 0.4 to 1.4 dB over its small-signal
-# value), +3 dB bounds OP1dB, and +8 dB takes the model's limit. Each record runs 9 ns from a
+# value), +3 dB bounds OP1dB, and +8 dB takes the model's limit. Each record runs 10 ns from a
 # thermal state estimated by a coarse run of the same drive (large_thermal_start), so that only
-# the bias network (about 2.5 ns) has to settle before the settling windows at 3 to 4 and 8 to 9 ns.
+# the bias network has to settle before the settling windows at 4 to 5 and 9 to 10 ns. At slow_hot
+# it settles with a time constant near 1.3 ns (the cascode bases), which moved the centre drive by
+# 0.051 dB between the windows of a 9 ns record.
 set large_offsets {-2.0 0.0 3.0 8.0}
 
 proc large_grid {gain_db offsets} {
@@ -13,7 +15,7 @@ proc large_grid {gain_db offsets} {
     set index 0
     lmap offset $offsets {
         set pin [expr {$center + $offset}]
-        dict create index [incr index] pin_dbm $pin stop 9e-9 start 2e-9 \
+        dict create index [incr index] pin_dbm $pin stop 10e-9 start 3e-9 \
             amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
     }
 }
@@ -119,8 +121,8 @@ proc large_thermal_walk {subckts path cell} {
     return $nodes
 }
 
-# A coarse run of the drive (reltol 1e-3) for 3 ns, by when the bias network has settled, that
-# keeps the thermal nodes of its last 0.4 ns.
+# A coarse run of the drive (reltol 1e-3) for 2 ns, by when the supply current is within a few
+# percent of its final value, that keeps the thermal nodes of its last 0.4 ns.
 proc large_thermal_deck {header netlist drive nodes} {
     dict with drive {}
     ngspice_deck [format "thermal start of drive %d at %.4f dBm available" $index $pin_dbm] $header $netlist [list \
@@ -128,7 +130,7 @@ proc large_thermal_deck {header netlist drive nodes} {
         "save [join [lmap node $nodes {format v(%s) $node}]]" \
         [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
         [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
-        {tran 0.5p 3n 2.6n 0.5p} {set filetype=ascii} "write thermal_$index.raw"] {.options klu}
+        {tran 0.5p 2n 1.6n 0.5p} {set filetype=ascii} "write thermal_$index.raw"] {.options klu}
 }
 
 # The temperature rise T of each device obeys tau dT/dt = Rth P - T, so T + tau dT/dt is the

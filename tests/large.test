@@ -178,7 +178,7 @@ test large-uneven "a record that is not linearised fails" -body {
 } -returnCodes error -match glob -result {time step is not uniform*}
 
 # grid and decks
-test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm input, 9 ns each" -body {
+test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm input, 10 ns each" -body {
     # 24 dB of gain puts 11 dBm out at -13 dBm in, 0.100119 V a source
     set grid [large_grid 24.0 $large_offsets]
     list [lmap drive $grid {format %.4f [dict get $drive pin_dbm]}] \
@@ -186,20 +186,20 @@ test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm i
         [lmap drive $grid {format %g [expr {[dict get $drive stop] * 1e9}]}] \
         [lmap drive $grid {format %g [expr {[dict get $drive start] * 1e9}]}] \
         [lmap drive [large_grid 35.0 $large_offsets] {format %.4f [dict get $drive pin_dbm]}]
-} -result {{-15.0000 -13.0000 -10.0000 -5.0000} 0.100119 {9 9 9 9} {2 2 2 2} {-26.0000 -24.0000 -21.0000 -16.0000}}
+} -result {{-15.0000 -13.0000 -10.0000 -5.0000} 0.100119 {10 10 10 10} {3 3 3 3} {-26.0000 -24.0000 -21.0000 -16.0000}}
 
-test large-deck "a drive's deck starts its thermal nodes, runs 9 ns, keeps 7 ns and writes its record" -body {
+test large-deck "a drive's deck starts its thermal nodes, runs 10 ns, keeps 7 ns and writes its record" -body {
     set deck [large_drive_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 2] {xdut.xq1.t 3.5 xdut.xq2.t 12.25}]
     list [lindex [split $deck \n] 0] [regexp -all {alter @vs[pn]\[sin\] = \[ 0 1.414213562e-01 45e9} $deck] \
-        [regexp -line -all {^tran 0.25p 9n 2n 0.25p$} $deck] [regexp -line -all {^write large_3.raw } $deck] \
+        [regexp -line -all {^tran 0.25p 10n 3n 0.25p$} $deck] [regexp -line -all {^write large_3.raw } $deck] \
         [regexp -line -all {^\.ic v\(xdut.xq1.t\)=3.5$|^\.ic v\(xdut.xq2.t\)=12.25$} $deck] \
         [expr {[string first .ic $deck] < [string first .control $deck]}]
 } -result {{* large-signal drive 3 at -10.0000 dBm available} 2 1 1 2 1}
 
-test large-thermal-deck "the thermal run is coarse, 3 ns long and keeps every thermal node of its last 0.4 ns" -body {
+test large-thermal-deck "the thermal run is coarse, 2 ns long and keeps every thermal node of its last 0.4 ns" -body {
     set deck [large_thermal_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 3] {xdut.xq1.t xdut.xq2.t}]
     list [regexp -line -all {^option reltol=1e-3$} $deck] [regexp -line -all {^save v\(xdut.xq1.t\) v\(xdut.xq2.t\)$} $deck] \
-        [regexp -line -all {^tran 0.5p 3n 2.6n 0.5p$} $deck] [regexp -line -all {^write thermal_4.raw$} $deck] \
+        [regexp -line -all {^tran 0.5p 2n 1.6n 0.5p$} $deck] [regexp -line -all {^write thermal_4.raw$} $deck] \
         [regexp -all {\.ic} $deck]
 } -result {1 1 1 1 0}
 
@@ -252,7 +252,7 @@ test large-thermal-nodes-missing "no top level or no npn13G2 fails" -body {
 
 # thermal start from a warming record
 proc warming_plot {name nodes finals starts args} {
-    set options [dict merge {-tau 5e-9 -from 2.6e-9 -to 3e-9 -step 0.5e-12 -ripple 0.005} $args]
+    set options [dict merge {-tau 5e-9 -from 1.6e-9 -to 2e-9 -step 0.5e-12 -ripple 0.005} $args]
     set times {}
     for {set t [dict get $options -from]} {$t <= [dict get $options -to] + 1e-15} {set t [expr {$t + [dict get $options -step]}]} {
         lappend times $t
@@ -282,14 +282,14 @@ test large-thermal-start-tau "a device twice as slow starts short of its final r
     # with tau 10 ns the estimate is T + 5 ns dT/dt, half the way from T to the final rise, with
     # T taken in the middle of the last 0.3 ns
     set plot [warming_plot slow.raw {xdut.xa.t} {12.0} {0.0} -tau 10e-9 -ripple 0.0]
-    set t 2.85e-9
+    set t 1.85e-9
     set now [expr {12.0 * (1.0 - exp(-$t / 10e-9))}]
     expr {abs([lindex [large_thermal_start $plot {xdut.xa.t}] 1] - ($now + 0.5 * (12.0 - $now))) < 1e-3}
 } -result 1
 
 test large-thermal-start-garbled "a missing node, a record too short or a huge rise fails" -body {
     set plot [warming_plot warm2.raw {xdut.xa.t} {12.0} {0.5}]
-    set short [warming_plot short.raw {xdut.xa.t} {12.0} {0.5} -from 2.99e-9 -step 2e-12]
+    set short [warming_plot short.raw {xdut.xa.t} {12.0} {0.5} -from 1.99e-9 -step 2e-12]
     set wild [warming_plot wild.raw {xdut.xa.t} {5e4} {0.0}]
     list [catch {large_thermal_start $plot {xdut.xz.t}}] [catch {large_thermal_start $short {xdut.xa.t}} message] $message \
         [catch {large_thermal_start $wild {xdut.xa.t}}]
@@ -357,7 +357,7 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
         }
         thermal {
             regexp -line {^save (.*)$} $deck -> saved
-            set times [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {expr {2.6e-9 + $k * 0.02e-9}}]
+            set times [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {expr {1.6e-9 + $k * 0.02e-9}}]
             raw_write $name.raw thermal {Transient Analysis} [concat time $saved] \
                 [concat [list $times] [lmap node $saved {lrepeat [llength $times] 3.0}]]
         }
@@ -375,10 +375,10 @@ file mkdir $records
 foreach index {1 2 3 4} {
     raw_write [file join $records large_$index.raw] synthetic {Transient Analysis (linearized)} \
         {time vin vout i(icc) v(vcc)} [drive_columns [lindex $drives $index-1] [lindex $nominal $index-1] \
-        [lindex $currents $index-1] -step 1e-12 -start 2e-9 -stop 9e-9]
+        [lindex $currents $index-1] -step 1e-12 -start 3e-9 -stop 10e-9]
 }
 raw_write [file join $records short.raw] synthetic {Transient Analysis (linearized)} \
-    {time vin vout i(icc) v(vcc)} [drive_columns -10 0.0 52 -step 1e-12 -start 2e-9 -stop 8e-9]
+    {time vin vout i(icc) v(vcc)} [drive_columns -10 0.0 52 -step 1e-12 -start 3e-9 -stop 9e-9]
 set env(LARGE_RECORDS) $records
 set env(LARGE_CASES) [file join $root tests cases]
 set netlist [spice_file netlist.sp ".subckt driver a b\nxq1 a b 0 0 npn13G2 Nx=1\n.ends driver"]
@@ -451,9 +451,9 @@ test large-bench-garbled "a garbled record fails its drive" -body {
     lindex [failures [lindex [bench_run garbled {large_2 garbled}] 1]] 1
 } -result {large_2.raw: point 1 of vout is not a number: 'Note:'}
 
-test large-bench-short "a record that ends at 8 ns fails its drive" -body {
+test large-bench-short "a record that ends at 9 ns fails its drive" -body {
     lindex [failures [lindex [bench_run short {large_3 short}] 1]] 2
-} -result {large_3: record ends at 8.0000 ns, not at 9.0000 ns}
+} -result {large_3: record ends at 9.0000 ns, not at 10.0000 ns}
 
 test large-bench-cpu "a run without a CPU line leaves the CPU unknown" -body {
     lassign [bench_run nocpu {large_2 nocpu}] code result
