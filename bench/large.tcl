@@ -130,7 +130,7 @@ proc large_thermal_deck {header netlist drive nodes} {
         "save [join [lmap node $nodes {format v(%s) $node}]]" \
         [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
         [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
-        {tran 0.5p 2n 1.6n 0.5p} {set filetype=ascii} "write thermal_$index.raw"] {.options klu}
+        {tran 0.5p 2n 1.6n 0.5p} {set filetype=ascii} "write thermal_$index.raw"] [list ".options klu"]
 }
 
 # The temperature rise T of each device obeys tau dT/dt = Rth P - T, so T + tau dT/dt is the
@@ -214,9 +214,14 @@ proc large_batch {folders count reader} {
 }
 
 proc large_thermal_read {nodes folder status} {
-    ngspice_log $folder $status
-    set index [string range [file tail [file dirname $folder]] 6 end]
-    large_thermal_start [raw_read [file join $folder thermal_$index.raw]] $nodes
+    set drive [file tail [file dirname $folder]]
+    if {[catch {
+        ngspice_log $folder $status
+        large_thermal_start [raw_read [file join $folder thermal_[string range $drive 6 end].raw]] $nodes
+    } result]} {
+        error "$drive $result"
+    }
+    return $result
 }
 
 # The small-signal sweep and the drives at offsets from the grid centre. Returns the sweep's

@@ -193,15 +193,15 @@ test large-deck "a drive's deck starts its thermal nodes, runs 10 ns, keeps 7 ns
     list [lindex [split $deck \n] 0] [regexp -all {alter @vs[pn]\[sin\] = \[ 0 1.414213562e-01 45e9} $deck] \
         [regexp -line -all {^tran 0.25p 10n 3n 0.25p$} $deck] [regexp -line -all {^write large_3.raw } $deck] \
         [regexp -line -all {^\.ic v\(xdut.xq1.t\)=3.5$|^\.ic v\(xdut.xq2.t\)=12.25$} $deck] \
-        [expr {[string first .ic $deck] < [string first .control $deck]}]
-} -result {{* large-signal drive 3 at -10.0000 dBm available} 2 1 1 2 1}
+        [expr {[string first .ic $deck] < [string first .control $deck]}] [regexp -line -all {^\.options klu$} $deck]
+} -result {{* large-signal drive 3 at -10.0000 dBm available} 2 1 1 2 1 1}
 
 test large-thermal-deck "the thermal run is coarse, 2 ns long and keeps every thermal node of its last 0.4 ns" -body {
     set deck [large_thermal_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 3] {xdut.xq1.t xdut.xq2.t}]
     list [regexp -line -all {^option reltol=1e-3$} $deck] [regexp -line -all {^save v\(xdut.xq1.t\) v\(xdut.xq2.t\)$} $deck] \
         [regexp -line -all {^tran 0.5p 2n 1.6n 0.5p$} $deck] [regexp -line -all {^write thermal_4.raw$} $deck] \
-        [regexp -all {\.ic} $deck]
-} -result {1 1 1 1 0}
+        [regexp -all {\.ic} $deck] [regexp -line -all {^\.options klu$} $deck] [regexp -line -all {^klu$} $deck]
+} -result {1 1 1 1 0 1 0}
 
 # thermal nodes of a netlist
 proc spice_file {name text} {
@@ -437,7 +437,7 @@ test large-bench-error "an ngspice error in a drive fails that drive alone" -bod
 test large-bench-thermal "a thermal run that fails leaves its drive unrun" -body {
     lassign [bench_run thermal {thermal_2 fallback}] code result
     list [failures $result] [file exists [file join $scratch thermal large_2 run.sp]]
-} -result {{ok {thermal: Note: Transient op started} ok ok} 0}
+} -result {{ok {large_2 thermal: Note: Transient op started} ok ok} 0}
 
 test large-bench-status "a run that exits non-zero fails its drive" -body {
     failures [lindex [bench_run status {large_1 status}] 1]
