@@ -248,33 +248,57 @@ proc large_transistors {folder header netlist count offsets} {
     }]
     set starts [large_batch $thermal $count [list large_thermal_read $nodes]]
     set drives {}
+    set runs [dict create]
     set outcomes [dict create]
     foreach drive $order start $starts {
         lassign $start ok result
         if {$ok} {
-            lappend drives [ngspice_write [file join $folder large_[dict get $drive index]] \
+            set run [ngspice_write [file join $folder large_[dict get $drive index]] \
                 [large_drive_deck $header $netlist $drive $result]]
+            lappend drives $run
+            dict set runs $run [list $drive $result]
         } else {
             dict set outcomes [dict get $drive index] $start
         }
     }
-    foreach run $drives outcome [large_batch $drives $count [list apply {{grid folder status} {
-        set index [string range [file tail $folder] 6 end]
-        large_drive_record $folder [lindex $grid $index-1] $status
-    }} $grid]] {
-        dict set outcomes [string range [file tail $run] 6 end] $outcome
+    set reader [list apply {{runs folder status} {
+        large_drive_record $folder [lindex [dict get $runs $folder] 0] $status
+    }}]
+    foreach run $drives outcome [large_batch $drives $count [list {*}$reader $runs]] {
+        dict set outcomes [dict get [lindex [dict get $runs $run] 0] index] $outcome
+    }
+
+    # A refused record runs again for 20 ns from the same start, with its windows at 14 to 15 and
+    # 19 to 20 ns. At fast_cold the +8 dB drive needs it, because the parametric mode of the
+    # cells (design review, W1) takes longer than 10 ns to lock to the carrier.
+    set long {}
+    set retried {}
+    foreach run $drives {
+        lassign [dict get $runs $run] drive start
+        set outcome [dict get $outcomes [dict get $drive index]]
+        if {![lindex $outcome 0] && [string match "* refused: *" [lindex $outcome 1]]} {
+            dict set drive stop 20e-9
+            dict set drive start 13e-9
+            set again [ngspice_write [file join $run long] [large_drive_deck $header $netlist $drive $start]]
+            lappend long $again
+            dict set runs $again [list $drive $start]
+            lappend retried [lindex $outcome 1]
+        }
+    }
+    foreach run $long outcome [large_batch $long $count [list {*}$reader $runs]] {
+        dict set outcomes [dict get [lindex [dict get $runs $run] 0] index] $outcome
     }
 
     # left empty when a run has no CPU time, which only a failed run may lack
     set cpu 0.0
-    foreach run [concat [list $ac] $thermal $drives] {
+    foreach run [concat [list $ac] $thermal $drives $long] {
         if {[catch {expr {$cpu + [ngspice_cpu $run]}} cpu]} {
             set cpu ""
             break
         }
     }
     dict create ac $ac_record grid $grid cpu_min [expr {$cpu eq "" ? "" : $cpu / 60.0}] \
-        outcomes [lmap drive $grid {dict get $outcomes [dict get $drive index]}]
+        outcomes [lmap drive $grid {dict get $outcomes [dict get $drive index]}] retried $retried
 }
 
 proc large_bench {folder header netlist vdd count} {
@@ -290,6 +314,9 @@ proc large_bench {folder header netlist vdd count} {
     }
     set ac [dict get $transistors ac]
     set lines [large_figures [expr {20.0 * log10([dict get $ac gain45])}] $records]
+    foreach message [dict get $transistors retried] {
+        lappend lines "ran 20 ns after its 10 ns record was refused: $message"
+    }
     foreach record $records {
         lappend lines [format "transistors, %s: %.3f dBm in, %.3f dBm out, %.3f dB, PAE %.3f%%, %.3f mA" \
             [dict get $record name] [dict get $record pin_dbm] [dict get $record pout_dbm] \

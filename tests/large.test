@@ -345,6 +345,13 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
             file copy [file join $env(LARGE_RECORDS) $name.raw] $name.raw
             exit 0
         }
+        drift - drifting {
+            set long [regexp -line {^tran 0.25p 20n 13n 0.25p$} $deck]
+            set source [expr {!$long ? "drift.raw" : $action eq "drift" ? "long.raw" : "long_drift.raw"}]
+            file copy [file join $env(LARGE_RECORDS) $source] $name.raw
+            puts "cpu 30.0 0.0"
+            exit 0
+        }
     }
     switch -- $kind {
         ac {
@@ -379,6 +386,10 @@ foreach index {1 2 3 4} {
 }
 raw_write [file join $records short.raw] synthetic {Transient Analysis (linearized)} \
     {time vin vout i(icc) v(vcc)} [drive_columns -10 0.0 52 -step 1e-12 -start 3e-9 -stop 9e-9]
+foreach {name start stop drift} {drift 3e-9 10e-9 0.2 long 13e-9 20e-9 0.0 long_drift 13e-9 20e-9 0.1} {
+    raw_write [file join $records $name.raw] synthetic {Transient Analysis (linearized)} \
+        {time vin vout i(icc) v(vcc)} [drive_columns -5 0.5 72 -step 1e-12 -start $start -stop $stop -drift_db $drift]
+}
 set env(LARGE_RECORDS) $records
 set env(LARGE_CASES) [file join $root tests cases]
 set netlist [spice_file netlist.sp ".subckt driver a b\nxq1 a b 0 0 npn13G2 Nx=1\n.ends driver"]
@@ -459,6 +470,18 @@ test large-bench-cpu "a run without a CPU line leaves the CPU unknown" -body {
     lassign [bench_run nocpu {large_2 nocpu}] code result
     list $code [failures $result] [dict get $result cpu_min]
 } -result {0 {ok ok ok ok} {}}
+
+test large-bench-long "a refused record runs again for 20 ns, and is taken if that one settles" -body {
+    lassign [bench_run long {large_3 drift}] code result
+    list $code [failures $result] [format %.2f [dict get $result cpu_min]] \
+        [string match "large_3.raw refused: output fundamental moved 0.200 dB*" [lindex [dict get $result retried] 0]] \
+        [file exists [file join $scratch long large_3 long run.sp]]
+} -result {0 {ok ok ok ok} 5.00 1 1}
+
+test large-bench-long-refused "a 20 ns record that still moves fails its drive" -body {
+    lassign [bench_run stilldrifting {large_4 drifting}] code result
+    list $code [string match "large_4.raw refused: output fundamental moved 0.100 dB*" [lindex [failures $result] 3]]
+} -result {0 1}
 
 test large-bench-ac "a sweep that fails stops the bench before any drive runs" -body {
     list [bench_run noac {ac error}] [glob -nocomplain -directory [file join $scratch noac] large_*]
