@@ -79,8 +79,9 @@ build/gds/pa_array.gds: layout/pa_array.tcl layout/npn_cell.py layout/resistor_b
 	  ../../layout/pa_array.tcl < /dev/null > magic.log 2>&1
 	cp build/layout/pa_array.gds $@
 
+# large runs two drives at a time beside the other benches
 check: test layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do LARGE_RUNS=$${LARGE_RUNS:-2} signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
 pending:
