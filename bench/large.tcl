@@ -303,11 +303,21 @@ proc large_transistors {folder header netlist count offsets} {
 
 proc large_bench {folder header netlist vdd count} {
     set transistors [large_transistors $folder $header $netlist $count $::large_offsets]
+    # The top drive serves the model fit alone. At fast_hot its output still beats by 0.1 dB
+    # after 20 ns (the cells' parametric mode, design review W1), so where its long record is
+    # refused too it is left out of the fit and said so; the rows need the other three.
     set failures {}
     set records {}
-    foreach outcome [dict get $transistors outcomes] {
+    set unsettled {}
+    foreach drive [dict get $transistors grid] outcome [dict get $transistors outcomes] {
         lassign $outcome ok result
-        lappend [expr {$ok ? "records" : "failures"}] $result
+        if {$ok} {
+            lappend records $result
+        } elseif {[dict get $drive index] == [llength $::large_offsets] && [string match "* refused: *" $result]} {
+            lappend unsettled $result
+        } else {
+            lappend failures $result
+        }
     }
     if {[llength $failures]} {
         error [join $failures "; "]
@@ -317,6 +327,10 @@ proc large_bench {folder header netlist vdd count} {
     foreach message [dict get $transistors retried] {
         lappend lines "ran 20 ns after its 10 ns record was refused: $message"
     }
+    foreach message $unsettled {
+        lappend lines "left out of the model fit, because its 20 ns record was refused too: $message"
+    }
+    lappend lines [report_line unsettled_drives [llength $unsettled] 0]
     foreach record $records {
         lappend lines [format "transistors, %s: %.3f dBm in, %.3f dBm out, %.3f dB, PAE %.3f%%, %.3f mA" \
             [dict get $record name] [dict get $record pin_dbm] [dict get $record pout_dbm] \

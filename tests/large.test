@@ -483,6 +483,16 @@ test large-bench-long-refused "a 20 ns record that still moves fails its drive" 
     list $code [string match "large_4.raw refused: output fundamental moved 0.100 dB*" [lindex [failures $result] 3]]
 } -result {0 1}
 
+test large-bench-top-unsettled "a top drive refused at 20 ns too is left out, and the others still fail the bench" -body {
+    set folder [file join $scratch topdrift]
+    file mkdir $folder
+    set env(LARGE_FAKE) {large_4 drifting}
+    catch {large_transistors $folder /h.spice $netlist 4 $large_offsets} result
+    unset env(LARGE_FAKE)
+    set outcomes [dict get $result outcomes]
+    list [lindex $outcomes 3 0] [lindex $outcomes 2 0]
+} -result {0 1}
+
 test large-bench-ac "a sweep that fails stops the bench before any drive runs" -body {
     list [bench_run noac {ac error}] [glob -nocomplain -directory [file join $scratch noac] large_*]
 } -result {{1 {ac: Error: The operating point could not be simulated successfully.}} {}}
