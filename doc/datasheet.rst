@@ -158,11 +158,10 @@ Min and max are the least and greatest over the corners, and over the thirty fix
 at each corner where the row says so. The circuits and the drawing have not changed since commit
 320e9fb, so every transistor figure below holds for the current design. The runs are these:
 
-- A: ``.ci/run`` on a clean clone of commit 7e0e624, which ended in SIGNOFF PASS, figures read
-  from its run folders;
-- D: ``make saturation`` (doc/sweeps.rst);
-- E: ``model`` benches by hand with the fit of commit 33138b9 (doc/sweeps.rst and the model
-  parameters below), whose figures run A gives again to the printed digit.
+- A: ``.ci/run`` on a clean clone of commit a099a7d, which did not end green (README, Results), figures read from its run folders and, for ``large`` at tt, slow_cold and slow_hot, from the CI run of commit 3a10025, figures read from its run
+  folders;
+- D: ``make saturation`` of commits 99511ca (tt) and ca1d9f2 (slow_hot), whose bench took a drive
+  20 dB under the 11 dBm input as its small-signal reference (doc/sweeps.rst).
 
 .. list-table::
    :header-rows: 1
@@ -203,13 +202,13 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - -1.39
      - dB
      - extracted, A
-   * - OP1dB, single-drive transients to 3 dB over the 11 dBm drive
+   * - OP1dB, from the four drives of ``large``
      - at least 11
-     - above 14.08
+     - above 14.07
      - above 15.57
-     - above 16.42
+     - above 15.57
      - dBm
-     - extracted, A (lower bounds)
+     - extracted, A (lower bounds; tt, slow_cold, slow_hot)
    * - OP1dB, driven to saturation (tt and slow_hot only)
      - at least 11
      - 14.24
@@ -226,11 +225,11 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, D
    * - Gain compression at 11 dBm out
      - at most 1
-     - -1.87
-     - -1.15
-     - -0.41
+     - -1.40
+     - -1.08
+     - -0.29
      - dB
-     - extracted, A
+     - extracted, A (tt, slow_cold, slow_hot)
    * - Largest gain expansion below 11 dBm out (tt and slow_hot only)
      -
      - 1.15
@@ -240,11 +239,11 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, D
    * - PAE at 11 dBm out
      - at least 10 (tt)
-     - 9.20
-     - 10.77
-     - 11.02
+     - 9.24
+     - 10.88
+     - 10.88
      - %
-     - extracted, A
+     - extracted, A (tt, slow_cold, slow_hot)
    * - Peak PAE (tt and slow_hot only)
      -
      - 12.84
@@ -310,25 +309,25 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, A
    * - Model output against transistors at the 11 dBm drive
      - at most 1
-     - 0.0077
-     - 0.0130
-     - 0.0907
+     - 0.0122
+     - 0.0122
+     - 0.1061
      - dB
-     - model, A and E
+     - model, A (tt, slow_cold, slow_hot)
    * - Model Psat (highest output to 15 dB over the 11 dBm drive)
      - at least 17 (tt, stretch)
-     - 14.70
-     - 18.02
-     - 18.76
+     - 14.59
+     - 18.03
+     - 18.03
      - dBm
-     - model, A and E
+     - model, A (tt, slow_cold, slow_hot)
    * - Model peak PAE
      - at least 18 (tt, stretch)
-     - 14.53
-     - 22.34
-     - 23.18
+     - 12.56
+     - 20.68
+     - 20.68
      - %
-     - model, A and E
+     - model, A (tt, slow_cold, slow_hot)
    * - Model wake-up
      - at most 100 (project)
      - 32.55
@@ -337,10 +336,11 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - ns
      - model, A
 
-The ``large`` bench stops 3 dB over the drive that the small-signal gain puts at 11 dBm, where the
-gain at every corner is still within 1 dB of its small-signal value, so its OP1dB is a lower
-bound. The compression at 11 dBm is negative, because the gain rises with drive before it
-compresses.
+The ``large`` bench drives the amplifier 2 dB under, at, 3 dB over and 8 dB over the input that
+the small-signal gain puts at 11 dBm. The 1 dB point lies between the last two drives, 5 dB apart,
+so ``large`` prints the output of the drive 3 dB over as a lower bound of OP1dB. The compression at
+11 dBm is negative, because the gain rises with drive before it compresses. Compression is taken
+against the AC gain at 45 GHz, which a transient tends to as its time step shrinks.
 
 Curves
 ------
@@ -353,14 +353,16 @@ tt, because the output is sized for power, not for a match to 100 ohm.
    :width: 80%
 
 Output power, gain and PAE against available input power at 45 GHz, at tt and slow_hot: the
-transistors (extracted, ``make saturation``) as points and the fitted model (``make model-sweeps``)
-as lines.
+transistors (extracted, ``make saturation``, run D) as points and the fitted model (``make
+model-sweeps`` of commit 33138b9) as lines. This plot and the next were drawn with the model's
+former supply law, in the drive alone, so their model PAE is that law's. Of the sweeps with the
+present law only the one at tt has been run (doc/sweeps.rst).
 
 .. image:: pout_pae.png
    :width: 80%
 
 The fitted model's gain, OP1dB, Psat and peak PAE from 40 to 50 GHz at tt, slow_cold and slow_hot
-(``make model-sweeps``, doc/sweeps.rst).
+(``make model-sweeps`` of commit 33138b9, doc/sweeps.rst).
 
 .. image:: model_sweeps.png
    :width: 80%
@@ -397,7 +399,7 @@ only. Its equations are these, with u = V(INP, INN):
    * - Output
      - OUTP and OUTN are +y and -y behind 50 ohm each
    * - Supply
-     - I(VCC) = ipd + s iq + kcc (sqrt(x^2 + ecc^2) - ecc)
+     - I(VCC) = ipd + s iq + kcc (sqrt(x^2 + ecc^2) - ecc) + kout (sqrt(y^2 + ecc^2) - ecc)
    * - Enable
      - s is the output of eight equal first-order sections of time constant tau, driven by a
        smooth step of V(EN) at V(VCC)/2
@@ -406,30 +408,34 @@ only. Its equations are these, with u = V(INP, INN):
 
 y is the differential output voltage across a matched 100 ohm load, and g is the square root of the
 transducer power gain at f0. The expansion term is needed because the transistors' gain rises by
-1.1 to 1.7 dB before it compresses, which a Rapp limit alone cannot follow.
+1.1 to 1.7 dB before it compresses, which a Rapp limit alone cannot follow. The supply takes a term
+in the drive and one in the output, because the transistors' current levels off with the output at
+slow_hot and keeps rising past it at fast_cold.
 
-The parameters are fitted at each corner by ``bench/model.tcl`` (benches ``model`` and
-``model_wakeup``) from runs of the extracted amplifier at the same corner:
+The parameters are fitted at each corner from runs of the extracted amplifier at the same corner,
+by the ``large`` bench (bench/large.tcl) on its own records and by the ``model_wakeup`` bench
+(bench/model.tcl):
 
 - f0 and q from the small-signal gain from 40 to 50 GHz in 0.5 GHz steps, fitted in dB, and
   gain_db so that the model's gain at 45 GHz equals the transistors';
-- kexp, vsat and p from four single-drive transients at 45 GHz, 2 dB under, at, 3 dB over and
-  8 dB over the drive that the small-signal gain puts at 11 dBm, through the describing function of
-  the AM-AM law (the fundamental of y for a sine x);
-- iq, kcc and ecc from the quiescent current and the supply current of the same four drives;
+- kexp, vsat and p from the four single-drive transients of ``large`` at 45 GHz, 2 dB under, at,
+  3 dB over and 8 dB over the drive that the small-signal gain puts at 11 dBm, through the
+  describing function of the AM-AM law (the fundamental of y for a sine x);
+- iq, kcc, kout and ecc from the quiescent current and the supply current of the same four drives,
+  on the relative error, with neither slope negative;
 - tau from the transistors' wake-up time (every cell current within 3% of its final value), so
   that the model's state comes within 3% at the same time, and ipd from the supply current before
   the enable edge.
 
-The ``model`` bench then runs the model in ngspice at the drive that gives 11 dBm from the
+The ``large`` bench then runs the model in ngspice at the drive that gives 11 dBm from the
 transistors (row model_agreement) and over a drive sweep from 10 dB under to 15 dB over it, which
 gives Psat (the highest output of the sweep) and the peak PAE. The ``model_wakeup`` bench runs the
 model's own wake-up, which the project's row model_wakeup holds to 100 ns.
 
-The fitted parameters are these (run E of the table of characteristics: the fit of commit
-33138b9 on the drive records of ``model`` runs at each corner; tau from the same fit on the
-wake-up times of run A). ipd is the power-down current of the table above. The ``model`` bench
-prints them at every corner as a model card, ready for a ``.model`` line.
+The fitted parameters are these, from run A of the table of characteristics (tau from
+``model_wakeup``). ipd is the power-down
+current of the table above. The ``large`` bench prints them at every corner as a model card, ready
+for a ``.model`` line.
 
 .. list-table::
    :header-rows: 1
@@ -446,64 +452,71 @@ prints them at every corner as a model card, ready for a ``.model`` line.
      - 23.85
      - 24.40
      - 17.29
-     - 23.57
-     - 30.61
+     - n/a
+     - n/a
    * - f0
      - GHz
      - 42.68
      - 41.60
      - 41.60
-     - 44.73
-     - 44.69
+     - n/a
+     - n/a
    * - q
-     - 
+     -
      - 6.38
      - 7.37
      - 7.15
-     - 5.70
-     - 5.76
+     - n/a
+     - n/a
    * - kexp
      - 1/V^2
-     - 0.0896
-     - 0.0134
-     - 0.1377
-     - 0.2272
-     - 0.0890
+     - 0.0926
+     - 0.0151
+     - 0.1408
+     - n/a
+     - n/a
    * - vsat
      - V
-     - 2.842
-     - 2.117
-     - 1.923
-     - 3.105
-     - 2.545
+     - 2.845
+     - 2.113
+     - 1.898
+     - n/a
+     - n/a
    * - p
-     - 
-     - 2.95
+     -
+     - 2.81
      - 20.00
-     - 7.41
-     - 1.53
-     - 3.19
+     - 9.06
+     - n/a
+     - n/a
    * - iq
      - mA
-     - 35.4
-     - 38.3
-     - 52.4
-     - 36.1
-     - 35.2
+     - 34.9
+     - 33.6
+     - 34.2
+     - n/a
+     - n/a
    * - kcc
      - mA/V
-     - 69.3
-     - 47.5
-     - 42.9
-     - 78.8
-     - 70.3
+     - 26.7
+     - 1.2
+     - 0.0
+     - n/a
+     - n/a
+   * - kout
+     - mA/V
+     - 69.2
+     - 99.9
+     - 85.8
+     - n/a
+     - n/a
    * - ecc
      - V
-     - 0.299
-     - 0.001
-     - 0.001
-     - 0.355
-     - 0.531
+     - 1.000
+     - 0.841
+     - 0.422
+     - n/a
+     - n/a
    * - tau
      - ns
      - 2.463
@@ -516,26 +529,24 @@ prints them at every corner as a model card, ready for a ``.model`` line.
      - 0.56
      - 0.84
      - 0.79
-     - 0.52
-     - 0.53
+     - n/a
+     - n/a
    * - AM-AM fit error, rms
      - dB
-     - 0.027
-     - 0.133
-     - 0.148
-     - 0.040
-     - 0.042
+     - 0.020
+     - 0.122
+     - 0.171
+     - n/a
+     - n/a
    * - supply fit error, rms
      - %
-     - 5.53
-     - 9.85
-     - 26.18
-     - 4.47
-     - 1.68
+     - 0.11
+     - 0.45
+     - 2.47
+     - n/a
+     - n/a
 
-Note that at slow_hot the supply law misses the transistors' current by 26% rms and sets iq to
-52.4 mA against 34.2 mA measured (doc/failures.rst, Supply law of the model), so the model's PAE
-there is not to be trusted.
+The fast corners are missing, because run A gave no ``large`` figures there (Open items).
 
 The model has no AM-PM conversion, no memory beyond its band-pass and enable state, no
 self-heating, and ideal 50 ohm terminations in place of the amplifier's S11 and S22. Its
@@ -586,14 +597,18 @@ power-down network are not drawn yet, so the macro has no outline or pin placeme
 Open items
 ----------
 
-signoff/pending lists what is not met or not built. It now holds one item, model_supply_law: the
-model's supply law misses the transistors' supply current by up to 26% rms at slow_hot, so the
-model's PAE is off by as much (doc/failures.rst). Beside it, these limits of this datasheet stand:
+signoff/pending lists what is not met or not built. It holds the driver's layout, which is not
+drawn yet, so the locked row driver_gain is not run, and the rerun of the model sweeps and the
+plots with the present supply law. Beside them, these limits of this datasheet stand:
 
 - Only the array is drawn. The transformers and the combiner are coupled lumped inductors with an
   estimated Q of 15, and the other blocks are schematics with estimated wire loads.
 - OP1dB at every corner is a lower bound from ``large``. The true OP1dB, Psat and peak PAE of the
-  transistors were run at tt and slow_hot only.
+  transistors were run at tt and slow_hot only, with the former bench.
+- At fast_hot and fast_cold the amplifier's output under the drive 8 dB over the 11 dBm input
+  moves by up to 0.5 dB during the first 10 ns, a parametric mode of the cells (design review,
+  W1). ``large`` runs that drive again for 20 ns: at fast_cold it locks to the carrier, while at
+  fast_hot it still beats by about 0.1 dB, so ``large`` leaves it out of the model fit there.
 - The EN threshold, the power-down time, a supply network and an output other than 100 ohm were
   not simulated.
-- CI takes longer than its 30 min aim (doc/sweeps.rst and the README give the run times).
+- CI takes about 300 min of CPU (README, Run times), over the 240 min within which a 2-core machine lands, mostly for the reruns of the top drive at fast_hot and fast_cold.

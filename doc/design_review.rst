@@ -258,3 +258,62 @@ wiring (1.0320; 1.0379 at slow_hot), the fast-devices, slow-passives crossing (3
 PMOS outputs), the emitter strap estimate (4.6 pH, 0.056 ohm), the 15.9 ohm bypass damping
 resistor, the isolation resistors (Q near 40 for a cell against a quiet neighbour) and the wake-up
 at slow_cold (35 to 45 ns by hand). The 40 shorted dummies cost 5% of the CPU of ``large``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+These cases come from the review of the plan's section on the work beyond the specification (cost,
+load line, the driver drawn, modes), held against the design of commit 859c4f7, and W1 from a run
+of that design after the review. Each is answered here as the design takes it up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The rows and the model fit need the 11 dBm bracket, the +3 dB bound and the fit's -2, 0,
+       +3 and +8 dB drives; two benches that share nothing run 8 or 9 drives a corner, about
+       500 min of CPU, and the settling test and the bias network put a floor near 8.5 ns a
+       record.
+     - high
+     - ``large`` runs four drives a corner (-2, 0, +3 and +8 dB), fits the model on them and
+       prints its figures, against the AC gain, each record 10 ns from a thermal start that a
+       2 ns coarse run estimates (doc/failures.rst, Cost of the large-signal runs). The +8 dB drive
+       at the fast corners still needs 20 ns, until W1 is mended.
+     - The run times in the README.
+   * - V2
+     - Magic writes one MOS device a finger, so a drawn bias generator adds about 318 devices to
+       every transient.
+     - high
+     - The bias generator and the power-down network stay schematic.
+     - Open until a drawing of the bias blocks is planned.
+   * - V3
+     - The planted model fault edits the bias generator's gate-line load, which a drawn bias
+       generator would drop; driver_gain with a schematic array sees cell inputs 56 fF lighter.
+     - high
+     - The bias blocks stay schematic; driver_gain is judged with the driver and the array drawn.
+     - Row driver_gain, with the driver drawn (open, signoff/pending).
+   * - V4
+     - A drawn driver redraws every mismatch seed, and port_balance_mismatch stands at 7.22%
+       against 8%.
+     - medium
+     - ``ports`` over 300 seeds at slow_hot before and after the driver is drawn.
+     - Open, with the driver drawn.
+   * - V5
+     - The driver's feed and output lines are in no bench and cost about 1 dB at slow_hot.
+     - medium
+     - Feed and line estimates in every bench before the band is retuned.
+     - Open, with the driver drawn.
+   * - W1
+     - At fast_cold under the 11 dBm drive the extracted amplifier oscillates parametrically
+       (25.5 and 64.5 GHz, -17 dBc in a cell's collector voltage, -44.5 dBc at the pins), which
+       no row sees.
+     - high
+     - Open: the two modes are to be damped at their cause, and ``large`` is to print the
+       largest tone that is not a harmonic of 45 GHz.
+     - Open, with the load line.

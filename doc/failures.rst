@@ -489,9 +489,13 @@ current to output current, was fitted by hand to the drive records of the same r
      - 8.12%
 
 At fast_cold the current keeps rising after the output saturates (181.3 mA at 16.70 dBm out, where
-the gain has fallen 3.5 dB), which a law in y can't follow. Neither law holds at every corner, so
-the model keeps the law in x for now, and its PAE is off by the supply error. No specification row
-judges the supply law. It stays on the open list as model_supply_law.
+the gain has fallen 3.5 dB), which a law in y can't follow. Neither law holds at every corner.
+
+The law now takes both terms, iq + kcc (sqrt(x^2 + ecc^2) - ecc) + kout (sqrt(y^2 + ecc^2) - ecc),
+with y the output of the model's own AM-AM law. Given ecc it is linear in iq, kcc and kout, and it is
+fitted on the relative error with neither slope negative. In run A of the README it fits the quiescent current and the four drives of ``large`` within
+0.11 to 2.47% rms over the five corners; at slow_hot the fit puts kcc at zero and at tt both terms
+carry current.
 
 CI run past the time-out of large
 ---------------------------------
@@ -502,3 +506,103 @@ of ``large`` at all five corners together, and here the four drives of ``model``
 two sweeps outside CI shared the 8 cores with them, so each top drive had used only 7.7 min of CPU
 after 63 min of wall time, where it needs 14 to 19 min. ``large`` and ``model`` now have 150 min
 each, and the sweeps are not run beside CI.
+
+Small-signal reference of the large-signal bench
+------------------------------------------------
+
+At slow_hot the AC gain at 45 GHz is 13.73 dB, while the drive 20 dB under the 11 dBm input of
+``large`` gave 13.60 dB (commit 859c4f7). Transients of the extracted amplifier at slow_hot with a
+0.5 ps step limit (by hand, 10 ns each) gave 13.583 dB 20 dB under, 13.619 dB 30 dB under and
+13.623 dB 40 dB under, so the difference does not vanish with the drive, and reltol 1e-5 moved the
+drive 30 dB under by 0.005 dB only. With a step limit of 0.25 ps that drive gave 13.707 dB, and with
+0.1 ps 13.731 dB: the error of the trapezoidal integration falls with the square of the step, and
+the transients tend to the AC gain, which is right. The small drives run at the step limit, while the
+drives near the 11 dBm point take shorter steps of their own, so the old reference read about
+0.12 dB low and the drives near 11 dBm about 0.02 to 0.05 dB low (at tt the grid centre gave
+12.2407 dBm out at 0.5 ps and 12.2631 dBm at 0.25 ps). ``large`` now takes the AC gain as its
+reference and runs every drive with a 0.25 ps step limit, which also took the rejected time points
+of the grid centre from 3512 in 11001 to none, and the run from 138 to 123 s of CPU for 2.5 ns.
+
+Cost of the large-signal runs
+-----------------------------
+
+A ``.ci/run`` of commit 859c4f7 was still running after 130 min, past CI's 120 min, because
+``large`` (eight drives a corner, 16 to 20 ns each) and ``model`` (four more, 20 ns each) ran the
+same 0 dB and +3 dB drives twice, and about fifty ngspice runs shared the 8 cores. The records
+were long because each drive started from the quiescent thermal state, and self-heating settles
+with a time constant near 5 ns.
+
+The old benches were run again by hand on the same circuits (``signoff sim`` on commit 859c4f7,
+two drives at a time in each of four benches run side by side, with other runs on the machine, so
+about twelve to twenty ngspice runs shared the 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - OP1dB (lower bound)
+     - Compression at 11 dBm
+     - PAE at 11 dBm
+     - Model agreement
+     - CPU
+   * - ``large``, tt
+     - 15.570 dBm
+     - -1.150 dB
+     - 10.773%
+     -
+     - 164.6 min
+   * - ``model``, tt
+     -
+     -
+     -
+     - 0.0130 dB
+     - 118.7 min
+   * - ``large``, slow_hot
+     - 14.118 dBm
+     - -1.542 dB
+     - 9.199%
+     -
+     - 175.4 min
+   * - ``model``, slow_hot
+     -
+     -
+     -
+     - 0.0907 dB
+     - 107.7 min
+
+Attempt 1 (commit 6c51dc5). One set of four drives (-2, 0, +3 and +8 dB about the grid centre)
+serves the rows and the model fit, and the AC gain is the reference (Small-signal reference of the
+large-signal bench, above). Each drive first runs 3 ns at reltol 1e-3, whose thermal nodes give
+each device's starting rise T + tau dT/dt, and then a 9 ns record at a 0.25 ps step limit with KLU,
+judged by the same settling test. The block decks, which gate no row and took 33 min of CPU over
+the five corners, moved to bench/blocks.toml outside CI. At tt (four drives at once, about twenty
+runs on the 8 cores): OP1dB above 15.573 dBm, compression -1.080 dB, PAE 10.880%, model agreement
+0.0122 dB, 39.1 min of CPU, and the largest movement between the windows 0.014 dB. At slow_hot the
+centre drive was refused: its output still fell 0.051 dB between the windows, with a time constant
+near 1.3 ns from the cascode bases, after 33.9 min of CPU.
+
+Attempt 2 (commit 960e08b, with the mend of commit 3e5d2e3). Records of 10 ns, windows at 4 to 5
+and 9 to 10 ns, and thermal runs of 2 ns, by when the supply current is within a few percent of its
+end. The first run stopped in every thermal run, because the option line of KLU had been split
+into a line ``klu``, which ngspice read as a coupling element; commit 3e5d2e3 mends it. At slow_hot
+(four drives at once, about fourteen runs on the 8 cores): OP1dB above 14.074 dBm, compression
+-1.398 dB, PAE 9.240%, model agreement 0.1061 dB, supply fit 2.47% rms, 37.6 min of CPU, and the
+largest movement between the windows 0.022 dB.
+
+Against the old benches, OP1dB moved by 0.003 (tt) and 0.044 dB (slow_hot), PAE by 0.107 and
+0.041 points, and model agreement by 0.001 and 0.015 dB. Compression moved by 0.070 dB at tt and
+by 0.144 dB at slow_hot, past the 0.1 dB that a cheaper bench is held to. Of the 0.144 dB, 0.131 dB
+is the reference, whose old value was the integration error shown above; against the old
+reference the new drives give -1.529 dB, 0.013 dB from the old bench.
+
+Attempt 3 (commit 3a10025). A ``.ci/run`` on a clean clone with the 10 ns records refused the
++8 dB drive at fast_hot and fast_cold: its output jumped by 0.1 to 0.5 dB between 1 ns windows
+(16.84, 16.87, 16.35, 16.57, 16.68 dBm at fast_cold), the cells' parametric mode (design review,
+W1) building up and locking to the carrier. A refused record now runs again for 20 ns from the same
+start; a 20 ns run of the fast_cold drive by hand moved 0.009 dB between windows at 14 to 15 and
+19 to 20 ns. With one run at a time that put 75 min in the chain of each fast corner, and the run
+stopped ``large`` there at its 60 min time-out, after 62 min of wall time and 236 min of CPU with the
+two fast corners unfinished, so the whole run would have passed 240 min.
+
+Attempt 4 (commit a099a7d). ``large`` has 150 min and two runs at a time in CI. In its ``.ci/run`` the top drive at fast_hot was refused again after 20 ns: its output beat by about 0.1 dB between 1 ns windows (18.32, 18.34, 18.25, 18.37, 18.25, 18.36, 18.27 dBm from 14 to 20 ns), 0.072 dB between the settling windows, so ``large`` failed there and the run was not green. Commit eaf080f leaves a top drive whose 20 ns record is refused too out of the model fit and says so (unsettled_drives); the rows need only the other three drives. The fit on three drives at fast_hot, by hand on the records of that run, gave model agreement 0.0026 dB. A whole ``.ci/run`` of commit eaf080f was not run. The 240 min of CPU is missed after four recorded attempts: about 300 min, most of the excess the reruns of the top drive at the fast corners, which mending W1 should remove.
+

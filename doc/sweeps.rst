@@ -9,12 +9,15 @@ and doc/plots.tcl draws doc/pout_pae.png and doc/model_sweeps.png from them.
 Transistors driven to saturation
 --------------------------------
 
-``bench/saturation.tcl`` runs thirteen single-drive transients at 45 GHz: one 20 dB under the
-drive that the small-signal gain puts at 11 dBm, then 1 dB steps from 3 dB under to 3 dB over it,
-and 2 dB steps on to 13 dB over. OP1dB is taken where the gain falls 1 dB under the small-signal
-gain of the lowest drive, Psat and the peak PAE are the highest of the drives, and the gain
-expansion is the largest rise of the gain over its small-signal value below 11 dBm out, the 11 dBm
-point included.
+``bench/saturation.tcl`` runs the drives of ``large`` (each a 10 ns record from an estimated
+thermal start, run again for 20 ns where it is refused) on a finer grid at 45 GHz: 1 dB steps from
+3 dB under to 3 dB over the drive that the small-signal gain puts at 11 dBm, and 2 dB steps on to
+13 dB over. OP1dB is taken where the gain falls 1 dB under the AC gain at 45 GHz, Psat and the
+peak PAE are the highest of the drives, and the gain expansion is the largest rise of the gain over
+the AC gain below 11 dBm out, the 11 dBm point included. The figures below were made by the
+former version of the bench (commits 99511ca and ca1d9f2): thirteen drives of 20 ns from the
+quiescent thermal state, the lowest 20 dB under the 11 dBm input as the small-signal reference. The
+present version has not been run to its end.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +71,7 @@ above before it compresses.
 Model from 40 to 50 GHz
 -----------------------
 
-``make model-sweeps`` runs the ``model`` bench at the corner, which fits the model to the
+``make model-sweeps`` runs the ``large`` bench at the corner, which fits the model to the
 transistors, and then ``bench/model_sweeps.tcl`` drives the fitted model at every whole GHz from
 40 to 50 GHz, in 1 dB steps from 10 dB under to 20 dB over the drive that its own gain puts at
 11 dBm, with a small-signal reference 30 dB under. OP1dB is taken against that reference, Psat is
@@ -83,27 +86,26 @@ the highest output of the sweep and the PAE the highest PAE.
      - Model card from
      - CPU of the model sweep
    * - tt
-     - 17.47
+     - 17.48
      - 18.13
-     - the fit of commit 33138b9 by hand on the drive records of a ``model`` run at tt
-     - 53.9 s
+     - ``make model-sweeps``, commit 3a10025 (present supply law)
+     - 76.7 s
    * - slow_cold
      - 14.60
      - 15.58
-     - ``make model-sweeps``, commit 33138b9
+     - ``make model-sweeps``, commit 33138b9 (former supply law)
      - 61.3 s
    * - slow_hot
      - 14.11
      - 14.75
-     - ``make model-sweeps``, commit 33138b9
+     - ``make model-sweeps``, commit 33138b9 (former supply law)
      - 57.9 s
 
-The drives of the ``model`` runs that the fits came from are not part of the sweep's CPU time, and
-the ``model`` bench does not print theirs (about 40 min of CPU a corner on a quiet machine, the
-deepest drive near 20 min). At tt the model card was put together by hand: the drives came from a
-``model`` run by hand before commit 77166c8, with the same drives as now, and were refitted with
-the code of commit 33138b9, because the tt run of ``make model-sweeps`` was stopped to leave the
-cores to CI.
+The ``large`` run that the tt fit came from took 36.0 min of CPU, two drives at a time, beside
+other runs; the run of ``make model-sweeps`` at slow_cold and slow_hot with the present law was
+stopped to leave the cores to CI, so those two corners still carry the fits of commit 33138b9, whose
+supply law was in the drive alone. The peak PAE at tt below is the present law's (20.68% at 45 GHz,
+against 22.34% with the former law); the gains are the same, because the band fit did not change.
 
 .. list-table::
    :header-rows: 1
@@ -119,87 +121,87 @@ cores to CI.
      - 21.59
      - 23.14
      - 16.11
-     - 22.32
+     - 20.66
      - 16.93
      - 14.75
    * - 41
      - 22.85
      - 24.20
      - 17.11
-     - 22.35
+     - 20.69
      - 16.95
      - 14.82
    * - 42
      - 23.68
      - 24.31
      - 17.21
-     - 22.37
+     - 20.71
      - 16.96
      - 14.83
    * - 43
      - 23.81
      - 23.47
      - 16.41
-     - 22.37
+     - 20.71
      - 16.94
      - 14.77
    * - 44
      - 23.24
      - 22.14
      - 15.12
-     - 22.36
+     - 20.70
      - 16.91
      - 14.66
    * - 45
      - 22.21
      - 20.70
      - 13.73
-     - 22.34
+     - 20.68
      - 16.86
      - 14.51
    * - 46
      - 21.02
      - 19.34
      - 12.40
-     - 22.30
+     - 20.64
      - 16.80
      - 14.31
    * - 47
      - 19.84
      - 18.11
      - 11.19
-     - 22.25
+     - 20.59
      - 16.73
      - 14.07
    * - 48
      - 18.72
      - 17.01
      - 10.11
-     - 22.20
+     - 20.53
      - 16.64
      - 13.79
    * - 49
      - 17.70
      - 16.02
      - 9.13
-     - 22.13
+     - 20.45
      - 16.54
      - 13.47
    * - 50
      - 16.76
      - 15.14
      - 8.25
-     - 22.05
+     - 20.37
      - 16.43
      - 13.11
 
 Against the transistors driven to saturation at 45 GHz, the model gives OP1dB of 17.47 dBm at tt
 (17.20 dBm) and 14.11 dBm at slow_hot (14.24 dBm), and Psat of 18.13 dBm (17.58 dBm) and
 14.75 dBm (14.34 dBm). Its Rapp limit keeps rising slowly past the transistors' saturation, where
-the transistors' output falls slightly, so its Psat reads 0.4 to 0.6 dB high. Its peak PAE reads
+the transistors' output falls slightly, so its Psat reads 0.4 to 0.6 dB high. With the former supply law its peak PAE read
 2.6 points high at tt (22.34% against 19.77%) and 1.7 points high at slow_hot (14.51% against
-12.84%). The PAE rests on the model's supply law, whose errors are listed in doc/failures.rst
-(Supply law of the model).
+12.84%); with the present law it reads 0.9 points high at tt (20.68%). The PAE rests on the
+model's supply law (doc/failures.rst, Supply law of the model).
 
 The model limits its output after its band-pass, so its OP1dB and Psat are the same at every
 frequency, and only the drive that reaches them follows the gain. The transistors' compression

@@ -21,9 +21,9 @@ pins of the array, and circuit/array_returns puts the inductance and resistance 
 in them.
 
 A Verilog-A model (model/slokara_pa.va, for OpenVAF) stands in for the amplifier in transmitter
-simulations. The `model` and `model_wakeup` benches fit its band-pass gain, AM-AM law with gain
-expansion, supply current and wake-up to the extracted amplifier at each corner, and the `model`
-bench compares its output power with the transistors' at the drive that gives 11 dBm.
+simulations. The `large` bench fits its band-pass gain, AM-AM law with gain expansion and supply
+current to the extracted amplifier's own drives at each corner and compares its output power with
+the transistors' at the drive that gives 11 dBm, and the `model_wakeup` bench fits its wake-up.
 
 ```
             +-------+   +--------+   +------------+   +-----------+   +----------+
@@ -61,10 +61,10 @@ model fitted at each corner.
 |---|---|---|---|---|
 | Small-signal gain at 45 GHz | at least 11 dB | 22.21 dB | 13.73 dB (slow_hot) | A |
 | The same, thirty mismatch seeds | at least 11 dB | | 13.14 dB (slow_hot) | A |
-| OP1dB | at least 11 dBm | above 15.57 dBm | above 14.08 dBm (slow_cold) | A |
+| OP1dB | at least 11 dBm | above 15.57 dBm | above 14.07 dBm (slow_cold); fast corners see below | A |
 | OP1dB, driven to saturation | at least 11 dBm | 17.20 dBm | 14.24 dBm (slow_hot) | D |
-| Compression at 11 dBm out | at most 1 dB | -1.15 dB | -0.41 dB (slow_cold) | A |
-| PAE at 11 dBm out | at least 10% (tt) | 10.77% | | A |
+| Compression at 11 dBm out | at most 1 dB | -1.08 dB | -0.29 dB (slow_cold); fast corners see below | A |
+| PAE at 11 dBm out | at least 10% (tt) | 10.88% | | A |
 | Quiescent supply power | at most 130 mW (tt) | 52.3 mW | | A |
 | Spread of the port resistances | at most 8% | 0.59% | 1.07% (fast_cold) | A |
 | The same, thirty mismatch seeds | at most 8% | | 7.22% (slow_hot) | A |
@@ -73,25 +73,24 @@ model fitted at each corner.
 | Least mu, differential, 1 to 100 GHz | above 1 | 1.0303 | 1.0273 (fast_cold) | A |
 | Least mu, common mode (project) | above 1 | 1.0082 | 1.0074 (slow_hot) | A |
 | Decay of kicked internal modes (project) | at least 40 dB | 70.3 dB | 69.3 dB (fast_cold) | A |
-| Model against transistors at the 11 dBm drive | at most 1 dB | 0.013 dB | 0.091 dB (slow_hot) | A |
-| Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | A |
-| Model peak PAE (stretch) | at least 18% (tt) | 22.34% | | A |
+| Model against transistors at the 11 dBm drive | at most 1 dB | 0.012 dB | 0.106 dB (slow_hot); fast corners see below | A |
+| Model Psat (stretch) | at least 17 dBm (tt) | 18.03 dBm | | A |
+| Model peak PAE (stretch) | at least 18% (tt) | 20.68% | | A |
 | Model wake-up (project) | at most 100 ns | 34.71 ns | 36.97 ns (slow_hot) | A |
 
-The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 7e0e624
-(101 min 53 s of wall time on 8 cores, 740 min of CPU); D is `make saturation`. The `model` figures
-of run A agree to the printed digit with the `model` runs by hand that the datasheet's parameter
-table comes from.
-The circuits and the drawing have not changed since commit 320e9fb.
+The figures of `large` in this table are from tt, slow_cold and slow_hot. At fast_hot run A refused
+the drive 8 dB over the 11 dBm input after 20 ns, so `large` gave no figures there, and commit
+eaf080f, which leaves such a drive out of the model fit, has not had a whole CI run yet.
 
-In run A the tcltest cases passed (134 of 134), and signoff/pa_array.toml and signoff/slokara.toml
-both ended in SIGNOFF PASS, with every planted fault caught (one in the layout, three entries in
-the circuits).
+The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit a099a7d
+(not green: `large` at fast_hot refused its top drive again after 20 ns, and the run was still finishing its fast_cold drives when these figures were taken; the figures of `large` at tt, slow_cold and slow_hot come from the run of commit 3a10025, whose code for them is the same); D is `make saturation` of the former bench (commits 99511ca and
+ca1d9f2). The circuits and the drawing have not changed since commit 320e9fb.
 
 The cells are biased deep in class AB, so the gain rises with drive before it compresses (by
-1.7 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The `large` bench stops 3 dB over the drive that its
-small-signal gain puts at 11 dBm, where the gain at every corner is still within 1 dB of its
-small-signal value, so its OP1dB is a lower bound (it prints op1db_lower_bound = 1). Driven to
+1.7 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The
+`large` bench drives the amplifier up to 8 dB over the input that its small-signal gain puts at
+11 dBm, and the 1 dB point lies between its two highest drives, 5 dB apart, so its OP1dB is the
+output of the drive 3 dB over, a lower bound (it prints op1db_lower_bound = 1). Driven to
 saturation (`make saturation`, doc/sweeps.rst), the extracted amplifier reaches OP1dB of
 17.20 dBm at tt and 14.24 dBm at slow_hot.
 
@@ -103,22 +102,30 @@ prints each row's figure. `make check` runs the tcltest cases of the measurement
 what it needs and runs `make check`.
 
 Other targets: `make blocks` runs the block characterisation decks in bench/blocks at the typical
-corner, `make test` runs the tcltest cases alone, and `make layout` draws the four-cell array into
-build/gds/pa_array.gds from layout/pa_array.tcl. `make crossings` runs the block decks and
+corner (configuration bench/blocks.toml, outside CI, because they gate no row), `make test` runs
+the tcltest cases alone, and `make layout` draws the four-cell array into build/gds/pa_array.gds
+from layout/pa_array.tcl. `make crossings` runs the block decks and
 the short benches at the four crossings of the ranges, which CI leaves out, and writes their
 output to build/crossings (doc/corner_crossings.rst).
 
-The `large` bench (bench/large.tcl) first runs a small-signal analysis that sets its grid, and
-then runs its eight drives as separate one-thread ngspice runs, all eight at once. The `model` bench
-(bench/model.tcl) runs its four drives the same way. The environment variable LARGE_RUNS sets fewer
-on a shared machine (`LARGE_RUNS=2 make`).
+The `large` bench (bench/large.tcl) first runs a small-signal analysis, whose gain at 45 GHz is
+the reference of compression and sets the drives: 2 dB under, at, 3 dB over and 8 dB over the
+input that this gain puts at 11 dBm. Each drive is a 10 ns transient that starts from the thermal
+state of its devices estimated by a 2 ns coarse run of the same drive, and each record must pass
+the settling test (output fundamental within 0.05 dB and supply current within 1% between windows
+5 ns apart). The bench then fits the behavioural model on the same records, runs it, and prints
+both sets of figures and its CPU time. A record that is refused runs once more for 20 ns from the
+same start, which the drive 8 dB over needs at fast_hot and fast_cold (doc/datasheet.rst, Open
+items). The environment variable LARGE_RUNS sets how many of its ngspice runs go at once: one by
+default, two in `make check` and so in CI, where the five corners run side by side, and four in
+`make` and the sweep targets.
 
 Three targets make the records that CI leaves out, because they take an hour or more of CPU:
 
 | Target | Runs | Writes |
 |---|---|---|
-| `make model-sweeps` | the `model` bench at tt, slow_cold and slow_hot, then the fitted model from 40 to 50 GHz in 1 GHz steps (bench/model_sweeps.tcl) | build/sweeps/model_sweep_CORNER.csv and model_curve_CORNER.csv, with logs |
-| `make saturation` | the extracted transistors at tt and slow_hot, thirteen drives at 45 GHz from 20 dB under to 13 dB over the 11 dBm drive (bench/saturation.tcl, configuration bench/sweeps.toml) | build/sweeps/saturation_CORNER.csv, with logs |
+| `make model-sweeps` | the `large` bench at tt, slow_cold and slow_hot, then the model fitted there from 40 to 50 GHz in 1 GHz steps (bench/model_sweeps.tcl) | build/sweeps/model_sweep_CORNER.csv and model_curve_CORNER.csv, with logs |
+| `make saturation` | the extracted transistors at tt and slow_hot, twelve drives at 45 GHz from 3 dB under to 13 dB over the 11 dBm drive (bench/saturation.tcl, configuration bench/sweeps.toml) | build/sweeps/saturation_CORNER.csv, with logs |
 | `make plots` | `sparam` and `wakeup` at tt, then doc/plots.tcl on those runs and build/sweeps | the PNG plots of the datasheet in doc/ |
 
 SWEEP_CORNERS and SATURATION_CORNERS select the corners. Each sweep prints the CPU time of its
@@ -132,7 +139,8 @@ recorded in doc/sweeps.rst.
 | ngspice 45 | every bench, with the PDK's OSDI models |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models for ngspice |
 | Tcl 8.6 with tcllib | measurement scripts, the model fit and their tcltest cases |
-| OpenVAF | compiles the Verilog-A model for ngspice (the `model` benches compile it in their run folders) |
+| GNU time | the CPU time of each ngspice run of `large` and the sweeps |
+| OpenVAF | compiles the Verilog-A model for ngspice (`large` and `model_wakeup` compile it in their run folders) |
 | gnuplot with the pngcairo terminal | the datasheet plots (`make plots` only; Debian's gnuplot-nox) |
 | signoff | the project's sign-off: runs the benches at every corner and holds each figure to its row |
 | Magic 8.3 and the PDK's device generators | the array layout, and extraction for LVS |
@@ -152,11 +160,33 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-`.ci/run` on commit 7e0e624 took 101 min 53 s of wall time on 8 cores and 740 min of CPU; the
-run on commit 0a8a5ca, before the model, took 64 min 55 s and 500 min. Nearly all of it is `large`, whose eight drives a corner run as
-parallel one-thread ngspice runs: 56 min of CPU and 11 min of wall time at tt on a quiet machine
-(`signoff sim` on commit f792384), the top drive near 18 min. The `model` bench adds four drives a
-corner, 39 min of CPU at tt (`signoff sim` by hand before commit 77166c8, on a loaded machine), the
-deepest near 20 min. With both at every corner CI misses its 30 min aim by far. `kick` takes 4.5 min a corner, and every other bench
-seconds. `make saturation` took 135.5 min of CPU at slow_hot and 159.5 min at tt (shared with CI),
+A `.ci/run` on a clean clone of commit 3a10025 (../shared beside it, empty HOME, 8 cores, `/usr/bin/time -v`) used 236 min of CPU in 62 min of wall time before `large` hit its 60 min time-out at fast_hot and fast_cold. The run of commit a099a7d (150 min, two runs at a time) used about 110 min of CPU in the fast corners of `large` alone, with the 20 ns rerun at fast_cold still running, so the whole run takes about 300 min of CPU: over the 240 min within which a 2-core machine lands, and far over the 30 min aim on 8 cores. The reruns of the drive 8 dB over at fast_hot and fast_cold, which the cells' parametric mode (design review, W1) needs, are most of the excess. The run of commit 7e0e624 took 101 min 53 s and 740 min. Each bench's CPU a corner:
+
+| Bench | CPU a corner | Note |
+|---|---|---|
+| `large` | tt 34.3 min, slow_cold 35.3 min, slow_hot 31.2 min; fast_hot 64 min with the top drive run twice, fast_cold about 75 min | printed by the bench as cpu_min (run of commit 3a10025), or summed from the run logs of run A at the fast corners |
+| `kick` | 7.0 min at tt (5.1 min alone, without KLU) | `signoff sim` at tt on commit 960e08b beside other runs: 421 s with KLU against 561 s without |
+| `sparam` | 6.3 s, a seed as much | `signoff sim` at tt alone, commit 859c4f7; 155 runs in CI |
+| `ports` | 5.8 s, a seed as much | as `sparam`; 155 runs in CI |
+| `wakeup`, `model_wakeup` | 13.9 s and 13.1 s | as `sparam` |
+| `quiescent`, `powerdown` | 9.9 s and 12.5 s | as `sparam` |
+| block decks (outside CI) | 6.3 min for `block_cell`, 27 s for `block_bias`, 2 s for each of the others | as `sparam` |
+
+The old benches, run by hand on the same circuits (commit 859c4f7, `signoff sim`, two drives at
+a time in each of four benches side by side, about twelve to twenty ngspice runs on the 8 cores),
+against `large` of run A:
+
+| Figure | Old benches, tt | `large`, tt | Old benches, slow_hot | `large`, slow_hot |
+|---|---|---|---|---|
+| OP1dB (lower bound) | 15.570 dBm | 15.572 dBm | 14.118 dBm | 14.074 dBm |
+| Compression at 11 dBm | -1.150 dB | -1.079 dB | -1.542 dB | -1.398 dB |
+| The same, against the old reference | -1.150 dB | -1.158 dB | -1.542 dB | -1.529 dB |
+| PAE at 11 dBm | 10.773% | 10.880% | 9.199% | 9.240% |
+| Model agreement | 0.0130 dB | 0.0122 dB | 0.0907 dB | 0.1061 dB |
+| CPU | 164.6 min (`large`) and 118.7 min (`model`) | 34.3 min | 175.4 min and 107.7 min | 31.2 min |
+
+Compression moved by 0.144 dB at slow_hot, because the reference of the old bench, a drive 20 dB
+under the 11 dBm input at a 0.5 ps step, read 0.131 dB under the AC gain, which is right
+(doc/failures.rst, Small-signal reference of the large-signal bench). Against that old reference
+the new drives agree within 0.013 dB. `make saturation` of the former bench took 135.5 min of CPU at slow_hot and 159.5 min at tt,
 and the model sweep itself about one minute a corner.
