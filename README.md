@@ -164,7 +164,7 @@ A `.ci/run` on a clean clone of commit 3a10025 (../shared beside it, empty HOME,
 
 | Bench | CPU a corner | Note |
 |---|---|---|
-| `large` | tt 34.3 min, slow_cold 35.3 min, slow_hot 31.2 min; fast_hot 64 min with the top drive run twice; fast_cold not finished when taken (its top drive's 20 ns rerun still running) | printed by the bench as cpu_min (run of commit 3a10025), and at fast_hot summed from the run logs of run A |
+| `large` | tt 34.3 min, slow_cold 35.3 min, slow_hot 31.2 min; fast_hot 65.5 min with the top drive run twice; fast_cold not finished when taken (its top drive's 20 ns rerun still running) | printed by the bench as cpu_min (run of commit 3a10025), and at fast_hot summed from the run logs of run A |
 | `kick` | 7.0 min at tt (5.1 min alone, without KLU) | `signoff sim` at tt on commit 960e08b beside other runs: 421 s with KLU against 561 s without |
 | `sparam` | 6.3 s, a seed as much | `signoff sim` at tt alone, commit 859c4f7; 155 runs in CI |
 | `ports` | 5.8 s, a seed as much | as `sparam`; 155 runs in CI |
