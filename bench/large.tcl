@@ -3,11 +3,9 @@ source [file join $large_here model.tcl]
 
 # Drives relative to the input that the small-signal gain at 45 GHz puts at 11 dBm: -2 and 0 dB
 # bracket the 11 dBm point at every corner (the gain there is 0.4 to 1.4 dB over its small-signal
-# value), +3 dB bounds OP1dB, and +8 dB takes the model's limit. Each record runs 10 ns from a
-# thermal state estimated by a coarse run of the same drive (large_thermal_start), so that only
-# the bias network has to settle before the settling windows at 4 to 5 and 9 to 10 ns. At slow_hot
-# it settles with a time constant near 1.3 ns (the cascode bases), which moved the centre drive by
-# 0.051 dB between the windows of a 9 ns record.
+# value), +3 dB bounds OP1dB, and +8 dB takes the model's limit. Each record runs 7 ns from the
+# thermal and bias state that a coarse run of the same drive settles to (large_start), so that
+# the settling windows at 1 to 2 and 6 to 7 ns see only what that estimate missed.
 set large_offsets {-2.0 0.0 3.0 8.0}
 
 proc large_grid {gain_db offsets} {
@@ -15,7 +13,7 @@ proc large_grid {gain_db offsets} {
     set index 0
     lmap offset $offsets {
         set pin [expr {$center + $offset}]
-        dict create index [incr index] pin_dbm $pin stop 10e-9 start 3e-9 \
+        dict create index [incr index] pin_dbm $pin stop 7e-9 start 0.5e-9 \
             amplitude [expr {sqrt(200.0 * 10.0 ** (($pin - 30.0) / 10.0))}]
     }
 }
@@ -55,11 +53,12 @@ proc large_ac_record {folder status} {
     dict create icc_q [lindex $found 1] points $points gain45 [lindex $points $at45 1]
 }
 
-# thermal start
+# thermal and bias start
 
-# The thermal node of every npn13G2 below the fixture's xdut, from the subcircuits of the
-# netlist and of the top level. A subcircuit's first definition holds, as in ngspice.
-proc large_thermal_nodes {paths} {
+# Every npn13G2 below the fixture's xdut as {thermal node, base net}, from the subcircuits of
+# the netlist and of the top level. A subcircuit's first definition holds, as in ngspice. A net
+# is named as ngspice names it, by the instance path of the subcircuit where it is internal.
+proc large_devices {paths} {
     set subckts [dict create]
     set current ""
     foreach path $paths {
@@ -76,14 +75,14 @@ proc large_thermal_nodes {paths} {
             }
         }
         foreach line $lines {
-            set words [regexp -all -inline {\S+} $line]
+            set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
             switch -glob -- [lindex $words 0] {
                 .subckt {
                     set current [lindex $words 1]
                     if {[dict exists $subckts $current]} {
                         set current ""
                     } else {
-                        dict set subckts $current {}
+                        dict set subckts $current [dict create ports [lrange $words 2 end] instances {}]
                     }
                 }
                 .ends {
@@ -91,8 +90,9 @@ proc large_thermal_nodes {paths} {
                 }
                 x* {
                     if {$current ne ""} {
-                        set plain [lsearch -all -inline -not $words *=*]
-                        dict lappend subckts $current [list [lindex $plain 0] [lindex $plain end]]
+                        dict with subckts $current {
+                            lappend instances [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end]]
+                        }
                     }
                 }
             }
@@ -101,28 +101,50 @@ proc large_thermal_nodes {paths} {
     if {![dict exists $subckts slokara_pa]} {
         error "no subcircuit slokara_pa in [join $paths {, }]"
     }
-    set nodes [large_thermal_walk $subckts xdut slokara_pa]
-    if {![llength $nodes]} {
+    set ports [dict create]
+    foreach port [dict get $subckts slokara_pa ports] {
+        dict set ports $port $port
+    }
+    set devices [large_walk $subckts xdut slokara_pa $ports]
+    if {![llength $devices]} {
         error "no npn13G2 in slokara_pa"
     }
-    return $nodes
+    return $devices
 }
 
-proc large_thermal_walk {subckts path cell} {
-    set nodes {}
-    foreach instance [dict get $subckts $cell] {
-        lassign $instance name child
+proc large_walk {subckts path cell ports} {
+    set devices {}
+    foreach instance [dict get $subckts $cell instances] {
+        lassign $instance name nodes child
+        set nets [lmap node $nodes {
+            expr {[dict exists $ports $node] ? [dict get $ports $node] : $node in {0 gnd} ? 0 : "$path.$node"}
+        }]
         if {$child eq "npn13g2"} {
-            lappend nodes $path.$name.t
+            lappend devices [list $path.$name.t [lindex $nets 1]]
         } elseif {[dict exists $subckts $child]} {
-            lappend nodes {*}[large_thermal_walk $subckts $path.$name $child]
+            set map [dict create]
+            foreach port [dict get $subckts $child ports] net $nets {
+                dict set map $port $net
+            }
+            lappend devices {*}[large_walk $subckts $path.$name $child $map]
         }
     }
-    return $nodes
+    return $devices
 }
 
-# A coarse run of the drive (reltol 1e-3) for 2 ns, by when the supply current is within a few
-# percent of its final value, that keeps the thermal nodes of its last 0.4 ns.
+proc large_thermal_nodes {paths} {
+    lmap device [large_devices $paths] {lindex $device 0}
+}
+
+# base nets inside the amplifier, each once; a base on ground or on a pin of the top level is
+# held by the fixture and is left out
+proc large_base_nodes {paths} {
+    set nets [lmap device [large_devices $paths] {lindex $device 1}]
+    lsort -unique [lsearch -all -inline -glob $nets xdut.*]
+}
+
+# A coarse run of the drive (reltol 1e-3, twice the record's step limit) for 4 ns that keeps the
+# thermal nodes and base nets of its last 1.6 ns.
 proc large_thermal_deck {header netlist drive nodes} {
     dict with drive {}
     ngspice_deck [format "thermal start of drive %d at %.4f dBm available" $index $pin_dbm] $header $netlist [list \
@@ -130,49 +152,95 @@ proc large_thermal_deck {header netlist drive nodes} {
         "save [join [lmap node $nodes {format v(%s) $node}]]" \
         [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
         [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
-        {tran 0.5p 2n 1.6n 0.5p} {set filetype=ascii} "write thermal_$index.raw"] [list ".options klu"]
+        {tran 0.5p 4n 2.4n 0.5p} {set filetype=ascii} "write thermal_$index.raw"] [list ".options klu"]
 }
 
-# The temperature rise T of each device obeys tau dT/dt = Rth P - T, so T + tau dT/dt is the
-# rise that the power of the moment settles to. tau = rth cth of the kit's npn13G2 lies between
-# 4.9 ns (Nx=1) and 5.2 ns (Nx=4); 5 ns is taken for all. T and its slope come from a line
-# through the last 0.3 ns of the record, taken at the middle of that span, where a line holds
-# the value and slope of the exponential best, and which averages the ripple of the carrier.
-proc large_thermal_start {plot nodes} {
+# value and slope at the middle of a set of points, by least squares
+proc large_line {points} {
+    set n [expr {[llength $points] / 2}]
+    set st 0.0
+    set sv 0.0
+    foreach {time value} $points {
+        set st [expr {$st + $time}]
+        set sv [expr {$sv + $value}]
+    }
+    set middle [expr {$st / $n}]
+    set mean [expr {$sv / $n}]
+    set stt 0.0
+    set stv 0.0
+    foreach {time value} $points {
+        set stt [expr {$stt + ($time - $middle) ** 2}]
+        set stv [expr {$stv + ($time - $middle) * ($value - $mean)}]
+    }
+    list $mean [expr {$stv / $stt}]
+}
+
+# Each device heats with rth cth near 5 ns, but its current rises with its temperature, so the
+# rise settles more slowly, near 12 ns in the cells and 6 ns in the driver at tt. Each thermal
+# node is taken as F - A exp(-t / tau) through the means of three 0.5 ns windows at the end of
+# the coarse run, which gives its final rise F without assuming tau. A node that turns back is
+# taken at its last mean, and tau is held under 30 ns.
+# A base net swings at the carrier, so its level comes from a line through the means of the last
+# twelve carrier periods instead. Its shift under drive settles through the base ballasts and DC
+# blocks and the cascode bypass with time constants near 1 ns, which is taken for all.
+set large_thermal_window 0.5e-9
+set large_thermal_slowest 30e-9
+set large_bias_tau 1e-9
+set large_bias_periods 12
+
+proc large_final {m1 m2 m3} {
+    set d1 [expr {$m2 - $m1}]
+    set d2 [expr {$m3 - $m2}]
+    set slowest [expr {exp(-$::large_thermal_window / $::large_thermal_slowest)}]
+    if {$d1 * $d2 <= 0.0} {
+        return $m3
+    }
+    set ratio [expr {min($d2 / $d1, $slowest)}]
+    expr {$m3 + $d2 * $ratio / (1.0 - $ratio)}
+}
+
+proc large_start {plot thermal bias} {
     raw_expect $plot real
     set times [raw_vector $plot time]
     set end [lindex $times end]
     set starts {}
-    foreach node $nodes {
-        set span {}
-        foreach time $times value [raw_vector $plot v($node)] {
-            if {$time >= $end - 0.3e-9} {
-                lappend span $time $value
-            }
+    set span [expr {3.0 * $::large_thermal_window}]
+    if {[llength $thermal] && $end - $span < [lindex $times 0] - 1e-15} {
+        error [format "thermal record: %.4f ns long, shorter than three windows of %.2f ns" \
+            [expr {($end - [lindex $times 0]) * 1e9}] [expr {$::large_thermal_window * 1e9}]]
+    }
+    foreach node $thermal {
+        set values [raw_vector $plot v($node)]
+        set means {}
+        foreach k {3 2 1} {
+            set from [expr {$end - $k * $::large_thermal_window}]
+            lappend means [window_mean $times $values $from [expr {$from + $::large_thermal_window}]]
         }
-        set n [expr {[llength $span] / 2}]
-        if {$n < 10} {
-            error "thermal record: $n samples of $node in its last 0.3 ns"
-        }
-        set st 0.0
-        set sv 0.0
-        foreach {time value} $span {
-            set st [expr {$st + $time}]
-            set sv [expr {$sv + $value}]
-        }
-        set middle [expr {$st / $n}]
-        set mean [expr {$sv / $n}]
-        set stt 0.0
-        set stv 0.0
-        foreach {time value} $span {
-            set stt [expr {$stt + ($time - $middle) ** 2}]
-            set stv [expr {$stv + ($time - $middle) * ($value - $mean)}]
-        }
-        set rise [expr {$mean + 5e-9 * $stv / $stt}]
+        set rise [large_final {*}$means]
         if {![string is double -strict $rise] || abs($rise) > 1e3} {
             error "thermal record: $node would start at $rise K"
         }
         lappend starts $node $rise
+    }
+
+    set period [expr {1.0 / 45e9}]
+    if {[llength $bias] && $end - $::large_bias_periods * $period < [lindex $times 0] - 1e-15} {
+        error [format "thermal record: %.4f ns long, shorter than %d carrier periods" \
+            [expr {($end - [lindex $times 0]) * 1e9}] $::large_bias_periods]
+    }
+    foreach node $bias {
+        set values [raw_vector $plot v($node)]
+        set means {}
+        for {set k $::large_bias_periods} {$k > 0} {incr k -1} {
+            set from [expr {$end - $k * $period}]
+            lappend means [expr {$from + 0.5 * $period}] [window_mean $times $values $from [expr {$from + $period}]]
+        }
+        lassign [large_line $means] mean slope
+        set level [expr {$mean + $::large_bias_tau * $slope}]
+        if {![string is double -strict $level] || abs($level) > 10.0} {
+            error "thermal record: $node would start at $level V"
+        }
+        lappend starts $node $level
     }
     return $starts
 }
@@ -180,17 +248,20 @@ proc large_thermal_start {plot nodes} {
 # drives
 
 # KLU takes about a quarter off these transients, where it slows the AC analyses of the benches.
+# Cell 1's output is kept beside the pins, because a mode of the cells against one another does
+# not reach the pins.
 proc large_drive_deck {header netlist drive starts} {
     dict with drive {}
-    set ic [lmap {node rise} $starts {format ".ic v(%s)=%.6g" $node $rise}]
+    set ic [lmap {node level} $starts {format ".ic v(%s)=%.6g" $node $level}]
     lappend ic ".options klu"
     ngspice_deck [format "large-signal drive %d at %.4f dBm available" $index $pin_dbm] $header $netlist [list \
-        {save v(sp) v(sn) v(outp) v(outn) v(vcc) vcc#branch} \
+        {save v(sp) v(sn) v(outp) v(outn) v(vcc) vcc#branch v(xdut.o1p) v(xdut.o1n)} \
         [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
         [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
         [format {tran 0.25p %gn %gn 0.25p} [expr {$stop * 1e9}] [expr {$start * 1e9}]] \
         linearize {let vin = v(sp) - v(sn)} {let vout = v(outp) - v(outn)} {let icc = -i(vcc)} \
-        {set filetype=ascii} "write large_$index.raw vin vout icc vcc"] $ic
+        {let vcell = v(xdut.o1p) - v(xdut.o1n)} \
+        {set filetype=ascii} "write large_$index.raw vin vout icc vcc vcell"] $ic
 }
 
 proc large_drive_record {folder drive status} {
@@ -213,11 +284,11 @@ proc large_batch {folders count reader} {
     }
 }
 
-proc large_thermal_read {nodes folder status} {
+proc large_thermal_read {thermal bias folder status} {
     set drive [file tail [file dirname $folder]]
     if {[catch {
         ngspice_log $folder $status
-        large_thermal_start [raw_read [file join $folder thermal_[string range $drive 6 end].raw]] $nodes
+        large_start [raw_read [file join $folder thermal_[string range $drive 6 end].raw]] $thermal $bias
     } result]} {
         error "$drive $result"
     }
@@ -231,7 +302,9 @@ proc large_transistors {folder header netlist count offsets} {
     if {![string is integer -strict $count] || $count < 1 || $count > 8} {
         error "the number of parallel runs must be 1 to 8, not '$count'"
     }
-    set nodes [large_thermal_nodes [list $netlist [file join [file dirname $::large_here] circuit slokara_pa.sp]]]
+    set paths [list $netlist [file join [file dirname $::large_here] circuit slokara_pa.sp]]
+    set thermal_nodes [large_thermal_nodes $paths]
+    set bias_nodes [large_base_nodes $paths]
 
     set ac [ngspice_write [file join $folder ac] [large_ac_deck $header $netlist]]
     lassign [lindex [large_batch [list $ac] 1 large_ac_record] 0] ok ac_record
@@ -244,9 +317,9 @@ proc large_transistors {folder header netlist count offsets} {
     set order [lreverse $grid]
     set thermal [lmap drive $order {
         ngspice_write [file join $folder large_[dict get $drive index] thermal] \
-            [large_thermal_deck $header $netlist $drive $nodes]
+            [large_thermal_deck $header $netlist $drive [concat $thermal_nodes $bias_nodes]]
     }]
-    set starts [large_batch $thermal $count [list large_thermal_read $nodes]]
+    set starts [large_batch $thermal $count [list large_thermal_read $thermal_nodes $bias_nodes]]
     set drives {}
     set runs [dict create]
     set outcomes [dict create]
@@ -256,65 +329,38 @@ proc large_transistors {folder header netlist count offsets} {
             set run [ngspice_write [file join $folder large_[dict get $drive index]] \
                 [large_drive_deck $header $netlist $drive $result]]
             lappend drives $run
-            dict set runs $run [list $drive $result]
+            dict set runs $run $drive
         } else {
             dict set outcomes [dict get $drive index] $start
         }
     }
     set reader [list apply {{runs folder status} {
-        large_drive_record $folder [lindex [dict get $runs $folder] 0] $status
+        large_drive_record $folder [dict get $runs $folder] $status
     }}]
     foreach run $drives outcome [large_batch $drives $count [list {*}$reader $runs]] {
-        dict set outcomes [dict get [lindex [dict get $runs $run] 0] index] $outcome
-    }
-
-    # A refused record runs again for 20 ns from the same start, with its windows at 14 to 15 and
-    # 19 to 20 ns. At fast_cold the +8 dB drive needs it, because the parametric mode of the
-    # cells (design review, W1) takes longer than 10 ns to lock to the carrier.
-    set long {}
-    set retried {}
-    foreach run $drives {
-        lassign [dict get $runs $run] drive start
-        set outcome [dict get $outcomes [dict get $drive index]]
-        if {![lindex $outcome 0] && [string match "* refused: *" [lindex $outcome 1]]} {
-            dict set drive stop 20e-9
-            dict set drive start 13e-9
-            set again [ngspice_write [file join $run long] [large_drive_deck $header $netlist $drive $start]]
-            lappend long $again
-            dict set runs $again [list $drive $start]
-            lappend retried [lindex $outcome 1]
-        }
-    }
-    foreach run $long outcome [large_batch $long $count [list {*}$reader $runs]] {
-        dict set outcomes [dict get [lindex [dict get $runs $run] 0] index] $outcome
+        dict set outcomes [dict get [dict get $runs $run] index] $outcome
     }
 
     # left empty when a run has no CPU time, which only a failed run may lack
     set cpu 0.0
-    foreach run [concat [list $ac] $thermal $drives $long] {
+    foreach run [concat [list $ac] $thermal $drives] {
         if {[catch {expr {$cpu + [ngspice_cpu $run]}} cpu]} {
             set cpu ""
             break
         }
     }
     dict create ac $ac_record grid $grid cpu_min [expr {$cpu eq "" ? "" : $cpu / 60.0}] \
-        outcomes [lmap drive $grid {dict get $outcomes [dict get $drive index]}] retried $retried
+        outcomes [lmap drive $grid {dict get $outcomes [dict get $drive index]}]
 }
 
 proc large_bench {folder header netlist vdd count} {
     set transistors [large_transistors $folder $header $netlist $count $::large_offsets]
-    # The top drive serves the model fit alone. At fast_hot its output still beats by 0.1 dB
-    # after 20 ns (the cells' parametric mode, design review W1), so where its long record is
-    # refused too it is left out of the fit and said so; the rows need the other three.
     set failures {}
     set records {}
-    set unsettled {}
-    foreach drive [dict get $transistors grid] outcome [dict get $transistors outcomes] {
+    foreach outcome [dict get $transistors outcomes] {
         lassign $outcome ok result
         if {$ok} {
             lappend records $result
-        } elseif {[dict get $drive index] == [llength $::large_offsets] && [string match "* refused: *" $result]} {
-            lappend unsettled $result
         } else {
             lappend failures $result
         }
@@ -324,17 +370,13 @@ proc large_bench {folder header netlist vdd count} {
     }
     set ac [dict get $transistors ac]
     set lines [large_figures [expr {20.0 * log10([dict get $ac gain45])}] $records]
-    foreach message [dict get $transistors retried] {
-        lappend lines "ran 20 ns after its 10 ns record was refused: $message"
-    }
-    foreach message $unsettled {
-        lappend lines "left out of the model fit, because its 20 ns record was refused too: $message"
-    }
-    lappend lines [report_line unsettled_drives [llength $unsettled] 0]
+    lappend lines {*}[large_spurs $records]
     foreach record $records {
-        lappend lines [format "transistors, %s: %.3f dBm in, %.3f dBm out, %.3f dB, PAE %.3f%%, %.3f mA" \
+        lappend lines [format "transistors, %s: %.3f dBm in, %.3f dBm out, %.3f dB, PAE %.3f%%, %.3f mA, spur %.1f dBc at %.2f GHz in cell 1 and %.1f dBc at %.2f GHz at the pins" \
             [dict get $record name] [dict get $record pin_dbm] [dict get $record pout_dbm] \
-            [dict get $record gain_db] [dict get $record pae_pct] [expr {1e3 * [dict get $record icc_a]}]]
+            [dict get $record gain_db] [dict get $record pae_pct] [expr {1e3 * [dict get $record icc_a]}] \
+            [dict get $record spur_cell_dbc] [expr {1e-9 * [dict get $record spur_cell_hz]}] \
+            [dict get $record spur_pins_dbc] [expr {1e-9 * [dict get $record spur_pins_hz]}]]
     }
     lappend lines {*}[model_fit $folder $ac $records $vdd]
     if {[dict get $transistors cpu_min] eq ""} {

@@ -168,16 +168,19 @@ kab4n lsa4n lsb4n {kab}
 * isolation between neighbouring primaries
 * The series secondary does not load a pattern of cell voltages that sums to zero, so those
 * modes ring on the primaries alone (72.6 GHz, Q near 740, cells 1 and 4 against each other on
-* the extracted array at fast_cold). 1 kohm between like ends of neighbours damps them to Q
-* under 60 and carries only the cells' difference current at 45 GHz. Each 100 um link's
-* wiring is lumped half at each end.
+* the extracted array at fast_cold). A resistor between like ends of neighbours damps them and
+* carries only the cells' difference current at 45 GHz. Under drive the carrier pumps them:
+* with 1 kohm the extracted amplifier oscillated at 64.5 GHz against 25.5 GHz at fast_cold and
+* at 2.5 GHz from the carrier at fast_hot, and with 330 ohm the outer and inner cells still
+* split to 2.46 and 1.51 V of swing at fast_cold 8 dB over the 11 dBm drive. 150 ohm holds
+* them within 2%. Each 100 um link's wiring is lumped half at each end.
 .param cisolation=2f
-xiso12p P1P P2P GND rppd w=1u l=3.6u
-xiso23p P2P P3P GND rppd w=1u l=3.6u
-xiso34p P3P P4P GND rppd w=1u l=3.6u
-xiso12n P1N P2N GND rppd w=1u l=3.6u
-xiso23n P2N P3N GND rppd w=1u l=3.6u
-xiso34n P3N P4N GND rppd w=1u l=3.6u
+xiso12p P1P P2P GND rppd w=2u l=0.9u
+xiso23p P2P P3P GND rppd w=2u l=0.9u
+xiso34p P3P P4P GND rppd w=2u l=0.9u
+xiso12n P1N P2N GND rppd w=2u l=0.9u
+xiso23n P2N P3N GND rppd w=2u l=0.9u
+xiso34n P3N P4N GND rppd w=2u l=0.9u
 xwi1p P1P GND cparasitic c={cisolation}
 xwi1n P1N GND cparasitic c={cisolation}
 xwi2p P2P GND cparasitic c={2*cisolation}

@@ -343,6 +343,57 @@ mode of the scan under Q 30 apart from the 72.6 GHz one. In the wanted mode the 
 differ by about 3%, and the gain at 45 GHz moved by 0.0001 dB. With it ``kick`` at fast_cold on
 the extracted array decays by 69.2 dB (commit 854509c).
 
+Difference modes pumped by the carrier
+--------------------------------------
+
+The 1 kohm between neighbouring primaries damps the difference modes at bias, but not under
+drive. Transients of the whole amplifier with the extracted array, run by hand from the thermal
+starts of ``large`` (netlists of commit eda286c, the combiner edited in place, 0.25 ps step, every
+cell's nodes kept), showed two forms of it:
+
+* fast_cold, the drive that the small-signal gain puts at 11 dBm: the outer cells' outputs carry
+  64.5 GHz at -15.6 dBc and the inner cells' at -27.6 dBc, together with 25.5 GHz in the cells'
+  collectors and 19.5 and 70.5 GHz in their common mode. Each is 25.5 GHz mixed with a harmonic of
+  the carrier, so it is one parametric mode, a pattern of the cells that sums to zero (the outer
+  against the inner cells). It grows within 3 ns and reaches the pins only through its own
+  products (96 GHz at -41.5 dBc).
+* fast_hot, 8 dB over that drive: the cells and the supply current carry a 2.5 GHz tone, and the
+  pins carry the carrier's sidebands at 42.5 and 47.5 GHz at -28.6 and -34.1 dBc, the output beat
+  by 0.1 dB that refused the record of that drive in CI even after 20 ns.
+
+The same runs with other resistors between like ends of neighbours, 7 or 10 ns each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - fast_cold, 11 dBm drive: largest spur, cell 1
+     - fast_hot, +8 dB: at the pins
+     - fast_cold, +8 dB: swing of cells 1 and 2
+   * - 1 kohm (before)
+     - -15.6 dBc at 64.5 GHz
+     - -28.6 dBc at 42.5 GHz
+     - not run with the cells kept
+   * - 600 ohm
+     - -56.3 dBc at 64.3 GHz
+     - -75.4 dBc
+     - not run
+   * - 330 ohm
+     - under -98 dBc
+     - -80.2 dBc
+     - 2.46 and 1.51 V: the outer and inner cells split
+   * - 150 ohm
+     - under -100 dBc
+     - -85.9 dBc
+     - 2.08 and 2.04 V
+
+With 330 ohm the fast_cold top drive wandered for 5 ns and then settled with the outer cells at
+2.46 V and the inner ones at 1.51 V of swing, a static form of the same pattern. The combiner now
+carries 150 ohm of rppd (2 um by 0.9 um) between like ends of neighbouring primaries. In the wanted
+mode the resistors carry only the cells' difference current. ``large`` now keeps cell 1's output
+beside the pins in every record and prints the largest tone that is not a harmonic of 45 GHz
+against the carrier at each (rows spur_cell and spur_pins, at most -50 and -60 dBc).
+
 Two threads in every ngspice run
 --------------------------------
 

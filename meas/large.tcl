@@ -3,6 +3,7 @@ source [file join $here raw.tcl]
 source [file join $here complex.tcl]
 source [file join $here tone.tcl]
 source [file join $here report.tcl]
+source [file join $here spur.tcl]
 
 proc large_window {times step vectors stop {frequency 45e9}} {
     lassign [window_span $times $step [expr {$stop - 1e-9}] $stop] begin end
@@ -22,7 +23,7 @@ proc large_record {plot} {
     set label [file tail [dict get $plot path]]
     raw_expect $plot real
     set times [raw_vector $plot time]
-    foreach name {vin vout icc vcc} {
+    foreach name {vin vout icc vcc vcell} {
         dict set vectors $name [raw_vector $plot $name]
     }
     set step [uniform_step $times]
@@ -48,7 +49,30 @@ proc large_record {plot} {
         error [format "%s refused: supply current moved %.2f%% between windows 5 ns apart (limit 1%%)" $label $moved]
     }
 
-    large_powers $label $late
+    # largest tone off the carrier's harmonics, in cell 1 and at the pins
+    set powers [large_powers $label $late]
+    foreach {name key} {vcell cell vout pins} {
+        set spur [spur_largest $times [dict get $vectors $name] [lindex $times 0] $stop]
+        dict set powers spur_${key}_dbc [dict get $spur dbc]
+        dict set powers spur_${key}_hz [dict get $spur frequency]
+    }
+    return $powers
+}
+
+# the largest spur of any drive, in cell 1 and at the pins
+proc large_spurs {records} {
+    if {![llength $records]} {
+        error "no drives to take spurs from"
+    }
+    set lines {}
+    foreach key {cell pins} {
+        set worst [lindex [lsort -real -decreasing -index 1 [lmap record $records {
+            list [dict get $record name] [dict get $record spur_${key}_dbc] [dict get $record spur_${key}_hz]
+        }]] 0]
+        lassign $worst name dbc hz
+        lappend lines [report_line spur_${key}_dbc $dbc 3] [format "spur_${key}_dbc is %.1f dBc at %.2f GHz, in %s" $dbc [expr {1e-9 * $hz}] $name]
+    }
+    return $lines
 }
 
 # powers of a window: vin is the source's differential EMF and vout the voltage across the

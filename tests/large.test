@@ -9,8 +9,16 @@ source [file join $root bench large.tcl]
 # One drive of a piecewise-known gain law: 19 dB small-signal gain less the
 # given compression, vcc 1.5 V, a third harmonic on vout and a second
 # harmonic ripple on icc and vcc. Drifts are per 5 ns, ending at the record's end.
+# Cell 1 swings 0.55 times the output with a second harmonic. A spur is
+# {frequency dBc} on the cell or on the output.
 proc drive_columns {pin_dbm compression_db current_ma args} {
-    set options [dict merge {-gain 19.0 -drift_db 0.0 -drift_current 0.0 -step 2e-12 -start 10e-9 -stop 16e-9} $args]
+    set options [dict merge {-gain 19.0 -drift_db 0.0 -drift_current 0.0 -step 1e-12 -start 10e-9 -stop 16e-9 \
+        -spur_cell {25.5e9 -200} -spur_pins {96e9 -200}} $args]
+    lassign [dict get $options -spur_cell] cell_hz cell_dbc
+    lassign [dict get $options -spur_pins] pins_hz pins_dbc
+    set cell_spur [expr {10 ** ($cell_dbc / 20.0)}]
+    set pins_spur [expr {10 ** ($pins_dbc / 20.0)}]
+    set two_pi [expr {2.0 * acos(-1.0)}]
     set omega [expr {2.0 * acos(-1.0) * 45e9}]
     set source [expr {sqrt(8.0 * 100.0 * 1e-3 * 10 ** ($pin_dbm / 10.0))}]
     set pout_dbm [expr {$pin_dbm + [dict get $options -gain] - $compression_db}]
@@ -19,7 +27,7 @@ proc drive_columns {pin_dbm compression_db current_ma args} {
     set stop [dict get $options -stop]
     set step [dict get $options -step]
     set count [expr {int(round(($stop - [dict get $options -start]) / $step))}]
-    foreach name {times vin vout icc vcc} {
+    foreach name {times vin vout icc vcc vcell} {
         set $name {}
     }
     for {set index 0} {$index <= $count} {incr index} {
@@ -29,21 +37,24 @@ proc drive_columns {pin_dbm compression_db current_ma args} {
         set amplitude [expr {$output * 10 ** ([dict get $options -drift_db] * $late / 20.0)}]
         lappend times $time
         lappend vin [expr {$source * cos($angle + 0.3)}]
-        lappend vout [expr {$amplitude * (cos($angle - 2.0) + 0.1 * cos(3.0 * $angle))}]
+        lappend vout [expr {$amplitude * (cos($angle - 2.0) + 0.1 * cos(3.0 * $angle) \
+            + $pins_spur * cos($two_pi * $pins_hz * $time))}]
+        lappend vcell [expr {0.55 * $amplitude * (cos($angle - 2.3) + 0.2 * cos(2.0 * $angle) \
+            + $cell_spur * cos($two_pi * $cell_hz * $time + 0.7))}]
         lappend icc [expr {$current * (1.0 + [dict get $options -drift_current] * $late + 0.2 * cos(2.0 * $angle))}]
         lappend vcc [expr {1.5 - 0.01 * cos(2.0 * $angle + 1.0)}]
     }
-    list $times $vin $vout $icc $vcc
+    list $times $vin $vout $icc $vcc $vcell
 }
 
 proc drive_plot {name args} {
     set columns [drive_columns {*}$args]
     set vectors [dict create]
-    foreach vector {time vin vout icc vcc} column $columns {
+    foreach vector {time vin vout icc vcc vcell} column $columns {
         dict set vectors $vector $column
     }
     dict create path $name title synthetic plotname {Transient Analysis} kind real \
-        names {time vin vout icc vcc} points [llength [lindex $columns 0]] vectors $vectors
+        names {time vin vout icc vcc vcell} points [llength [lindex $columns 0]] vectors $vectors
 }
 
 # four drives around a grid centre of -8 dBm at 19 dB small-signal gain, as the bench takes
@@ -88,6 +99,29 @@ test large-powers "a -10 dBm drive at 19 dB gives 9 dBm out and 10.4577% PAE" -b
     list [near $record pin_dbm -10 1e-4] [near $record pout_dbm 9 1e-4] \
         [near $record gain_db 19 1e-4] [near $record pae_pct 10.4577 1e-3]
 } -result {ok ok ok ok}
+
+# spurs
+test large-spur "a record gives the largest spur in cell 1 and at the pins, each against its own carrier" -body {
+    set record [large_record [drive_plot spur.raw -10 0 50 -spur_cell {25.5e9 -45} -spur_pins {96e9 -65}]]
+    list [near $record spur_cell_dbc -45 0.5] [near $record spur_cell_hz 25.5e9 0.3e9] \
+        [near $record spur_pins_dbc -65 0.5] [near $record spur_pins_hz 96e9 0.3e9]
+} -result {ok ok ok ok}
+
+test large-spur-none "harmonics alone give no spur over the window's floor" -body {
+    set record [large_record [drive_plot clean.raw -10 0 50]]
+    list [expr {[dict get $record spur_cell_dbc] < -80}] [expr {[dict get $record spur_pins_dbc] < -80}]
+} -result {1 1}
+
+test large-spurs-worst "the worst drive gives each spur figure, in either order" -body {
+    set quiet [large_record [drive_plot large_1.raw -10 0 50 -spur_cell {64.5e9 -55} -spur_pins {96e9 -75}]]
+    set loud [large_record [drive_plot large_2.raw -8 0 60 -spur_cell {25.5e9 -42} -spur_pins {42.5e9 -68}]]
+    set lines [large_spurs [list $quiet $loud]]
+    set result [figures $lines]
+    list [near $result spur_cell_dbc -42 0.5] [near $result spur_pins_dbc -68 0.5] \
+        [expr {[large_spurs [list $loud $quiet]] eq $lines}] \
+        [llength [lsearch -all -glob $lines "spur_cell_dbc is -42.* dBc at 25.5* GHz, in large_2.raw"]] \
+        [catch {large_spurs {}}]
+} -result {ok ok 1 1 1}
 
 # figures of a known law
 test large-curve "compression, PAE and input at 11 dBm between the drives 2 dB apart, OP1dB bounded" -body {
@@ -178,7 +212,7 @@ test large-uneven "a record that is not linearised fails" -body {
 } -returnCodes error -match glob -result {time step is not uniform*}
 
 # grid and decks
-test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm input, 10 ns each" -body {
+test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm input, 7 ns each" -body {
     # 24 dB of gain puts 11 dBm out at -13 dBm in, 0.100119 V a source
     set grid [large_grid 24.0 $large_offsets]
     list [lmap drive $grid {format %.4f [dict get $drive pin_dbm]}] \
@@ -186,20 +220,22 @@ test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm i
         [lmap drive $grid {format %g [expr {[dict get $drive stop] * 1e9}]}] \
         [lmap drive $grid {format %g [expr {[dict get $drive start] * 1e9}]}] \
         [lmap drive [large_grid 35.0 $large_offsets] {format %.4f [dict get $drive pin_dbm]}]
-} -result {{-15.0000 -13.0000 -10.0000 -5.0000} 0.100119 {10 10 10 10} {3 3 3 3} {-26.0000 -24.0000 -21.0000 -16.0000}}
+} -result {{-15.0000 -13.0000 -10.0000 -5.0000} 0.100119 {7 7 7 7} {0.5 0.5 0.5 0.5} {-26.0000 -24.0000 -21.0000 -16.0000}}
 
-test large-deck "a drive's deck starts its thermal nodes, runs 10 ns, keeps 7 ns and writes its record" -body {
-    set deck [large_drive_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 2] {xdut.xq1.t 3.5 xdut.xq2.t 12.25}]
+test large-deck "a drive's deck starts its thermal nodes and base nets, runs 7 ns, keeps 6.5 ns with cell 1 and writes its record" -body {
+    set deck [large_drive_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 2] \
+        {xdut.xq1.t 3.5 xdut.xq2.t 12.25 xdut.xcell.basep 0.8125}]
     list [lindex [split $deck \n] 0] [regexp -all {alter @vs[pn]\[sin\] = \[ 0 1.414213562e-01 45e9} $deck] \
-        [regexp -line -all {^tran 0.25p 10n 3n 0.25p$} $deck] [regexp -line -all {^write large_3.raw } $deck] \
-        [regexp -line -all {^\.ic v\(xdut.xq1.t\)=3.5$|^\.ic v\(xdut.xq2.t\)=12.25$} $deck] \
-        [expr {[string first .ic $deck] < [string first .control $deck]}] [regexp -line -all {^\.options klu$} $deck]
-} -result {{* large-signal drive 3 at -10.0000 dBm available} 2 1 1 2 1 1}
+        [regexp -line -all {^tran 0.25p 7n 0.5n 0.25p$} $deck] [regexp -line -all {^write large_3.raw vin vout icc vcc vcell$} $deck] \
+        [regexp -line -all {^\.ic v\(xdut.xq1.t\)=3.5$|^\.ic v\(xdut.xq2.t\)=12.25$|^\.ic v\(xdut.xcell.basep\)=0.8125$} $deck] \
+        [expr {[string first .ic $deck] < [string first .control $deck]}] [regexp -line -all {^\.options klu$} $deck] \
+        [regexp -line -all {^save .* v\(xdut.o1p\) v\(xdut.o1n\)$} $deck] [regexp -line -all {^let vcell = v\(xdut.o1p\) - v\(xdut.o1n\)$} $deck]
+} -result {{* large-signal drive 3 at -10.0000 dBm available} 2 1 1 3 1 1 1 1}
 
-test large-thermal-deck "the thermal run is coarse, 2 ns long and keeps every thermal node of its last 0.4 ns" -body {
+test large-thermal-deck "the thermal run is coarse, 4 ns long and keeps every node of its last 1.6 ns" -body {
     set deck [large_thermal_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 3] {xdut.xq1.t xdut.xq2.t}]
     list [regexp -line -all {^option reltol=1e-3$} $deck] [regexp -line -all {^save v\(xdut.xq1.t\) v\(xdut.xq2.t\)$} $deck] \
-        [regexp -line -all {^tran 0.5p 2n 1.6n 0.5p$} $deck] [regexp -line -all {^write thermal_4.raw$} $deck] \
+        [regexp -line -all {^tran 0.5p 4n 2.4n 0.5p$} $deck] [regexp -line -all {^write thermal_4.raw$} $deck] \
         [regexp -all {\.ic} $deck] [regexp -line -all {^\.options klu$} $deck] [regexp -line -all {^klu$} $deck]
 } -result {1 1 1 1 0 1 0}
 
@@ -244,6 +280,33 @@ x9 a b 0 0 npn13g2 nx=1
     large_thermal_nodes [list $netlist $top]
 } -result {xdut.xdriver.xq1.t xdut.xdriver.xq2.t xdut.xdriver.xhalf.xq3.t xdut.xarray.x7.t}
 
+test large-base-nodes "each base net once, through ports, with ground and the top level's pins left out" -body {
+    set top2 [spice_file top2.sp {
+.subckt slokara_pa inp inn
+xdriver inp drv driver2
+xcell drv inn cell
+.ends slokara_pa
+}]
+    set netlist [spice_file cells2.sp {
+.subckt driver2 a y
+xq1 y mid 0 0 npn13G2 Nx=1
+r1 a mid 1k
+xhalf y mid half2
+.ends driver2
+.subckt half2 c bb
+xq3 c bb 0 0 npn13g2 nx=2
+xq4 c 0 0 0 npn13g2 nx=1
+.ends half2
+.subckt cell x y
+xq5 y x 0 0 npn13g2 nx=1
+xq6 y inner 0 0 npn13g2 nx=1
+r2 inner 0 500
+xq7 y y GND GND npn13g2 nx=1
+.ends cell
+}]
+    list [large_base_nodes [list $netlist $top2]] [llength [large_thermal_nodes [list $netlist $top2]]]
+} -result {{xdut.drv xdut.xcell.inner xdut.xdriver.mid} 6}
+
 test large-thermal-nodes-missing "no top level or no npn13G2 fails" -body {
     set plain [spice_file plain.sp ".subckt driver a b\nr1 a b 1k\n.ends driver\n.subckt pa_array a b\n.ends pa_array"]
     list [catch {large_thermal_nodes [list $plain]} message] $message \
@@ -252,7 +315,7 @@ test large-thermal-nodes-missing "no top level or no npn13G2 fails" -body {
 
 # thermal start from a warming record
 proc warming_plot {name nodes finals starts args} {
-    set options [dict merge {-tau 5e-9 -from 1.6e-9 -to 2e-9 -step 0.5e-12 -ripple 0.005} $args]
+    set options [dict merge {-tau 5e-9 -from 2.5e-9 -to 4e-9 -step 0.5e-12 -ripple 0.005 -carrier 0.0} $args]
     set times {}
     for {set t [dict get $options -from]} {$t <= [dict get $options -to] + 1e-15} {set t [expr {$t + [dict get $options -step]}]} {
         lappend times $t
@@ -261,7 +324,8 @@ proc warming_plot {name nodes finals starts args} {
     foreach final $finals start $starts {
         lappend columns [lmap t $times {
             expr {$final - ($final - $start) * exp(-$t / [dict get $options -tau]) \
-                + [dict get $options -ripple] * sin(2.0 * acos(-1.0) * 90e9 * $t)}
+                + [dict get $options -ripple] * sin(2.0 * acos(-1.0) * 90e9 * $t) \
+                + [dict get $options -carrier] * cos(2.0 * acos(-1.0) * 45e9 * $t + 0.4)}
         }]
     }
     set path [file join $::scratch $name]
@@ -269,31 +333,65 @@ proc warming_plot {name nodes finals starts args} {
     raw_read $path
 }
 
-test large-thermal-start "each device starts at the rise its power settles to, in either order of size" -body {
-    set plot [warming_plot warm.raw {xdut.xa.t xdut.xb.t} {12.0 4.0} {0.5 6.0}]
-    set starts [large_thermal_start $plot {xdut.xa.t xdut.xb.t}]
-    set reversed [large_thermal_start $plot {xdut.xb.t xdut.xa.t}]
-    lmap {node rise} [concat $starts $reversed] expected {12.0 4.0 4.0 12.0} {
+test large-thermal-start "each device starts at its final rise whatever its time constant, in either order" -body {
+    set plot [warming_plot warm.raw {xdut.xa.t xdut.xb.t} {12.0 4.0} {0.5 6.0} -tau 12e-9]
+    set fast [warming_plot fast.raw {xdut.xa.t xdut.xb.t} {12.0 4.0} {0.5 6.0} -tau 5e-9]
+    set starts [concat [large_start $plot {xdut.xa.t xdut.xb.t} {}] [large_start $plot {xdut.xb.t xdut.xa.t} {}] \
+        [large_start $fast {xdut.xa.t xdut.xb.t} {}]]
+    lmap {node rise} $starts expected {12.0 4.0 4.0 12.0 12.0 4.0} {
         expr {abs($rise - $expected) < 0.02 ? $node : "$node $rise"}
     }
-} -result {xdut.xa.t xdut.xb.t xdut.xb.t xdut.xa.t}
+} -result {xdut.xa.t xdut.xb.t xdut.xb.t xdut.xa.t xdut.xa.t xdut.xb.t}
 
-test large-thermal-start-tau "a device twice as slow starts short of its final rise" -body {
-    # with tau 10 ns the estimate is T + 5 ns dT/dt, half the way from T to the final rise, with
-    # T taken in the middle of the last 0.3 ns
-    set plot [warming_plot slow.raw {xdut.xa.t} {12.0} {0.0} -tau 10e-9 -ripple 0.0]
-    set t 1.85e-9
-    set now [expr {12.0 * (1.0 - exp(-$t / 10e-9))}]
-    expr {abs([lindex [large_thermal_start $plot {xdut.xa.t}] 1] - ($now + 0.5 * (12.0 - $now))) < 1e-3}
+test large-thermal-start-slow "a device slower than 30 ns starts where 30 ns would put it, short of its final rise" -body {
+    set plot [warming_plot slow.raw {xdut.xa.t} {12.0} {0.0} -tau 60e-9 -ripple 0.0]
+    set t {2.75e-9 3.25e-9 3.75e-9}
+    # window means of 12 (1 - exp(-t / 60 ns)) over 0.5 ns, as the bench takes them
+    set means [lmap centre $t {
+        expr {12.0 - 12.0 * 60e-9 / 0.5e-9 * (exp(-($centre - 0.25e-9) / 60e-9) - exp(-($centre + 0.25e-9) / 60e-9))}
+    }]
+    set ratio [expr {exp(-0.5 / 30.0)}]
+    set expected [expr {[lindex $means 2] + ([lindex $means 2] - [lindex $means 1]) * $ratio / (1.0 - $ratio)}]
+    set rise [lindex [large_start $plot {xdut.xa.t} {}] 1]
+    list [expr {abs($rise - $expected) < 1e-3}] [expr {$rise < 11.0}]
+} -result {1 1}
+
+test large-thermal-start-turning "a device whose rise turns back starts at its last mean" -body {
+    set plot [warming_plot turning.raw {xdut.xa.t} {3.0} {3.0} -ripple 0.0]
+    set times [raw_vector $plot time]
+    dict set plot vectors v(xdut.xa.t) [lmap time $times {expr {3.0 + 0.2 * sin(acos(-1.0) * ($time - 2.5e-9) / 1.5e-9)}}]
+    set last [expr {3.0 + 0.2 * 1.5 / acos(-1.0) / 0.5 * (cos(acos(-1.0) * 1.0 / 1.5) - cos(acos(-1.0)))}]
+    expr {abs([lindex [large_start $plot {xdut.xa.t} {}] 1] - $last) < 1e-3}
 } -result 1
 
 test large-thermal-start-garbled "a missing node, a record too short or a huge rise fails" -body {
     set plot [warming_plot warm2.raw {xdut.xa.t} {12.0} {0.5}]
-    set short [warming_plot short.raw {xdut.xa.t} {12.0} {0.5} -from 1.99e-9 -step 2e-12]
+    set short [warming_plot short.raw {xdut.xa.t} {12.0} {0.5} -from 3e-9]
     set wild [warming_plot wild.raw {xdut.xa.t} {5e4} {0.0}]
-    list [catch {large_thermal_start $plot {xdut.xz.t}}] [catch {large_thermal_start $short {xdut.xa.t}} message] $message \
-        [catch {large_thermal_start $wild {xdut.xa.t}}]
-} -result {1 1 {thermal record: 6 samples of xdut.xa.t in its last 0.3 ns} 1}
+    list [catch {large_start $plot {xdut.xz.t} {}}] [catch {large_start $short {xdut.xa.t} {}} message] $message \
+        [catch {large_start $wild {xdut.xa.t} {}}]
+} -result {1 1 {thermal record: 1.0000 ns long, shorter than three windows of 0.50 ns} 1}
+
+test large-bias-start "each base net starts at the level it settles to, through the carrier, in either order" -body {
+    set plot [warming_plot bias.raw {xdut.xb xdut.xc} {0.80 1.45} {0.86 1.60} -tau 1e-9 -carrier 0.3]
+    set starts [large_start $plot {} {xdut.xb xdut.xc}]
+    set reversed [large_start $plot {} {xdut.xc xdut.xb}]
+    lmap {node level} [concat $starts $reversed] expected {0.80 1.45 1.45 0.80} {
+        expr {abs($level - $expected) < 1e-3 ? $node : "$node $level"}
+    }
+} -result {xdut.xb xdut.xc xdut.xc xdut.xb}
+
+test large-bias-start-both "thermal nodes come first and base nets after them" -body {
+    set plot [warming_plot both.raw {xdut.xa.t xdut.xb} {12.0 0.80} {0.5 0.86} -tau 1e-9 -ripple 0.0]
+    set starts [large_start $plot {xdut.xa.t} {xdut.xb}]
+    list [lindex $starts 0] [expr {abs([lindex $starts 1] - 12.0) < 0.02}] [lindex $starts 2] [expr {abs([lindex $starts 3] - 0.80) < 1e-3}]
+} -result {xdut.xa.t 1 xdut.xb 1}
+
+test large-bias-start-garbled "a record shorter than twelve periods or a wild level fails" -body {
+    set short [warming_plot bias_short.raw {xdut.xb} {0.8} {0.86} -from 3.8e-9]
+    set wild [warming_plot bias_wild.raw {xdut.xb} {40.0} {0.0} -tau 1e-9]
+    list [catch {large_start $short {} {xdut.xb}} message] $message [catch {large_start $wild {} {xdut.xb}} message] $message
+} -result {1 {thermal record: 0.2000 ns long, shorter than 12 carrier periods} 1 {thermal record: xdut.xb would start at * V}} -match glob
 
 # A fake ngspice answers the sweep deck with the quiescent current and a band-pass of 19 dB at
 # 45 GHz, each thermal deck with a flat record of its nodes at 3 K, and each drive's deck with
@@ -345,10 +443,8 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
             file copy [file join $env(LARGE_RECORDS) $name.raw] $name.raw
             exit 0
         }
-        drift - drifting {
-            set long [regexp -line {^tran 0.25p 20n 13n 0.25p$} $deck]
-            set source [expr {!$long ? "drift.raw" : $action eq "drift" ? "long.raw" : "long_drift.raw"}]
-            file copy [file join $env(LARGE_RECORDS) $source] $name.raw
+        drift {
+            file copy [file join $env(LARGE_RECORDS) drift.raw] $name.raw
             puts "cpu 30.0 0.0"
             exit 0
         }
@@ -364,7 +460,7 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
         }
         thermal {
             regexp -line {^save (.*)$} $deck -> saved
-            set times [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {expr {1.6e-9 + $k * 0.02e-9}}]
+            set times [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {expr {2.4e-9 + $k * 0.08e-9}}]
             raw_write $name.raw thermal {Transient Analysis} [concat time $saved] \
                 [concat [list $times] [lmap node $saved {lrepeat [llength $times] 3.0}]]
         }
@@ -381,15 +477,13 @@ set records [file join $scratch records]
 file mkdir $records
 foreach index {1 2 3 4} {
     raw_write [file join $records large_$index.raw] synthetic {Transient Analysis (linearized)} \
-        {time vin vout i(icc) v(vcc)} [drive_columns [lindex $drives $index-1] [lindex $nominal $index-1] \
-        [lindex $currents $index-1] -step 1e-12 -start 3e-9 -stop 10e-9]
+        {time vin vout i(icc) v(vcc) vcell} [drive_columns [lindex $drives $index-1] [lindex $nominal $index-1] \
+        [lindex $currents $index-1] -start 0.5e-9 -stop 7e-9]
 }
 raw_write [file join $records short.raw] synthetic {Transient Analysis (linearized)} \
-    {time vin vout i(icc) v(vcc)} [drive_columns -10 0.0 52 -step 1e-12 -start 3e-9 -stop 9e-9]
-foreach {name start stop drift} {drift 3e-9 10e-9 0.2 long 13e-9 20e-9 0.0 long_drift 13e-9 20e-9 0.1} {
-    raw_write [file join $records $name.raw] synthetic {Transient Analysis (linearized)} \
-        {time vin vout i(icc) v(vcc)} [drive_columns -5 0.5 72 -step 1e-12 -start $start -stop $stop -drift_db $drift]
-}
+    {time vin vout i(icc) v(vcc) vcell} [drive_columns -10 0.0 52 -start 0.5e-9 -stop 6e-9]
+raw_write [file join $records drift.raw] synthetic {Transient Analysis (linearized)} \
+    {time vin vout i(icc) v(vcc) vcell} [drive_columns -5 0.5 72 -start 0.5e-9 -stop 7e-9 -drift_db 0.2]
 set env(LARGE_RECORDS) $records
 set env(LARGE_CASES) [file join $root tests cases]
 set netlist [spice_file netlist.sp ".subckt driver a b\nxq1 a b 0 0 npn13G2 Nx=1\n.ends driver"]
@@ -462,36 +556,20 @@ test large-bench-garbled "a garbled record fails its drive" -body {
     lindex [failures [lindex [bench_run garbled {large_2 garbled}] 1]] 1
 } -result {large_2.raw: point 1 of vout is not a number: 'Note:'}
 
-test large-bench-short "a record that ends at 9 ns fails its drive" -body {
+test large-bench-short "a record that ends at 6 ns fails its drive" -body {
     lindex [failures [lindex [bench_run short {large_3 short}] 1]] 2
-} -result {large_3: record ends at 9.0000 ns, not at 10.0000 ns}
+} -result {large_3: record ends at 6.0000 ns, not at 7.0000 ns}
 
 test large-bench-cpu "a run without a CPU line leaves the CPU unknown" -body {
     lassign [bench_run nocpu {large_2 nocpu}] code result
     list $code [failures $result] [dict get $result cpu_min]
 } -result {0 {ok ok ok ok} {}}
 
-test large-bench-long "a refused record runs again for 20 ns, and is taken if that one settles" -body {
-    lassign [bench_run long {large_3 drift}] code result
-    list $code [failures $result] [format %.2f [dict get $result cpu_min]] \
-        [string match "large_3.raw refused: output fundamental moved 0.200 dB*" [lindex [dict get $result retried] 0]] \
-        [file exists [file join $scratch long large_3 long run.sp]]
-} -result {0 {ok ok ok ok} 5.00 1 1}
-
-test large-bench-long-refused "a 20 ns record that still moves fails its drive" -body {
-    lassign [bench_run stilldrifting {large_4 drifting}] code result
-    list $code [string match "large_4.raw refused: output fundamental moved 0.100 dB*" [lindex [failures $result] 3]]
-} -result {0 1}
-
-test large-bench-top-unsettled "a top drive refused at 20 ns too is left out, and the others still fail the bench" -body {
-    set folder [file join $scratch topdrift]
-    file mkdir $folder
-    set env(LARGE_FAKE) {large_4 drifting}
-    catch {large_transistors $folder /h.spice $netlist 4 $large_offsets} result
-    unset env(LARGE_FAKE)
-    set outcomes [dict get $result outcomes]
-    list [lindex $outcomes 3 0] [lindex $outcomes 2 0]
-} -result {0 1}
+test large-bench-refused "a refused record fails its drive and runs no second time" -body {
+    lassign [bench_run refused {large_3 drift}] code result
+    list $code [string match "large_3.raw refused: output fundamental moved 0.200 dB*" [lindex [failures $result] 2]] \
+        [format %.2f [dict get $result cpu_min]] [glob -nocomplain -directory [file join $scratch refused large_3] -type d *]
+} -result {0 1 4.50 */large_3/thermal} -match glob
 
 test large-bench-ac "a sweep that fails stops the bench before any drive runs" -body {
     list [bench_run noac {ac error}] [glob -nocomplain -directory [file join $scratch noac] large_*]
