@@ -182,7 +182,9 @@ proc large_line {points} {
 # taken at its last mean, and tau is held under 30 ns.
 # A base net swings at the carrier, so its level comes from a line through the means of the last
 # twelve carrier periods instead. Its shift under drive settles through the base ballasts and DC
-# blocks and the cascode bypass with time constants near 1 ns, which is taken for all.
+# blocks and the cascode bypass with time constants near 1 ns, which is taken for all. Note that
+# the coarse run rectifies less than the record: at the top drive at tt it leaves the cells'
+# bases 25 mV over the record's level, which the record settles with a time constant near 1 ns.
 set large_thermal_window 0.5e-9
 set large_thermal_slowest 30e-9
 set large_bias_tau 1e-9

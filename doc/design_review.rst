@@ -282,9 +282,9 @@ of that design after the review. Each is answered here as the design takes it up
        record.
      - high
      - ``large`` runs four drives a corner (-2, 0, +3 and +8 dB), fits the model on them and
-       prints its figures, against the AC gain, each record 10 ns from a thermal start that a
-       2 ns coarse run estimates (doc/failures.rst, Cost of the large-signal runs). The +8 dB drive
-       at the fast corners still needs 20 ns, until W1 is mended.
+       prints its figures, against the AC gain, each record 7 ns from the thermal and bias state
+       that a 4 ns coarse run of the same drive settles to (doc/failures.rst, Cost of the
+       large-signal runs).
      - The run times in the README.
    * - V2
      - Magic writes one MOS device a finger, so a drawn bias generator adds about 318 devices to
@@ -314,6 +314,9 @@ of that design after the review. Each is answered here as the design takes it up
        (25.5 and 64.5 GHz, -17 dBc in a cell's collector voltage, -44.5 dBc at the pins), which
        no row sees.
      - high
-     - Open: the two modes are to be damped at their cause, and ``large`` is to print the
-       largest tone that is not a harmonic of 45 GHz.
-     - Open, with the load line.
+     - The mode is the outer cells against the inner ones, pumped by the carrier, and at fast_hot
+       8 dB over the same drive it beat the output at 2.5 GHz. 150 ohm between like ends of
+       neighbouring primaries, in place of 1 kohm, stops both and holds the cells' swings within
+       2% at the fast_cold top drive (doc/failures.rst, Difference modes pumped by the carrier).
+     - Rows spur_cell and spur_pins of ``large`` (at most -50 dBc in cell 1, -60 dBc at the pins,
+       every drive and corner).
