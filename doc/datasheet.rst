@@ -155,11 +155,10 @@ Electrical characteristics
 
 At 45 GHz, into 100 ohm differential from a 100 ohm differential source, over the five corners.
 Min and max are the least and greatest over the corners, and over the thirty fixed mismatch seeds
-at each corner where the row says so. The circuits and the drawing have not changed since commit
-320e9fb, so every transistor figure below holds for the current design. The runs are these:
+at each corner where the row says so. The combiner's isolation resistors changed in commit 7fb42d1, after run D, so the figures of D
+are of the former design. The runs are these:
 
-- A: ``.ci/run`` on a clean clone of commit a099a7d, which did not end green (README, Results), figures read from its run folders and, for ``large`` at tt, slow_cold and slow_hot, from the CI run of commit 3a10025, figures read from its run
-  folders;
+- A: ``.ci/run`` on a clean clone of commit 3a57d07 (green), figures read from its run folders;
 - D: ``make saturation`` of commits 99511ca (tt) and ca1d9f2 (slow_hot), whose bench took a drive
   20 dB under the 11 dBm input as its small-signal reference (doc/sweeps.rst).
 
@@ -176,15 +175,15 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - Source, run
    * - Small-signal gain |S21dd|
      - at least 11
-     - 13.73
-     - 22.21
+     - 13.74
+     - 22.22
      - 30.58
      - dB
      - extracted, A
    * - The same, thirty mismatch seeds a corner
      - at least 11
      - 13.14
-     - 21.47 to 22.77
+     -
      - 31.25
      - dB
      - extracted, A
@@ -204,11 +203,11 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, A
    * - OP1dB, from the four drives of ``large``
      - at least 11
-     - above 14.07
-     - above 15.57
-     - above 15.57
+     - above 14.08
+     - above 15.58
+     - above 18.83
      - dBm
-     - extracted, A (lower bounds; tt, slow_cold, slow_hot)
+     - extracted, A (lower bounds)
    * - OP1dB, driven to saturation (tt and slow_hot only)
      - at least 11
      - 14.24
@@ -225,11 +224,11 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, D
    * - Gain compression at 11 dBm out
      - at most 1
-     - -1.40
-     - -1.08
-     - -0.29
+     - -1.91
+     - -1.09
+     - -0.30
      - dB
-     - extracted, A (tt, slow_cold, slow_hot)
+     - extracted, A
    * - Largest gain expansion below 11 dBm out (tt and slow_hot only)
      -
      - 1.15
@@ -240,10 +239,10 @@ at each corner where the row says so. The circuits and the drawing have not chan
    * - PAE at 11 dBm out
      - at least 10 (tt)
      - 9.24
-     - 10.88
-     - 10.88
+     - 10.87
+     - 11.09
      - %
-     - extracted, A (tt, slow_cold, slow_hot)
+     - extracted, A
    * - Peak PAE (tt and slow_hot only)
      -
      - 12.84
@@ -260,16 +259,16 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, A
    * - Spread of the four port resistances, all cells driven
      - at most 8
-     - 0.465
-     - 0.588
-     - 1.067
+     - 0.503
+     - 0.555
+     - 1.01
      - %
      - extracted, A
    * - The same, thirty mismatch seeds a corner
      - at most 8
-     - 0.446
-     - 0.446 to 7.03
-     - 7.22
+     - 0.564
+     -
+     - 6.87
      - %
      - extracted, A
    * - Supply current, powered down
@@ -288,9 +287,9 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, A
    * - Least mu, differential, 1 to 100 GHz
      - above 1
-     - 1.0273
-     - 1.0303
-     - 1.0339
+     - 1.0276
+     - 1.0298
+     - 1.0337
      -
      - extracted, A
    * - Least mu, common mode, 1 to 100 GHz
@@ -302,32 +301,32 @@ at each corner where the row says so. The circuits and the drawing have not chan
      - extracted, A
    * - Decay of kicked internal modes in 10 ns
      - at least 40 (project)
-     - 69.3
-     - 70.3
-     - 70.7
+     - 69.2
+     - 70.2
+     - 70.6
      - dB
      - extracted, A
    * - Model output against transistors at the 11 dBm drive
      - at most 1
-     - 0.0122
-     - 0.0122
-     - 0.1061
+     - 0.0095
+     - 0.0119
+     - 0.1059
      - dB
-     - model, A (tt, slow_cold, slow_hot)
+     - model, A
    * - Model Psat (highest output to 15 dB over the 11 dBm drive)
      - at least 17 (tt, stretch)
      - 14.59
-     - 18.03
-     - 18.03
+     - 18.02
+     - 19.46
      - dBm
-     - model, A (tt, slow_cold, slow_hot)
+     - model, A
    * - Model peak PAE
      - at least 18 (tt, stretch)
-     - 12.56
-     - 20.68
-     - 20.68
+     - 12.57
+     - 20.67
+     - 23.14
      - %
-     - model, A (tt, slow_cold, slow_hot)
+     - model, A
    * - Model wake-up
      - at most 100 (project)
      - 32.55
@@ -546,7 +545,7 @@ for a ``.model`` line.
      - n/a
      - n/a
 
-The fast corners are missing, because run A gave no ``large`` figures there (Open items).
+
 
 The model has no AM-PM conversion, no memory beyond its band-pass and enable state, no
 self-heating, and ideal 50 ohm terminations in place of the amplifier's S11 and S22. Its
@@ -605,10 +604,7 @@ plots with the present supply law. Beside them, these limits of this datasheet s
   estimated Q of 15, and the other blocks are schematics with estimated wire loads.
 - OP1dB at every corner is a lower bound from ``large``. The true OP1dB, Psat and peak PAE of the
   transistors were run at tt and slow_hot only, with the former bench.
-- At fast_hot and fast_cold the amplifier's output under the drive 8 dB over the 11 dBm input
-  moves by up to 0.5 dB during the first 10 ns, a parametric mode of the cells (design review,
-  W1). ``large`` runs that drive again for 20 ns: at fast_cold it locks to the carrier, while at
-  fast_hot it still beats by about 0.1 dB, so ``large`` leaves it out of the model fit there.
+- Spurs under drive are held at the four drives of ``large`` into 100 ohm. Other loads and a
+  drive over 8 dB above the 11 dBm input were not run with the present combiner.
 - The EN threshold, the power-down time, a supply network and an output other than 100 ohm were
   not simulated.
-- CI takes about 300 min of CPU (README, Run times), over the 240 min within which a 2-core machine lands, mostly for the reruns of the top drive at fast_hot and fast_cold.

@@ -657,3 +657,67 @@ two fast corners unfinished, so the whole run would have passed 240 min.
 
 Attempt 4 (commit a099a7d). ``large`` has 150 min and two runs at a time in CI. In its ``.ci/run`` the top drive at fast_hot was refused again after 20 ns: its output beat by about 0.1 dB between 1 ns windows (18.32, 18.34, 18.25, 18.37, 18.25, 18.36, 18.27 dBm from 14 to 20 ns), 0.072 dB between the settling windows, so ``large`` failed there and the run was not green. Commit eaf080f leaves a top drive whose 20 ns record is refused too out of the model fit and says so (unsettled_drives); the rows need only the other three drives. The fit on three drives at fast_hot, by hand on the records of that run, gave model agreement 0.0026 dB. A whole ``.ci/run`` of commit eaf080f was not run. The 240 min of CPU is missed after four recorded attempts: about 300 min, most of the excess the reruns of the top drive at the fast corners, which mending W1 should remove.
 
+Attempt 5 (commits 7fb42d1 and 3a57d07). With the difference modes damped (Difference modes pumped
+by the carrier, above), the top drive settles at every corner, and ``large`` no longer runs a
+refused record again: a refused record fails its drive. Each record now runs 7 ns, windows at 1 to
+2 and 6 to 7 ns, from a start that a coarse run of the same drive gives for the thermal nodes and
+for every npn13G2's base net. Two forms were run by hand with ``signoff sim`` on the same circuit:
+
+* B: a 2 ns coarse run, thermal start T + 5 ns dT/dt as before. The three lower drives still rose
+  by 0.018 to 0.025 dB between the windows at tt. Kept thermal nodes showed why: the cells' devices
+  warm with an effective time constant near 12 ns and the driver's near 6 ns, because the current
+  of a device rises with its temperature, so the 5 ns estimate started the cells 0.6 to 0.8 K
+  short of their final rise (3.5 K at the centre drive).
+* C: a 4 ns coarse run whose last 1.5 ns give each thermal node's final rise through the means of
+  three 0.5 ns windows (F - A exp(-t / tau), tau found per node). At tt it gave 3.54 K for a cell
+  device and 2.96 K for a driver device, where the records' own trends point to about 3.5 and
+  2.95 K. The three lower drives now move 0.005 to 0.007 dB. The top drive still moves 0.029 dB
+  (tt) and 0.038 dB (slow_hot, also the drive 3 dB over), because the coarse run rectifies less:
+  its cells' base level at 4 ns is 0.761 V at the top drive at tt, 0.750 V with a 0.25 ps step
+  and 0.739 V at reltol 1e-4, where the record settles to 0.735 V. C is the bench now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - OP1dB
+     - Compression
+     - PAE
+     - Model agreement
+     - CPU
+   * - Old bench, tt (10 ns records, two runs at a time)
+     - 15.571 dBm
+     - -1.0785 dB
+     - 10.880%
+     - 0.0122 dB
+     - 26.5 min
+   * - B, tt (four runs at a time)
+     - 15.566 dBm
+     - -1.0729 dB
+     - 10.882%
+     - 0.0124 dB
+     - 22.7 min
+   * - C, tt (eight runs at once on the 8 cores)
+     - 15.582 dBm
+     - -1.0934 dB
+     - 10.874%
+     - 0.0119 dB
+     - 29.3 min
+   * - B, slow_hot
+     - 14.076 dBm
+     - -1.3939 dB
+     - 9.244%
+     - 0.1057 dB
+     - 21.6 min
+   * - C, slow_hot
+     - 14.079 dBm
+     - -1.4053 dB
+     - 9.242%
+     - 0.1059 dB
+     - 25.9 min
+
+C at fast_cold and fast_hot (three runs at a time each, beside each other) took 30.1 and 28.9 min,
+with every drive settled (at most 0.014 dB and 0.66%) and the spurs at -75 to -81 dBc. The CPU of
+a run depends on how many others share the machine's cache, so these figures compare only runs made
+side by side. With a few runs beside them, the coarse run cost about 18 s and a record about 39 s per ns
+of simulated time, so C spends about 77 + 300 s a drive against 36 + 420 s for the old bench.

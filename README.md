@@ -59,32 +59,30 @@ model fitted at each corner.
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Small-signal gain at 45 GHz | at least 11 dB | 22.21 dB | 13.73 dB (slow_hot) | A |
+| Small-signal gain at 45 GHz | at least 11 dB | 22.22 dB | 13.74 dB (slow_hot) | A |
 | The same, thirty mismatch seeds | at least 11 dB | | 13.14 dB (slow_hot) | A |
-| OP1dB | at least 11 dBm | above 15.57 dBm | above 14.07 dBm (slow_cold); fast corners see below | A |
+| OP1dB | at least 11 dBm | above 15.58 dBm | above 14.08 dBm (slow_cold, slow_hot) | A |
 | OP1dB, driven to saturation | at least 11 dBm | 17.20 dBm | 14.24 dBm (slow_hot) | D |
-| Compression at 11 dBm out | at most 1 dB | -1.08 dB | -0.29 dB (slow_cold); fast corners see below | A |
-| PAE at 11 dBm out | at least 10% (tt) | 10.88% | | A |
+| Compression at 11 dBm out | at most 1 dB | -1.09 dB | -0.30 dB (slow_cold) | A |
+| PAE at 11 dBm out | at least 10% (tt) | 10.87% | | A |
 | Quiescent supply power | at most 130 mW (tt) | 52.3 mW | | A |
-| Spread of the port resistances | at most 8% | 0.59% | 1.07% (fast_cold) | A |
-| The same, thirty mismatch seeds | at most 8% | | 7.22% (slow_hot) | A |
+| Spread of the port resistances | at most 8% | 0.56% | 1.01% (fast_cold) | A |
+| The same, thirty mismatch seeds | at most 8% | | 6.87% | A |
 | Supply current, powered down | at most 20 uA | 0.15 nA | 12.1 nA (fast_hot) | A |
-| Wake-up, every cell current within 3% | at most 100 ns | 34.72 ns | 36.99 ns (slow_hot) | A |
-| Least mu, differential, 1 to 100 GHz | above 1 | 1.0303 | 1.0273 (fast_cold) | A |
+| Wake-up, every cell current within 3% | at most 100 ns | 34.74 ns | 36.99 ns (slow_hot) | A |
+| Least mu, differential, 1 to 100 GHz | above 1 | 1.0298 | 1.0276 (fast_cold) | A |
 | Least mu, common mode (project) | above 1 | 1.0082 | 1.0074 (slow_hot) | A |
-| Decay of kicked internal modes (project) | at least 40 dB | 70.3 dB | 69.3 dB (fast_cold) | A |
-| Model against transistors at the 11 dBm drive | at most 1 dB | 0.012 dB | 0.106 dB (slow_hot); fast corners see below | A |
-| Model Psat (stretch) | at least 17 dBm (tt) | 18.03 dBm | | A |
-| Model peak PAE (stretch) | at least 18% (tt) | 20.68% | | A |
-| Model wake-up (project) | at most 100 ns | 34.71 ns | 36.97 ns (slow_hot) | A |
+| Decay of kicked internal modes (project) | at least 40 dB | 70.2 dB | 69.2 dB (fast_cold) | A |
+| Largest spur under drive, cell 1 (project) | at most -50 dBc | -72.6 dBc | -70.6 dBc (slow_hot) | A |
+| Largest spur under drive, at the pins (project) | at most -60 dBc | -79.8 dBc | -77.8 dBc (slow_hot) | A |
+| Model against transistors at the 11 dBm drive | at most 1 dB | 0.012 dB | 0.106 dB (slow_hot) | A |
+| Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | A |
+| Model peak PAE (stretch) | at least 18% (tt) | 20.67% | | A |
 
-The figures of `large` in this table are from tt, slow_cold and slow_hot. At fast_hot run A refused
-the drive 8 dB over the 11 dBm input after 20 ns, so `large` gave no figures there, and commit
-eaf080f, which leaves such a drive out of the model fit, has not had a whole CI run yet.
-
-The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit a099a7d
-(not green: `large` at fast_hot refused its top drive again after 20 ns, and the run was still finishing its fast_cold drives when these figures were taken; the figures of `large` at tt, slow_cold and slow_hot come from the run of commit 3a10025, whose code for them is the same); D is `make saturation` of the former bench (commits 99511ca and
-ca1d9f2). The circuits and the drawing have not changed since commit 320e9fb.
+The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 3a57d07
+(green, both configurations SIGNOFF PASS); D is `make saturation` of the former bench and the
+former combiner (commits 99511ca and ca1d9f2), which has not been run again since the isolation
+resistors between the primaries went from 1 kohm to 150 ohm (commit 7fb42d1).
 
 The cells are biased deep in class AB, so the gain rises with drive before it compresses (by
 1.7 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The
@@ -110,15 +108,15 @@ output to build/crossings (doc/corner_crossings.rst).
 
 The `large` bench (bench/large.tcl) first runs a small-signal analysis, whose gain at 45 GHz is
 the reference of compression and sets the drives: 2 dB under, at, 3 dB over and 8 dB over the
-input that this gain puts at 11 dBm. Each drive is a 10 ns transient that starts from the thermal
-state of its devices estimated by a 2 ns coarse run of the same drive, and each record must pass
-the settling test (output fundamental within 0.05 dB and supply current within 1% between windows
-5 ns apart). The bench then fits the behavioural model on the same records, runs it, and prints
-both sets of figures and its CPU time. A record that is refused runs once more for 20 ns from the
-same start, which the drive 8 dB over needs at fast_hot and fast_cold (doc/datasheet.rst, Open
-items). The environment variable LARGE_RUNS sets how many of its ngspice runs go at once: one by
-default, two in `make check` and so in CI, where the five corners run side by side, and four in
-`make` and the sweep targets.
+input that this gain puts at 11 dBm. Each drive is a 7 ns transient that starts from the thermal
+rise of every device and the level of every base net that a 4 ns coarse run of the same drive
+settles to, and each record must pass the settling test (output fundamental within 0.05 dB and
+supply current within 1% between windows 5 ns apart); a refused record fails the bench. Each
+record keeps cell 1's output beside the pins, and the bench prints the largest tone that is not a
+harmonic of 45 GHz at each against its carrier. The bench then fits the behavioural model on the
+same records, runs it, and prints both sets of figures and its CPU time. The environment variable
+LARGE_RUNS sets how many of its ngspice runs go at once: one by default, two in `make check` and so
+in CI, where the five corners run side by side, and four in `make` and the sweep targets.
 
 Three targets make the records that CI leaves out, because they take an hour or more of CPU:
 
@@ -160,33 +158,23 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-A `.ci/run` on a clean clone of commit 3a10025 (../shared beside it, empty HOME, 8 cores, `/usr/bin/time -v`) used 236 min of CPU in 62 min of wall time before `large` hit its 60 min time-out at fast_hot and fast_cold. The run of commit a099a7d (150 min, two runs at a time) used about 110 min of CPU in the fast corners of `large` alone, with the 20 ns rerun at fast_cold still running, so the whole run takes about 300 min of CPU: over the 240 min within which a 2-core machine lands, and far over the 30 min aim on 8 cores. The reruns of the drive 8 dB over at fast_hot and fast_cold, which the cells' parametric mode (design review, W1) needs, are most of the excess. The run of commit 7e0e624 took 101 min 53 s and 740 min. Each bench's CPU a corner:
+A `.ci/run` on a clean clone of commit 3a57d07 (../shared beside it, empty HOME, 8 cores,
+`/usr/bin/time -v`) passed in 28 min 2 s of wall time and used 12059 s, 201 min, of CPU: under
+the 240 min within which a 2-core machine lands and under the 30 min aim on 8 cores. The run of
+commit a099a7d, before the difference modes were damped, needed about 300 min, most of it the
+20 ns reruns of the top drive at the fast corners. CPU of `large` a corner in the run of commit
+3a57d07, as the bench prints it (cpu_min, two runs at a time, five corners side by side):
 
-| Bench | CPU a corner | Note |
-|---|---|---|
-| `large` | tt 34.3 min, slow_cold 35.3 min, slow_hot 31.2 min; fast_hot 65.5 min with the top drive run twice; fast_cold not finished when taken (its top drive's 20 ns rerun still running) | printed by the bench as cpu_min (run of commit 3a10025), and at fast_hot summed from the run logs of run A |
-| `kick` | 7.0 min at tt (5.1 min alone, without KLU) | `signoff sim` at tt on commit 960e08b beside other runs: 421 s with KLU against 561 s without |
-| `sparam` | 6.3 s, a seed as much | `signoff sim` at tt alone, commit 859c4f7; 155 runs in CI |
-| `ports` | 5.8 s, a seed as much | as `sparam`; 155 runs in CI |
-| `wakeup`, `model_wakeup` | 13.9 s and 13.1 s | as `sparam` |
-| `quiescent`, `powerdown` | 9.9 s and 12.5 s | as `sparam` |
-| block decks (outside CI) | 6.3 min for `block_cell`, 27 s for `block_bias`, 2 s for each of the others | as `sparam` |
+| Corner | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| `large` | 28.7 min | 30.4 min | 25.1 min | 30.2 min | 31.1 min |
 
-The old benches, run by hand on the same circuits (commit 859c4f7, `signoff sim`, two drives at
-a time in each of four benches side by side, about twelve to twenty ngspice runs on the 8 cores),
-against `large` in the CI run of commit 3a10025:
+The other 55 min are `kick` (about 7 min a corner), 155 runs each of `sparam` and `ports` (about
+6 s each alone), the short benches, the tests and the array's DRC, LVS and extraction.
 
-| Figure | Old benches, tt | `large`, tt | Old benches, slow_hot | `large`, slow_hot |
-|---|---|---|---|---|
-| OP1dB (lower bound) | 15.570 dBm | 15.572 dBm | 14.118 dBm | 14.074 dBm |
-| Compression at 11 dBm | -1.150 dB | -1.079 dB | -1.542 dB | -1.398 dB |
-| The same, against the old reference | -1.150 dB | -1.158 dB | -1.542 dB | -1.529 dB |
-| PAE at 11 dBm | 10.773% | 10.880% | 9.199% | 9.240% |
-| Model agreement | 0.0130 dB | 0.0122 dB | 0.0907 dB | 0.1061 dB |
-| CPU | 164.6 min (`large`) and 118.7 min (`model`) | 34.3 min | 175.4 min and 107.7 min | 31.2 min |
-
-Compression moved by 0.144 dB at slow_hot, because the reference of the old bench, a drive 20 dB
-under the 11 dBm input at a 0.5 ps step, read 0.131 dB under the AC gain, which is right
-(doc/failures.rst, Small-signal reference of the large-signal bench). Against that old reference
-the new drives agree within 0.013 dB. `make saturation` of the former bench took 135.5 min of CPU at slow_hot and 159.5 min at tt,
-and the model sweep itself about one minute a corner.
+The cheaper `large` was held against the former bench on the same circuit at tt: OP1dB above
+15.582 against 15.571 dBm, compression -1.093 against -1.079 dB, PAE 10.874 against 10.880%,
+model agreement 0.0119 against 0.0122 dB (doc/failures.rst, Cost of the large-signal runs,
+attempt 5). At slow_hot the former bench was run on the former circuit only (CI run of commit
+3a10025: 14.074 dBm, -1.398 dB, 9.240%, 0.1061 dB), against 14.079 dBm, -1.405 dB, 9.242% and
+0.1059 dB now.
