@@ -88,24 +88,23 @@ the highest output of the sweep and the PAE the highest PAE.
    * - tt
      - 17.48
      - 18.13
-     - ``make model-sweeps``, commit 3a10025 (present supply law)
-     - 76.7 s
+     - ``make model-sweeps``, commit 3a57d07 (present combiner and supply law)
+     - 59.4 s
    * - slow_cold
-     - 14.60
-     - 15.58
-     - ``make model-sweeps``, commit 33138b9 (former supply law)
-     - 61.3 s
+     - 14.61
+     - 15.57
+     - ``make model-sweeps``, commit 3a57d07 (present combiner and supply law)
+     - 58.5 s
    * - slow_hot
-     - 14.11
-     - 14.75
-     - ``make model-sweeps``, commit 33138b9 (former supply law)
-     - 57.9 s
+     - 14.01
+     - 14.64
+     - ``make model-sweeps``, commit 3a57d07 (present combiner and supply law)
+     - 61.0 s
 
-The ``large`` run that the tt fit came from took 36.0 min of CPU, two drives at a time, beside
-other runs; the run of ``make model-sweeps`` at slow_cold and slow_hot with the present law was
-stopped to leave the cores to CI, so those two corners still carry the fits of commit 33138b9, whose
-supply law was in the drive alone. The peak PAE at tt below is the present law's (20.68% at 45 GHz,
-against 22.34% with the former law); the gains are the same, because the band fit did not change.
+The three corners were run side by side, two drives at a time each (commit 3a57d07 and its
+successor hold the same circuits and benches). The table of gains below is of the earlier fits and
+was not rewritten from these runs; the figures above and build/sweeps/model_curve_CORNER.csv are
+the present ones.
 
 .. list-table::
    :header-rows: 1
