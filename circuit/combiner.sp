@@ -172,8 +172,8 @@ kab4n lsa4n lsb4n {kab}
 * carries only the cells' difference current at 45 GHz. Under drive the carrier pumps them:
 * with 1 kohm the extracted amplifier oscillated at 64.5 GHz against 25.5 GHz at fast_cold and
 * at 2.5 GHz from the carrier at fast_hot, and with 330 ohm the outer and inner cells still
-* split to 2.46 and 1.51 V of swing at fast_cold 8 dB over the 11 dBm drive. 150 ohm holds
-* them within 2%. Each 100 um link's wiring is lumped half at each end.
+* split to 2.46 and 1.51 V of swing at fast_cold 8 dB over the 11 dBm drive. 150 ohm (checked
+* by hand as an ideal resistor) holds them within 2%; the rppd below is 152 ohm with its contacts. Each 100 um link's wiring is lumped half at each end.
 .param cisolation=2f
 xiso12p P1P P2P GND rppd w=2u l=0.9u
 xiso23p P2P P3P GND rppd w=2u l=0.9u
