@@ -155,12 +155,11 @@ Electrical characteristics
 
 At 45 GHz, into 100 ohm differential from a 100 ohm differential source, over the five corners.
 Min and max are the least and greatest over the corners, and over the thirty fixed mismatch seeds
-at each corner where the row says so. The combiner's isolation resistors changed in commit 7fb42d1, after run D, so the figures of D
-are of the former design. The runs are these:
+at each corner where the row says so. The runs are these:
 
 - A: ``.ci/run`` on a clean clone of commit 3a57d07 (green), figures read from its run folders;
-- D: ``make saturation`` of commits 99511ca (tt) and ca1d9f2 (slow_hot), whose bench took a drive
-  20 dB under the 11 dBm input as its small-signal reference (doc/sweeps.rst).
+- D: ``make saturation`` of commit 91f1674, twelve drives at tt and at slow_hot
+  (doc/sweeps.rst).
 
 .. list-table::
    :header-rows: 1
@@ -210,14 +209,14 @@ are of the former design. The runs are these:
      - extracted, A (lower bounds)
    * - OP1dB, driven to saturation (tt and slow_hot only)
      - at least 11
-     - 14.24
-     - 17.20
+     - 14.16
+     - 17.51
      -
      - dBm
      - extracted, D
    * - Psat, highest output (tt and slow_hot only)
      -
-     - 14.34
+     - 14.22
      - 17.58
      -
      - dBm
@@ -231,9 +230,9 @@ are of the former design. The runs are these:
      - extracted, A
    * - Largest gain expansion below 11 dBm out (tt and slow_hot only)
      -
-     - 1.15
-     - 1.15
-     - 1.54
+     - 1.11
+     - 1.11
+     - 1.44
      - dB
      - extracted, D
    * - PAE at 11 dBm out
@@ -245,8 +244,8 @@ are of the former design. The runs are these:
      - extracted, A
    * - Peak PAE (tt and slow_hot only)
      -
-     - 12.84
-     - 19.77
+     - 12.80
+     - 20.32
      -
      - %
      - extracted, D
@@ -353,15 +352,14 @@ tt, because the output is sized for power, not for a match to 100 ohm.
 
 Output power, gain and PAE against available input power at 45 GHz, at tt and slow_hot: the
 transistors (extracted, ``make saturation``, run D) as points and the fitted model (``make
-model-sweeps`` of commit 33138b9) as lines. This plot and the next were drawn with the model's
-former supply law, in the drive alone, so their model PAE is that law's. Of the sweeps with the
-present law only the one at tt has been run (doc/sweeps.rst).
+model-sweeps`` of commit 3a57d07, the present combiner and supply law) as lines, drawn by ``make
+plots`` of commit 91f1674.
 
 .. image:: pout_pae.png
    :width: 80%
 
 The fitted model's gain, OP1dB, Psat and peak PAE from 40 to 50 GHz at tt, slow_cold and slow_hot
-(``make model-sweeps`` of commit 33138b9, doc/sweeps.rst).
+(``make model-sweeps`` of commit 3a57d07, doc/sweeps.rst).
 
 .. image:: model_sweeps.png
    :width: 80%
@@ -597,13 +595,13 @@ Open items
 ----------
 
 signoff/pending lists what is not met or not built. It holds the driver's layout, which is not
-drawn yet, so the locked row driver_gain is not run, and the rerun of the model sweeps and the
-plots with the present supply law. Beside them, these limits of this datasheet stand:
+drawn yet, so the locked row driver_gain is not run. Beside it, these limits of this datasheet
+stand:
 
 - Only the array is drawn. The transformers and the combiner are coupled lumped inductors with an
   estimated Q of 15, and the other blocks are schematics with estimated wire loads.
 - OP1dB at every corner is a lower bound from ``large``. The true OP1dB, Psat and peak PAE of the
-  transistors were run at tt and slow_hot only, with the former bench.
+  transistors were run at tt and slow_hot only (run D).
 - Spurs under drive are held at the four drives of ``large`` into 100 ohm. Other loads and a
   drive over 8 dB above the 11 dBm input were not run with the present combiner.
 - The EN threshold, the power-down time, a supply network and an output other than 100 ohm were

@@ -9,15 +9,14 @@ and doc/plots.tcl draws doc/pout_pae.png and doc/model_sweeps.png from them.
 Transistors driven to saturation
 --------------------------------
 
-``bench/saturation.tcl`` runs the drives of ``large`` (each a 10 ns record from an estimated
-thermal start, run again for 20 ns where it is refused) on a finer grid at 45 GHz: 1 dB steps from
-3 dB under to 3 dB over the drive that the small-signal gain puts at 11 dBm, and 2 dB steps on to
-13 dB over. OP1dB is taken where the gain falls 1 dB under the AC gain at 45 GHz, Psat and the
-peak PAE are the highest of the drives, and the gain expansion is the largest rise of the gain over
-the AC gain below 11 dBm out, the 11 dBm point included. The figures below were made by the
-former version of the bench (commits 99511ca and ca1d9f2): thirteen drives of 20 ns from the
-quiescent thermal state, the lowest 20 dB under the 11 dBm input as the small-signal reference. The
-present version has not been run to its end.
+``bench/saturation.tcl`` runs the drives of ``large`` (each a 7 ns record from the thermal and
+bias state that a 4 ns coarse run of the same drive settles to) on a finer grid at 45 GHz: 1 dB
+steps from 3 dB under to 3 dB over the drive that the small-signal gain puts at 11 dBm, and 2 dB
+steps on to 13 dB over. OP1dB is taken where the gain falls 1 dB under the AC gain at 45 GHz, Psat
+and the peak PAE are the highest of the drives, and the gain expansion is the largest rise of the
+gain over the AC gain below 11 dBm out, the 11 dBm point included. The figures below are of
+``make saturation`` of commit 91f1674 (the present combiner, 150 ohm between the primaries), both
+corners side by side, four drives at a time each.
 
 .. list-table::
    :header-rows: 1
@@ -25,43 +24,42 @@ present version has not been run to its end.
    * - Figure, extracted
      - tt
      - slow_hot
-   * - Small-signal gain (lowest drive)
-     - 22.14 dB
-     - 13.60 dB
+   * - Small-signal gain (AC, 45 GHz)
+     - 22.22 dB
+     - 13.74 dB
    * - OP1dB
-     - 17.20 dBm
-     - 14.24 dBm
+     - 17.51 dBm
+     - 14.16 dBm
    * - Psat (highest output)
      - 17.58 dBm
-     - 14.34 dBm
+     - 14.22 dBm
    * - Peak PAE
-     - 19.77%
-     - 12.84%
+     - 20.32%
+     - 12.80%
    * - Largest gain expansion below 11 dBm out
-     - 1.15 dB
-     - 1.54 dB
+     - 1.11 dB
+     - 1.44 dB
    * - PAE at 11 dBm out
-     - 10.77%
-     - 9.20%
+     - 10.78%
+     - 9.22%
    * - Drives refused
-     - 1 of 13
-     - 0 of 13
+     - 0 of 12
+     - 0 of 12
    * - CPU of the sweep
-     - 159.5 min
-     - 135.5 min
+     - 96.9 min
+     - 89.5 min
    * - Run
-     - commit 99511ca
-     - commit ca1d9f2
+     - commit 91f1674
+     - commit 91f1674
 
-At tt the drive 7 dB over the 11 dBm drive (-4.22 dBm in) was refused, because its output still
-moved 0.055 dB between the windows 5 ns apart (the limit is 0.05 dB), so the target failed there
-and the tt figures come from the other twelve drives. The drives on either side of it (2 and
-4 dB lower) passed. The tt drives shared the 8 cores with the runs of CI, so their CPU times are
-longer than on a quiet machine. Each drive's CPU time is in build/sweeps/saturation_CORNER.log.
+The former bench and combiner (commits 99511ca and ca1d9f2, 1 kohm between the primaries, 20 ns
+records from the quiescent thermal state) gave OP1dB of 17.20 and 14.24 dBm, Psat of 17.58 and
+14.34 dBm and peak PAE of 19.77 and 12.84%. The present OP1dB at tt lies 0.31 dB higher, because
+the 1 dB point now sits between the drives 3 and 5 dB over, where the output is nearly flat, and
+the expansion is smaller. Each drive's CPU time is in build/sweeps/saturation_CORNER.log.
 
-In both corners the gain first rises with drive (class AB) and peaks 1.7 to 2.6 dB of output
-under OP1dB before it falls, and Psat lies only 0.1 to 0.4 dB over OP1dB. The highest drives (11
-and 13 dB over) give slightly less output than the one under them.
+In both corners the gain first rises with drive (class AB) and peaks before it falls, and Psat
+lies only 0.05 to 0.07 dB over OP1dB: the output saturates hard once the 1 dB point is passed.
 
 The CI bench ``large`` stops 3 dB over the 11 dBm drive, where the gain at these corners has not
 yet fallen 1 dB, so its OP1dB is a lower bound. The expansion matters to a link with amplitude
@@ -102,9 +100,8 @@ the highest output of the sweep and the PAE the highest PAE.
      - 61.0 s
 
 The three corners were run side by side, two drives at a time each (commit 3a57d07 and its
-successor hold the same circuits and benches). The table of gains below is of the earlier fits and
-was not rewritten from these runs; the figures above and build/sweeps/model_curve_CORNER.csv are
-the present ones.
+successor hold the same circuits and benches). The table below is read from those runs'
+build/sweeps/model_sweep_CORNER.csv.
 
 .. list-table::
    :header-rows: 1
@@ -119,88 +116,88 @@ the present ones.
    * - 40
      - 21.59
      - 23.14
-     - 16.11
-     - 20.66
-     - 16.93
-     - 14.75
+     - 16.10
+     - 20.65
+     - 15.28
+     - 12.87
    * - 41
-     - 22.85
+     - 22.84
      - 24.20
      - 17.11
-     - 20.69
-     - 16.95
-     - 14.82
+     - 20.68
+     - 15.31
+     - 12.96
    * - 42
-     - 23.68
+     - 23.67
      - 24.31
      - 17.21
-     - 20.71
-     - 16.96
-     - 14.83
+     - 20.70
+     - 15.31
+     - 12.96
    * - 43
      - 23.81
      - 23.47
      - 16.41
-     - 20.71
-     - 16.94
-     - 14.77
+     - 20.70
+     - 15.29
+     - 12.89
    * - 44
      - 23.24
      - 22.14
-     - 15.12
-     - 20.70
-     - 16.91
-     - 14.66
+     - 15.13
+     - 20.69
+     - 15.24
+     - 12.76
    * - 45
      - 22.21
      - 20.70
      - 13.73
-     - 20.68
-     - 16.86
-     - 14.51
+     - 20.67
+     - 15.17
+     - 12.57
    * - 46
-     - 21.02
+     - 21.03
      - 19.34
-     - 12.40
-     - 20.64
-     - 16.80
-     - 14.31
+     - 12.41
+     - 20.63
+     - 15.09
+     - 12.33
    * - 47
      - 19.84
      - 18.11
-     - 11.19
-     - 20.59
-     - 16.73
-     - 14.07
+     - 11.20
+     - 20.58
+     - 15.00
+     - 12.08
    * - 48
      - 18.72
      - 17.01
      - 10.11
-     - 20.53
-     - 16.64
-     - 13.79
+     - 20.52
+     - 14.89
+     - 11.79
    * - 49
      - 17.70
-     - 16.02
+     - 16.03
      - 9.13
-     - 20.45
-     - 16.54
-     - 13.47
+     - 20.44
+     - 14.76
+     - 11.47
    * - 50
-     - 16.76
+     - 16.77
      - 15.14
-     - 8.25
-     - 20.37
-     - 16.43
-     - 13.11
+     - 8.26
+     - 20.36
+     - 14.62
+     - 11.16
 
-Against the transistors driven to saturation at 45 GHz, the model gives OP1dB of 17.47 dBm at tt
-(17.20 dBm) and 14.11 dBm at slow_hot (14.24 dBm), and Psat of 18.13 dBm (17.58 dBm) and
-14.75 dBm (14.34 dBm). Its Rapp limit keeps rising slowly past the transistors' saturation, where
-the transistors' output falls slightly, so its Psat reads 0.4 to 0.6 dB high. With the former supply law its peak PAE read
-2.6 points high at tt (22.34% against 19.77%) and 1.7 points high at slow_hot (14.51% against
-12.84%); with the present law it reads 0.9 points high at tt (20.68%). The PAE rests on the
-model's supply law (doc/failures.rst, Supply law of the model).
+Against the transistors driven to saturation at 45 GHz (``make saturation`` of commit 91f1674),
+the model gives OP1dB of 17.48 dBm at tt (17.51 dBm) and 14.01 dBm at slow_hot (14.16 dBm), and
+Psat of 18.13 dBm (17.58 dBm) and 14.64 dBm (14.22 dBm). Its Rapp limit keeps rising slowly past
+the transistors' saturation, where the transistors' output falls slightly, so its Psat reads 0.4
+to 0.6 dB high. Its peak PAE at 45 GHz reads 0.35 points high at tt (20.67% against 20.32%) and 0.23
+points low at slow_hot (12.57% against 12.80%). The PAE rests on the model's supply law
+(doc/failures.rst, Supply law of the model).
 
 The model limits its output after its band-pass, so its OP1dB and Psat are the same at every
 frequency, and only the drive that reaches them follows the gain. The transistors' compression

@@ -62,7 +62,7 @@ model fitted at each corner.
 | Small-signal gain at 45 GHz | at least 11 dB | 22.22 dB | 13.74 dB (slow_hot) | A |
 | The same, thirty mismatch seeds | at least 11 dB | | 13.14 dB (slow_hot) | A |
 | OP1dB | at least 11 dBm | above 15.58 dBm | above 14.08 dBm (slow_cold, slow_hot) | A |
-| OP1dB, driven to saturation | at least 11 dBm | 17.20 dBm | 14.24 dBm (slow_hot) | D |
+| OP1dB, driven to saturation | at least 11 dBm | 17.51 dBm | 14.16 dBm (slow_hot) | D |
 | Compression at 11 dBm out | at most 1 dB | -1.09 dB | -0.30 dB (slow_cold) | A |
 | PAE at 11 dBm out | at least 10% (tt) | 10.87% | | A |
 | Quiescent supply power | at most 130 mW (tt) | 52.3 mW | | A |
@@ -80,17 +80,16 @@ model fitted at each corner.
 | Model peak PAE (stretch) | at least 18% (tt) | 20.67% | | A |
 
 The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 3a57d07
-(green, both configurations SIGNOFF PASS); D is `make saturation` of the former bench and the
-former combiner (commits 99511ca and ca1d9f2), which has not been run again since the isolation
-resistors between the primaries went from 1 kohm to 150 ohm (commit 7fb42d1).
+(green, both configurations SIGNOFF PASS); D is `make saturation` of commit 91f1674, on the
+present combiner (doc/sweeps.rst).
 
 The cells are biased deep in class AB, so the gain rises with drive before it compresses (by
-1.7 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The
+1.1 to 1.4 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The
 `large` bench drives the amplifier up to 8 dB over the input that its small-signal gain puts at
 11 dBm, and the 1 dB point lies between its two highest drives, 5 dB apart, so its OP1dB is the
 output of the drive 3 dB over, a lower bound (it prints op1db_lower_bound = 1). Driven to
 saturation (`make saturation`, doc/sweeps.rst), the extracted amplifier reaches OP1dB of
-17.20 dBm at tt and 14.24 dBm at slow_hot.
+17.51 dBm at tt and 14.16 dBm at slow_hot.
 
 ## Commands
 
