@@ -17,8 +17,12 @@ CROSSING_BENCHES := $(BLOCKS) sparam ports quiescent powerdown wakeup kick
 # sweeps of the model and of the transistors, outside CI
 SWEEP_CORNERS := tt slow_cold slow_hot
 SATURATION_CORNERS := tt slow_hot
+# loads other than 100 ohm, outside CI: a load pull, and 2:1 at four phases and 100 ohm under drive
+LOADPULL_CORNERS := tt slow_hot
+VSWR_CORNERS := tt fast_cold
+MATCH_CORNERS := slow_cold slow_hot fast_hot
 
-.PHONY: all blocks crossings model-sweeps saturation plots test layout check pending clean
+.PHONY: all blocks crossings model-sweeps saturation loadpull stability plots test layout check pending clean
 
 # large runs its four drives side by side when it runs alone
 all: layout
@@ -58,6 +62,30 @@ saturation: layout
 	  cat $$log; \
 	  cp $$(find build/sweeps/saturation_run_$$corner -path "*/saturation/$$corner/saturation.csv") build/sweeps/saturation_$$corner.csv || status=1; \
 	done; exit $${status:-0}
+
+# one set of loads, LOADS=set, at the corners of a list side by side, each with its drives
+# LARGE_RUNS at a time (the third argument unless LARGE_RUNS is given)
+define loads_run
+	@mkdir -p build/sweeps
+	@LOADS=$(1) LARGE_RUNS=$${LARGE_RUNS:-$(3)} signoff sim bench/sweeps.toml loads --corner $(subst $(space),$(comma),$(2)) \
+	  --samples 0 --out build/sweeps/loads_run_$(1) > build/sweeps/loads_$(1).log 2>&1 || status=1; \
+	cat build/sweeps/loads_$(1).log; \
+	for corner in $(2); do \
+	  cat build/sweeps/loads_run_$(1)/spec/loads/$$corner/command.log || status=1; \
+	done; exit $${status:-0}
+endef
+comma := ,
+space := $(subst ,, )
+
+# seven loads, four drives each, at tt and slow_hot: 56 runs of 7 ns, eight at a time
+loadpull: layout
+	$(call loads_run,pull,$(LOADPULL_CORNERS),4)
+
+# 2:1 at four phases and 100 ohm at tt and fast_cold, and 100 ohm at the other corners, the
+# 11 dBm drive and the top drive of large, 20 ns a record
+stability: layout
+	$(call loads_run,vswr,$(VSWR_CORNERS),4)
+	$(call loads_run,match,$(MATCH_CORNERS),2)
 
 # datasheet plots from runs at tt and the sweeps above
 plots: layout

@@ -49,8 +49,12 @@ proc large_record {plot} {
         error [format "%s refused: supply current moved %.2f%% between windows 5 ns apart (limit 1%%)" $label $moved]
     }
 
-    # largest tone off the carrier's harmonics, in cell 1 and at the pins
+    # cell 1's differential output swing at the carrier in the late window, its load line
     set powers [large_powers $label $late]
+    lassign [window_span $times $step [expr {$stop - 1e-9}] $stop] begin end
+    dict set powers cell_v [complex_magnitude [tone_phasor $times [dict get $vectors vcell] $begin $end 45e9]]
+
+    # largest tone off the carrier's harmonics, in cell 1 and at the pins
     foreach {name key} {vcell cell vout pins} {
         set spur [spur_largest $times [dict get $vectors $name] [lindex $times 0] $stop]
         dict set powers spur_${key}_dbc [dict get $spur dbc]

@@ -86,11 +86,17 @@ proc sparam_figures {frequencies matrices} {
         error "differential mu is unbounded at every point"
     }
 
+    # the output impedance at 45 GHz, differential, from S22 against 100 ohm: the load line
+    # retune moves it
     set differential [dict get [mixed_mode [lindex $matrices $centre]] differential]
+    set s22 [lindex $differential 1 1]
+    set zout [complex_scale [complex_divide [complex_add {1 0} $s22] [complex_subtract {1 0} $s22]] 100.0]
     list \
         [report_line gain_db [decibels [lindex $differential 1 0]]] \
         [report_line s11_db [decibels [lindex $differential 0 0]]] \
-        [report_line s22_db [decibels [lindex $differential 1 1]]] \
+        [report_line s22_db [decibels $s22]] \
+        [report_line zout_re_ohm [lindex $zout 0] 2] \
+        [report_line zout_im_ohm [lindex $zout 1] 2] \
         [report_line mu_min $worst] \
         [report_line mu_min_ghz [expr {$where / 1e9}] 3] \
         [report_line mu_cm_min $worst_cm]

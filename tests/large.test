@@ -100,6 +100,12 @@ test large-powers "a -10 dBm drive at 19 dB gives 9 dBm out and 10.4577% PAE" -b
         [near $record gain_db 19 1e-4] [near $record pae_pct 10.4577 1e-3]
 } -result {ok ok ok ok}
 
+test large-cell-swing "cell 1's swing at the carrier is 0.55 times the output's, its harmonic left out" -body {
+    # 9 dBm into 100 ohm is sqrt(2 * 100 ohm * 7.943282 mW) = 1.260420 V, so the cell swings 0.693231 V
+    set record [large_record [drive_plot one.raw -10 0 50]]
+    near $record cell_v 0.693231 1e-4
+} -result ok
+
 # spurs
 test large-spur "a record gives the largest spur in cell 1 and at the pins, each against its own carrier" -body {
     set record [large_record [drive_plot spur.raw -10 0 50 -spur_cell {25.5e9 -45} -spur_pins {96e9 -65}]]

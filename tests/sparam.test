@@ -109,10 +109,11 @@ proc figures {lines} {
 
 test sparam-figures "gain, matches and mu of a known sweep" -body {
     # S22 at 45 GHz is 0.5 + 0.3 exp(-2.25) = 0.531620 (-5.4880 dB), differential mu is least at 60 GHz (1/0.8),
-    # common-mode mu is least at 20 GHz (1/0.5)
+    # common-mode mu is least at 20 GHz (1/0.5); S22 = j 0.531620 looks into
+    # 100 (1 + j g) / (1 - j g) = 100 (1 - g^2 + 2 j g) / (1 + g^2) = 55.93 + j 82.90 ohm, inductive
     set result [figures [sparam_figures $grid [sweep $grid]]]
     dict map {name value} $result {format %.4f $value}
-} -result {gain_db 9.5424 s11_db -6.0206 s22_db -5.4880 mu_min 1.2500 mu_min_ghz 60.0000 mu_cm_min 2.0000}
+} -result {gain_db 9.5424 s11_db -6.0206 s22_db -5.4880 zout_re_ohm 55.9300 zout_im_ohm 82.9000 mu_min 1.2500 mu_min_ghz 60.0000 mu_cm_min 2.0000}
 
 test sparam-no-45 "a sweep that misses 45 GHz by 2.2 ppm fails" -body {
     set shifted [lreplace $grid 44 44 45.0001e9]
@@ -122,7 +123,7 @@ test sparam-no-45 "a sweep that misses 45 GHz by 2.2 ppm fails" -body {
 test sparam-near-45 "a point 0.2 ppm from 45 GHz is taken" -body {
     set shifted [lreplace $grid 44 44 45.00001e9]
     llength [sparam_figures $shifted [sweep $shifted]]
-} -result 6
+} -result 8
 
 test sparam-narrow "a sweep that stops at 50 GHz fails" -body {
     set narrow [lrange $grid 0 49]
@@ -145,7 +146,7 @@ raw_write [file join $folder sparam.raw] synthetic {SP Analysis} $names $columns
 
 test sparam-script "the script prints the figures of a sparam.raw" -body {
     run_script $folder
-} -result {0 {{gain_db = 9.5424} {s11_db = -6.0206} {s22_db = -5.4880} {mu_min = 1.2500} {mu_min_ghz = 60.000} {mu_cm_min = 2.0000}} {}}
+} -result {0 {{gain_db = 9.5424} {s11_db = -6.0206} {s22_db = -5.4880} {zout_re_ohm = 55.93} {zout_im_ohm = 82.90} {mu_min = 1.2500} {mu_min_ghz = 60.000} {mu_cm_min = 2.0000}} {}}
 
 test sparam-script-garbled "a garbled raw file fails with one line" -body {
     set garbled [file join $scratch garbled]
