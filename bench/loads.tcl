@@ -176,6 +176,7 @@ proc loads_bench {folder header netlist count set} {
         lassign [dict get $runs $run] load drive
         lassign $outcome ok result
         if {$ok} {
+            dict set result name "load [lindex $load 0], [dict get $result name]"
             dict lappend records [lindex $load 0] [loads_rescale $result [lindex $load 1]]
         } else {
             lappend failures "load [lindex $load 0]: $result"
@@ -206,6 +207,10 @@ proc loads_bench {folder header netlist count set} {
             string cat "load $name: " $line
         }]
         lappend lines {*}[lmap line [large_spurs [dict get $records $name]] {string cat "load $name: " $line}]
+    }
+    # the worst tones of every load and drive, the figures that signoff reads
+    if {[dict size $records]} {
+        lappend lines {*}[large_spurs [concat {*}[dict values $records]]]
     }
     set cpu 0.0
     foreach run [concat $sweeps $thermal [dict keys $runs]] {
