@@ -721,3 +721,68 @@ with every drive settled (at most 0.014 dB and 0.66%) and the spurs at -75 to -8
 a run depends on how many others share the machine's cache, so these figures compare only runs made
 side by side. With a few runs beside them, the coarse run cost about 18 s and a record about 39 s per ns
 of simulated time, so C spends about 77 + 300 s a drive against 36 + 420 s for the old bench.
+
+Load line of the cells
+----------------------
+
+PAE at 11 dBm at tt stood at 10.87% against the specification's 10% (CI run of commit 3a57d07),
+the thinnest margin of the amplifier. ``make loadpull`` (commit 9ca2554, doc/sweeps.rst) shows
+that the cells want a higher load line: at slow_hot the same drives deliver 0.7 to 1.0 dB more into
+100 + j35 ohm than into 100 ohm, at 2 to 3 points more PAE, and +j71 ohm gives more again. Each
+cell's parallel load was 67 ohm (bench/blocks/combiner.sp); +j35 ohm at the pins lifts it to
+86 ohm, and +j71 ohm to 115 ohm. A series inductance at the pins is outside the macro, so the
+combiner's output line and secondary MIM were retuned to present about the +j35 case from a plain
+100 ohm. Attempts, ``large`` at tt on the extracted array, each beside the other runs of the
+machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Output line a conductor, secondary MIM
+     - Parallel load, combiner efficiency
+     - PAE at 11 dBm, tt
+     - Gain, tt
+   * - before
+     - 27 pH, 8.2 um
+     - 67 ohm, 84.2%
+     - 10.87%
+     - 22.22 dB
+   * - A
+     - 80 pH, 8.0 um
+     - 85 ohm, 82.6%
+     - 11.73%
+     - 23.12 dB
+   * - B
+     - 50 pH, 7.7 um
+     - 81 ohm, 84.3%
+     - 11.42%
+     - 22.81 dB
+   * - C
+     - 80 pH, 8.2 um
+     - 82 ohm, 82.3%
+     - 11.65%
+     - 23.02 dB
+   * - D
+     - 50 pH, 7.4 um
+     - 86 ohm, 84.4%
+     - 11.14%
+     - 22.55 dB
+   * - E (taken)
+     - 80 pH, 7.8 um, the line's capacitance scaled to its length (4.9 fF an end)
+     - 86 ohm, 82.9%
+     - 11.61%
+     - 23.01 dB
+
+A series line adds the reactance that the cells want; a smaller secondary MIM alone raises the
+parallel load as far but leaves the cells an inductive load (B and D), which costs more than the
+line's loss. A kept the line's capacitance of 80 um, which a line three times as long does not
+have, so E scales it and retunes the MIM to the same parallel load. The loss of the longer line
+(Q 15) takes about 1.3 points of combiner efficiency, which is why E falls short of what a
+lossless +j35 ohm at the pins gives. E also lowers the sensitivity of a port's resistance to its
+own cell's current from -0.80 to -0.62 (current-driven cells, scratch deck on the combiner at
+tt), but raises the nominal spread of the four ports from 0.53 to 0.91% at slow_hot. ``ports``
+over 300 seeds at slow_hot: before, 15 seeds over 6% and 1 over 8% (8.06%, seed 91); with E, 12
+over 6% and 1 over 8% (8.22%, seed 91), and the thirty seeds that the row takes reach 7.17%
+(6.79% before). A larger line for the +j71 case was not tried: its 115 ohm would clip earlier, and
+its line twice as long would lose about 2.5 points of combiner efficiency.

@@ -204,3 +204,105 @@ frequency, and only the drive that reaches them follows the gain. The transistor
 was simulated at 45 GHz alone. The model's gain follows the transistors' small-signal gain from 40
 to 50 GHz within the band error of its fit (0.56 to 0.84 dB), and the transistors' gain falls
 under 11 dB above about 47 GHz at slow_hot.
+
+Loads other than 100 ohm
+------------------------
+
+``make stability`` and ``make loadpull`` run ``bench/loads.tcl`` (configuration bench/sweeps.toml):
+the drives of ``large``, each from the thermal and bias state of a coarse run, into a load of
+R + jX differential at 45 GHz, made of R/2 a side behind a series inductor or capacitor. Power,
+gain and PAE are those delivered to the resistors, cell_v is cell 1's differential output swing at
+the carrier, and each spur is the largest tone off the carrier's harmonics against the carrier, in
+cell 1's output and across the load. The drives are those of 100 ohm at every load. The runs below
+are of commit 9ca2554 (the combiner of commit 7fb42d1, before the load-line retune). That version
+of the bench printed its tables but no line that signoff reads, so signoff marked each corner
+failed; the next commit prints the worst spurs as its figures.
+
+Stable under drive
+~~~~~~~~~~~~~~~~~~
+
+``make stability``: the 11 dBm drive and the top drive of ``large`` (8 dB over), 20 ns each, into
+100 ohm and into 2:1 (|gamma| = 1/3 against 100 ohm) at 0, 90, 180 and 270 degrees at tt and
+fast_cold, and into 100 ohm at the other corners. Worst tone of the two drives, dBc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - Cell 1
+     - Pins
+     - Output, 11 dBm drive
+     - PAE, 11 dBm drive
+   * - tt, 100 ohm
+     - -79.3
+     - -79.9
+     - 12.34 dBm
+     - 12.87%
+   * - tt, 200 ohm
+     - -75.2
+     - -79.9
+     - 12.48 dBm
+     - 13.62%
+   * - tt, 80 + j60 ohm
+     - -78.8
+     - -81.0
+     - 13.46 dBm
+     - 17.15%
+   * - tt, 50 ohm
+     - -80.6
+     - -80.9
+     - 10.85 dBm
+     - 8.88%
+   * - tt, 80 - j60 ohm
+     - -83.1
+     - -88.3
+     - 10.21 dBm
+     - 7.75%
+   * - fast_cold, 100 ohm
+     - -80.8
+     - -82.4
+     - 12.24 dBm
+     - 13.04%
+   * - fast_cold, 200 ohm
+     - -74.4
+     - -78.0
+     - 13.21 dBm
+     - 17.63%
+   * - fast_cold, 80 + j60 ohm
+     - -77.0
+     - -83.7
+     - 12.14 dBm
+     - 12.46%
+   * - fast_cold, 50 ohm
+     - -81.8
+     - -89.0
+     - 10.02 dBm
+     - 7.62%
+   * - fast_cold, 80 - j60 ohm
+     - -84.7
+     - -93.1
+     - 10.93 dBm
+     - 9.72%
+   * - slow_cold, 100 ohm
+     - -77.7
+     - -82.7
+     - 11.36 dBm
+     - 10.67%
+   * - slow_hot, 100 ohm
+     - -71.0
+     - -78.0
+     - 12.55 dBm
+     - 11.12%
+   * - fast_hot, 100 ohm
+     - -86.9
+     - -88.8
+     - 13.32 dBm
+     - 14.47%
+
+No load and corner shows a tone within 71 dB of the carrier in cell 1 or within 78 dB at the pins,
+where the design of commit 859c4f7 carried 64.5 GHz at -11 to -20 dBc in cell 1 into the same kind
+of loads at fast_cold (doc/failures.rst, Difference modes pumped by the carrier). The limits of
+the project's rows are -50 and -60 dBc. The 11 dBm drive here is the one that the AC gain into 100 ohm
+puts at 11 dBm. CPU of the sets, run beside other sets on the 8 cores, so longer than alone: 219.5 min
+(tt, 25 runs), 243.6 min (fast_cold, 25 runs), 42.0, 34.9 and 44.4 min (slow_cold, slow_hot and
+fast_hot, 5 runs each). A 20 ns record cost 14 to 28 min of CPU.

@@ -117,15 +117,18 @@ same records, runs it, and prints both sets of figures and its CPU time. The env
 LARGE_RUNS sets how many of its ngspice runs go at once: one by default, two in `make check` and so
 in CI, where the five corners run side by side, and four in `make` and the sweep targets.
 
-Three targets make the records that CI leaves out, because they take an hour or more of CPU:
+Five targets make the records that CI leaves out, because they take an hour or more of CPU:
 
 | Target | Runs | Writes |
 |---|---|---|
 | `make model-sweeps` | the `large` bench at tt, slow_cold and slow_hot, then the model fitted there from 40 to 50 GHz in 1 GHz steps (bench/model_sweeps.tcl) | build/sweeps/model_sweep_CORNER.csv and model_curve_CORNER.csv, with logs |
 | `make saturation` | the extracted transistors at tt and slow_hot, twelve drives at 45 GHz from 3 dB under to 13 dB over the 11 dBm drive (bench/saturation.tcl, configuration bench/sweeps.toml) | build/sweeps/saturation_CORNER.csv, with logs |
+| `make loadpull` | the extracted transistors at tt and slow_hot into seven loads around 100 ohm (100, 100 + j35, + j71, + j100, 100 - j71, 200 and 50 ohm), the four drives of `large` each (bench/loads.tcl) | build/sweeps/loads_pull.log and the table of each corner |
+| `make stability` | the 11 dBm drive and the top drive of `large`, 20 ns each, into 100 ohm and 2:1 at four phases at tt and fast_cold, and into 100 ohm at the other corners, with the largest tone off the carrier's harmonics | build/sweeps/loads_vswr.log and loads_match.log |
 | `make plots` | `sparam` and `wakeup` at tt, then doc/plots.tcl on those runs and build/sweeps | the PNG plots of the datasheet in doc/ |
 
-SWEEP_CORNERS and SATURATION_CORNERS select the corners. Each sweep prints the CPU time of its
+SWEEP_CORNERS, SATURATION_CORNERS, LOADPULL_CORNERS, VSWR_CORNERS and MATCH_CORNERS select the
+corners. Each sweep prints the CPU time of its
 runs, and a refused or failed drive is printed as such and makes the target fail. The results are
 recorded in doc/sweeps.rst.
 
