@@ -780,8 +780,8 @@ line's loss. A kept the line's capacitance of 80 um, which a line three times as
 have, so E scales it and retunes the MIM to the same parallel load. The loss of the longer line
 (Q 15) takes about 1.3 points of combiner efficiency, which is why E falls short of what a
 lossless +j35 ohm at the pins gives. E also lowers the sensitivity of a port's resistance to its
-own cell's current from -0.80 to -0.62 (current-driven cells, scratch deck on the combiner at
-tt), but raises the nominal spread of the four ports from 0.53 to 0.91% at slow_hot. ``ports``
+own cell's current from -0.80 to about -0.62 (current-driven cells, a scratch deck on the combiner at
+tt with 5.4 fF an end), but raises the nominal spread of the four ports from 0.53 to 0.91% at slow_hot. ``ports``
 over 300 seeds at slow_hot: before, 15 seeds over 6% and 1 over 8% (8.06%, seed 91); with E, 12
 over 6% and 1 over 8% (8.22%, seed 91), and the thirty seeds that the row takes reach 7.17%
 (6.79% before). A larger line for the +j71 case was not tried: its 115 ohm would clip earlier, and
