@@ -602,7 +602,10 @@ stand:
   estimated Q of 15, and the other blocks are schematics with estimated wire loads.
 - OP1dB at every corner is a lower bound from ``large``. The true OP1dB, Psat and peak PAE of the
   transistors were run at tt and slow_hot only (run D).
-- Spurs under drive are held at the four drives of ``large`` into 100 ohm. Other loads and a
-  drive over 8 dB above the 11 dBm input were not run with the present combiner.
-- The EN threshold, the power-down time, a supply network and an output other than 100 ohm were
-  not simulated.
+- Spurs under drive are held at the four drives of ``large`` into 100 ohm. Into 2:1 at four
+  phases (tt, fast_cold) the combiner before its load-line retune showed no tone within 71 dB of
+  the carrier (``make stability``, doc/sweeps.rst); into 100 + j100 ohm (2.6:1) at tt its
+  +3 dB drive beat at 0.75 to 1.25 GHz (-18 dBc in a cell, -34 dBc at the pins). The retuned
+  combiner was run into other loads only as the closing note of its change says, and a drive over
+  8 dB above the 11 dBm input was not run.
+- The EN threshold, the power-down time and a supply network were not simulated.

@@ -302,8 +302,12 @@ of that design after the review. Each is answered here as the design takes it up
      - A drawn driver redraws every mismatch seed, and port_balance_mismatch stands at 7.22%
        against 8%.
      - medium
-     - ``ports`` over 300 seeds at slow_hot before and after the driver is drawn.
-     - Open, with the driver drawn.
+     - ``ports`` over 300 seeds at slow_hot before and after each change ahead of the ports. Before
+       the load-line retune (commit 9ca2554): 15 of 300 seeds over 6%, 1 over 8% (8.06%, seed
+       91), median 3.19%. After it (commit ca690ac): 12 over 6%, 1 over 8% (8.22%, seed 91),
+       median 2.93%, the thirty seeds of the row at 7.17%. One seed in 300 lies over 8%, under
+       the one in a hundred at which margin must be won back in the design.
+     - Open for the driver drawn; the two runs above were made with ``signoff sim`` outside CI.
    * - V5
      - The driver's feed and output lines are in no bench and cost about 1 dB at slow_hot.
      - medium
@@ -319,4 +323,15 @@ of that design after the review. Each is answered here as the design takes it up
        neighbouring primaries, in place of 1 kohm, stops both and holds the cells' swings within
        2% at the fast_cold top drive (doc/failures.rst, Difference modes pumped by the carrier).
      - Rows spur_cell and spur_pins of ``large`` (at most -50 dBc in cell 1, -60 dBc at the pins,
-       every drive and corner).
+       every drive and corner), and ``make stability`` (20 ns records into 100 ohm at every
+       corner and 2:1 at four phases at tt and fast_cold, commit 9ca2554: no tone within 71 dB of
+       the carrier in cell 1 or 78 dB at the pins, doc/sweeps.rst). Not rerun on the retuned
+       output of commit ca690ac, whose spurs CI's ``large`` holds into 100 ohm alone.
+   * - W2
+     - Into 100 + j100 ohm (2.6:1) at tt the +3 dB drive of the former output (commit 9ca2554)
+       carries sidebands 0.75 to 1.25 GHz from the carrier, -18 dBc in cell 1 and -34 dBc at the
+       pins, found by ``make loadpull``. The retuned output presents the cells a load nearer
+       that one from a plain 100 ohm.
+     - medium
+     - Not yet found. Outside the 2:1 of ``make stability``, which was clean on the former output.
+     - Open (signoff/pending, stability_retuned).

@@ -52,6 +52,13 @@ corners side by side, four drives at a time each.
      - commit 91f1674
      - commit 91f1674
 
+On the retuned output (commit 1b4d3d2, 80 pH of output line a conductor and a 7.8 um secondary
+MIM, doc/failures.rst, Load line of the cells) ``make saturation`` at slow_hot gave a
+small-signal gain of 15.42 dB, OP1dB of 15.13 dBm, Psat of 15.19 dBm, peak PAE of 16.75%, 1.00 dB
+of expansion and PAE at 11 dBm out of 10.84%, with no drive refused: 0.97 dB more OP1dB and 3.95
+points more peak PAE than before the retune. It was run beside CI and other runs; tt was not run
+again on the retuned output.
+
 The former bench and combiner (commits 99511ca and ca1d9f2, 1 kohm between the primaries, 20 ns
 records from the quiescent thermal state) gave OP1dB of 17.20 and 14.24 dBm, Psat of 17.58 and
 14.34 dBm and peak PAE of 19.77 and 12.84%. The present OP1dB at tt lies 0.31 dB higher, because
@@ -306,3 +313,135 @@ the project's rows are -50 and -60 dBc. The 11 dBm drive here is the one that th
 puts at 11 dBm. CPU of the sets, run beside other sets on the 8 cores, so longer than alone: 219.5 min
 (tt, 25 runs), 243.6 min (fast_cold, 25 runs), 42.0, 34.9 and 44.4 min (slow_cold, slow_hot and
 fast_hot, 5 runs each). A 20 ns record cost 14 to 28 min of CPU.
+
+Load pull
+~~~~~~~~~
+
+``make loadpull``: the four drives of ``large`` (-2, 0, +3 and +8 dB against the drive that the
+AC gain into 100 ohm puts at 11 dBm), 7 ns records, into seven loads at tt and slow_hot, on the
+combiner before its retune (commit 9ca2554). The 11 dBm drive is -11.22 dBm available at tt and
+-2.74 dBm at slow_hot. "Not crossed" means that the lowest drive already gives more than 11 dBm.
+
+tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, ohm
+     - Output, 11 dBm drive (dBm)
+     - PAE, 11 dBm drive (%)
+     - Cell 1 swing (V)
+     - PAE at 11 dBm out (%)
+     - Output, top drive (dBm)
+   * - 100
+     - 12.34
+     - 12.87
+     - 0.96
+     - 10.87
+     - 17.57
+   * - 100 + j35
+     - 13.14
+     - 15.71
+     - 1.21
+     - 11.86
+     - 17.70
+   * - 100 + j71
+     - 13.69
+     - 18.38
+     - 1.50
+     - not crossed
+     - 17.46
+   * - 100 + j100
+     - 13.86
+     - 19.74
+     - 1.73
+     - not crossed
+     - 17.02 (+3 dB drive failed)
+   * - 100 - j71
+     - 10.50
+     - 8.34
+     - 0.68
+     - 8.96
+     - 16.40
+   * - 200
+     - 12.48
+     - 13.62
+     - 1.17
+     - 11.33
+     - 15.44 (+8 dB drive refused)
+   * - 50
+     - 10.86
+     - 8.88
+     - 0.79
+     - 9.08
+     - 17.00
+
+slow_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, ohm
+     - Output, 11 dBm drive (dBm)
+     - PAE, 11 dBm drive (%)
+     - Cell 1 swing (V)
+     - PAE at 11 dBm out (%)
+     - Output, top drive (dBm)
+   * - 100
+     - 12.55
+     - 11.12
+     - 0.87
+     - 9.24
+     - 14.21
+   * - 100 + j35
+     - 13.45
+     - 13.91
+     - 1.11
+     - not crossed
+     - 14.88
+   * - 100 + j71
+     - 13.85
+     - 15.48
+     - 1.35
+     - not crossed
+     - 15.02
+   * - 100 + j100
+     - 13.71
+     - 15.07
+     - 1.49
+     - not crossed
+     - 14.71
+   * - 100 - j71
+     - 10.19
+     - 6.26
+     - 0.57
+     - 6.79
+     - 12.06
+   * - 200
+     - 11.56
+     - 8.79
+     - 0.91
+     - 8.26
+     - 13.16
+   * - 50
+     - 12.03
+     - 9.73
+     - 0.84
+     - 8.62
+     - 13.82
+
+At both corners a series reactance of +j35 to +j100 ohm at the pins makes the same drive deliver
+0.8 to 1.5 dB more at 2.8 to 6.9 points more PAE, because each cell swings further on the same
+current (cell_v), and at slow_hot, where the cells run out of current before voltage, it raises the
+top drive's output as well (14.88 dBm at +j35 against 14.21). A capacitive load or 2:1 along the
+real axis costs output and PAE. The combiner was retuned to present about the +j35 case from a
+plain 100 ohm (doc/failures.rst, Load line of the cells).
+
+Two drives at tt gave no record, and the target failed there: into 200 ohm the top drive's supply
+current moved 1.11% between its windows (the limit is 1%), and into 100 + j100 ohm (2.6:1) the
++3 dB drive carried sidebands 0.75 GHz from the carrier at -18 dBc in cell 1's output and
+1.25 GHz from it at -34 dBc at the pins (read from its record by hand, 3 to 7 ns, Blackman
+window), so that the spur measurement found no clean carrier and stopped. The other three drives
+into the same load were clean (at most -83 dBc). That load lies outside the 2:1 of
+``make stability``. CPU of the sets, beside other runs on the 8 cores: 230.1 min at tt and 196.7
+min at slow_hot, 63 runs each.
