@@ -606,6 +606,7 @@ stand:
   phases (tt, fast_cold) the combiner before its load-line retune showed no tone within 71 dB of
   the carrier (``make stability``, doc/sweeps.rst); into 100 + j100 ohm (2.6:1) at tt its
   +3 dB drive beat at 0.75 to 1.25 GHz (-18 dBc in a cell, -34 dBc at the pins). The retuned
-  combiner was run into other loads only as the closing note of its change says, and a drive over
+  combiner was run at tt at the +3 dB drive alone into 100, 100 + j71 and 80 + j60 ohm (7 ns,
+  clean: at most -72 dBc in a cell and -78 dBc at the pins, doc/sweeps.rst), and a drive over
   8 dB above the 11 dBm input was not run.
 - The EN threshold, the power-down time and a supply network were not simulated.

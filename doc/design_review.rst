@@ -334,4 +334,7 @@ of that design after the review. Each is answered here as the design takes it up
        that one from a plain 100 ohm.
      - medium
      - Not yet found. Outside the 2:1 of ``make stability``, which was clean on the former output.
+       On the retuned output (commit 1b4d3d2) the +3 dB drive at tt into 100, 100 + j71 and
+       80 + j60 ohm, 7 ns each, is clean (at most -72 dBc in cell 1, -78 dBc at the pins, the
+       carrier found in every record), but the 2:1 set and 100 + j100 ohm were not rerun.
      - Open (signoff/pending, stability_retuned).

@@ -445,3 +445,38 @@ window), so that the spur measurement found no clean carrier and stopped. The ot
 into the same load were clean (at most -83 dBc). That load lies outside the 2:1 of
 ``make stability``. CPU of the sets, beside other runs on the 8 cores: 230.1 min at tt and 196.7
 min at slow_hot, 63 runs each.
+
+On the retuned output (commit 1b4d3d2) a scratch set of ``bench/loads.tcl`` (not committed: the
++3 dB drive alone, 7 ns, at tt, 27.1 min of CPU) gave, against the drive that its own AC gain
+into 100 ohm puts at 11 dBm (-12.01 dBm, so -9.02 dBm available):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, ohm
+     - Output (dBm)
+     - PAE (%)
+     - Cell 1 swing (V)
+     - Spur, cell 1 (dBc)
+     - Spur, pins (dBc)
+   * - 100
+     - 15.21
+     - 19.43
+     - 1.60
+     - -72.0
+     - -78.3
+   * - 100 + j71
+     - 15.32
+     - 21.53
+     - 2.20
+     - -83.0
+     - -82.0
+   * - 80 + j60
+     - 15.08
+     - 20.06
+     - 2.16
+     - -75.1
+     - -78.2
+
+The carrier was found clean in every record, where the former output into 100 + j100 ohm beat.
+``make stability`` itself was not rerun on the retuned output (signoff/pending).
