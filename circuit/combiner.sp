@@ -20,12 +20,8 @@
 .param rlead={6.2831853*fcenter*llead/quality}
 .param lfeed=50p
 .param rfeed={6.2831853*fcenter*lfeed/quality}
-* Loop inductance of the output line, split per conductor: 145 um with the two conductors 12 um
-* apart, folded beside primary 3, where 80 um at 3 um would give 27 pH. With the secondary MIM at
-* 7.8 um it lifts each cell's parallel load from 67 to 86 ohm, about what +j35 ohm at the pins
-* gives the former tuning, and PAE at 11 dBm at tt from 10.87 to about 11.7% (large, extracted
-* array); the line's own loss takes the combiner from 84.2 to 82.9% (bench/blocks/combiner.sp).
-.param lline=80p
+* loop inductance of 80 um of line (3 um width and spacing), split per conductor
+.param lline=27p
 .param rline={6.2831853*fcenter*lline/quality}
 
 * tuning
@@ -34,8 +30,7 @@
 * only. Primaries 2 and 3 see more capacitance through the windings than 1 and 4, so only the
 * outer two get a small MIM.
 .param cpouter=2.9u
-* secondary MIM: 8.2 um tuned the secondary with 27 pH of line; 7.8 um retunes it with 80 pH
-.param csw=7.8u
+.param csw=8.2u
 .param cbw=40u
 
 * Slab on TopMetal2 (3.0 um), twins on TopMetal1 (2.0 um) below it with 2.8 um of oxide
@@ -52,8 +47,7 @@
 * output line on Metal5 where it passes under primary 3 beside the centre tap
 .param cxpri=0.2f
 .param cxsec=0.65f
-* each end of the output line and of its dummy, half of 145 um at 68 aF/um to substrate
-.param cline=4.9f
+.param cline=2.7f
 
 * leads
 llead1p P1P lead1p {llead}
