@@ -603,10 +603,9 @@ stand:
 - OP1dB at every corner is a lower bound from ``large``. The true OP1dB, Psat and peak PAE of the
   transistors were run at tt and slow_hot only (run D).
 - Spurs under drive are held at the four drives of ``large`` into 100 ohm. Into 2:1 at four
-  phases (tt, fast_cold) the combiner before its load-line retune showed no tone within 71 dB of
-  the carrier (``make stability``, doc/sweeps.rst); into 100 + j100 ohm (2.6:1) at tt its
-  +3 dB drive beat at 0.75 to 1.25 GHz (-18 dBc in a cell, -34 dBc at the pins). The retuned
-  combiner was run at tt at the +3 dB drive alone into 100, 100 + j71 and 80 + j60 ohm (7 ns,
-  clean: at most -72 dBc in a cell and -78 dBc at the pins, doc/sweeps.rst), and a drive over
-  8 dB above the 11 dBm input was not run.
+  phases (tt, fast_cold) and into 100 ohm at every corner, 20 ns at the 11 dBm and the top drive,
+  the amplifier shows no tone within 71 dB of the carrier in a cell or 78 dB at the pins (``make
+  stability`` of commit 9ca2554, doc/sweeps.rst); into 100 + j100 ohm (2.6:1) at tt its +3 dB
+  drive beats at 0.75 to 1.25 GHz (-18 dBc in a cell, -34 dBc at the pins, ``make loadpull``).
+  A drive over 8 dB above the 11 dBm input was not run.
 - The EN threshold, the power-down time and a supply network were not simulated.

@@ -304,8 +304,8 @@ of that design after the review. Each is answered here as the design takes it up
      - medium
      - ``ports`` over 300 seeds at slow_hot before and after each change ahead of the ports. Before
        the load-line retune (commit 9ca2554): 15 of 300 seeds over 6%, 1 over 8% (8.06%, seed
-       91), median 3.19%. After it (commit ca690ac): 12 over 6%, 1 over 8% (8.22%, seed 91),
-       median 2.93%, the thirty seeds of the row at 7.17%. One seed in 300 lies over 8%, under
+       91), median 3.19%. With it (commit ca690ac, since returned): 12 over 6%, 1 over 8% (8.22%,
+       seed 91), median 2.93%, the thirty seeds of the row at 7.17%. One seed in 300 lies over 8%, under
        the one in a hundred at which margin must be won back in the design.
      - Open for the driver drawn; the two runs above were made with ``signoff sim`` outside CI.
    * - V5
@@ -336,5 +336,6 @@ of that design after the review. Each is answered here as the design takes it up
      - Not yet found. Outside the 2:1 of ``make stability``, which was clean on the former output.
        On the retuned output (commit 1b4d3d2) the +3 dB drive at tt into 100, 100 + j71 and
        80 + j60 ohm, 7 ns each, is clean (at most -72 dBc in cell 1, -78 dBc at the pins, the
-       carrier found in every record), but the 2:1 set and 100 + j100 ohm were not rerun.
-     - Open (signoff/pending, stability_retuned).
+       carrier found in every record), but the 2:1 set and 100 + j100 ohm were not rerun, and
+       that output was returned (doc/failures.rst, Load line of the cells).
+     - Open (signoff/pending, load_beat_2p6).

@@ -768,7 +768,7 @@ machine:
      - 86 ohm, 84.4%
      - 11.14%
      - 22.55 dB
-   * - E (taken)
+   * - E (commits ca690ac to d494f6a, returned in 4d4be05)
      - 80 pH, 7.8 um, the line's capacitance scaled to its length (4.9 fF an end)
      - 86 ohm, 82.9%
      - 11.61%
@@ -786,3 +786,13 @@ over 300 seeds at slow_hot: before, 15 seeds over 6% and 1 over 8% (8.06%, seed 
 over 6% and 1 over 8% (8.22%, seed 91), and the thirty seeds that the row takes reach 7.17%
 (6.79% before). A larger line for the +j71 case was not tried: its 115 ohm would clip earlier, and
 its line twice as long would lose about 2.5 points of combiner efficiency.
+
+E failed CI. ``.ci/run`` on a clean clone of commit 1b4d3d2 (38 min 9 s wall, 14419 s of user
+CPU, beside other runs for its first half) passed pa_array and every row but five of slokara,
+which had no value at fast_hot: the gain there rose so far with drive that the -2 dB drive of
+``large`` already gave 11.13 dBm (11.13, 13.53, 16.43 and 18.44 dBm for the four drives), so no
+two drives bracket 11 dBm and the bench stops. ``make saturation`` at slow_hot on E had given
+OP1dB of 15.13 dBm (14.16 before) and PAE at 11 dBm of 10.84% (9.22%). The combiner returned to
+27 pH and 8.2 um in commit 4d4be05. Landing E needs ``large`` to bracket 11 dBm where the gain
+expands more than 2 dB, for example a lower first drive, held against the present bench on the
+same commit; that is open in signoff/pending.

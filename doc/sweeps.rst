@@ -57,7 +57,8 @@ MIM, doc/failures.rst, Load line of the cells) ``make saturation`` at slow_hot g
 small-signal gain of 15.42 dB, OP1dB of 15.13 dBm, Psat of 15.19 dBm, peak PAE of 16.75%, 1.00 dB
 of expansion and PAE at 11 dBm out of 10.84%, with no drive refused: 0.97 dB more OP1dB and 3.95
 points more peak PAE than before the retune. It was run beside CI and other runs; tt was not run
-again on the retuned output.
+again on the retuned output, which was returned after it failed CI at fast_hot (doc/failures.rst,
+Load line of the cells). The present design is that of the table above.
 
 The former bench and combiner (commits 99511ca and ca1d9f2, 1 kohm between the primaries, 20 ns
 records from the quiescent thermal state) gave OP1dB of 17.20 and 14.24 dBm, Psat of 17.58 and
@@ -479,4 +480,5 @@ into 100 ohm puts at 11 dBm (-12.01 dBm, so -9.02 dBm available):
      - -78.2
 
 The carrier was found clean in every record, where the former output into 100 + j100 ohm beat.
-``make stability`` itself was not rerun on the retuned output (signoff/pending).
+``make stability`` itself was not rerun on the retuned output, which was returned after it failed
+CI at fast_hot (doc/failures.rst, Load line of the cells).
