@@ -435,8 +435,9 @@ At both corners a series reactance of +j35 to +j100 ohm at the pins makes the sa
 0.8 to 1.5 dB more at 2.8 to 6.9 points more PAE, because each cell swings further on the same
 current (cell_v), and at slow_hot, where the cells run out of current before voltage, it raises the
 top drive's output as well (14.88 dBm at +j35 against 14.21). A capacitive load or 2:1 along the
-real axis costs output and PAE. The combiner was retuned to present about the +j35 case from a
-plain 100 ohm (doc/failures.rst, Load line of the cells).
+real axis costs output and PAE. A retune of the combiner that presents about the +j35 case from a
+plain 100 ohm raised PAE at 11 dBm at tt to 11.61%, but failed CI at fast_hot and was returned
+(doc/failures.rst, Load line of the cells).
 
 Two drives at tt gave no record, and the target failed there: into 200 ohm the top drive's supply
 current moved 1.11% between its windows (the limit is 1%), and into 100 + j100 ohm (2.6:1) the
