@@ -160,9 +160,10 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-A `.ci/run` on a clean clone of commit 3a57d07 (../shared beside it, empty HOME, 8 cores,
-`/usr/bin/time -v`) passed in 28 min 2 s of wall time and used 12059 s, 201 min, of CPU: under
-the 240 min within which a 2-core machine lands and under the 30 min aim on 8 cores. The run of
+A `.ci/run` on a clean clone of commit 4d4be05 (../shared beside it, empty HOME, 8 cores,
+`/usr/bin/time -v`) passed in 28 min 10 s of wall time and used 11690 s, 195 min, of CPU, its
+first minutes beside the end of other runs. The run of commit 3a57d07, alone on the machine, passed
+in 28 min 2 s and used 201 min. The run of
 commit a099a7d, before the difference modes were damped, needed about 300 min, most of it the
 20 ns reruns of the top drive at the fast corners. CPU of `large` a corner in the run of commit
 3a57d07, as the bench prints it (cpu_min, two runs at a time, five corners side by side):
