@@ -161,9 +161,8 @@ come. No release is cut while a row stands there.
 ## Run times
 
 A `.ci/run` on a clean clone of commit 4d4be05 (../shared beside it, empty HOME, 8 cores,
-`/usr/bin/time -v`) passed in 28 min 10 s of wall time and used 11690 s, 195 min, of CPU, its
-first minutes beside the end of other runs. The run of commit 3a57d07, alone on the machine, passed
-in 28 min 2 s and used 201 min. The run of
+`/usr/bin/time -v`) passed in 28 min 10 s of wall time and used 11690 s, 195 min, of CPU. The run of commit 3a57d07
+passed in 28 min 2 s and used 201 min. The run of
 commit a099a7d, before the difference modes were damped, needed about 300 min, most of it the
 20 ns reruns of the top drive at the fast corners. CPU of `large` a corner in the run of commit
 3a57d07, as the bench prints it (cpu_min, two runs at a time, five corners side by side):
