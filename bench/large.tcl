@@ -3,9 +3,10 @@ source [file join $large_here model.tcl]
 
 # Drives relative to the input that the small-signal gain at 45 GHz puts at 11 dBm: -2 and 0 dB
 # bracket the 11 dBm point at every corner (the gain there is 0.4 to 1.4 dB over its small-signal
-# value), +3 dB bounds OP1dB, and +8 dB takes the model's limit. Each record runs 7 ns from the
-# thermal and bias state that a coarse run of the same drive settles to (large_start), so that
-# the settling windows at 1 to 2 and 6 to 7 ns see only what that estimate missed.
+# value, and large_transistors adds drives under them where it expands more), +3 dB bounds
+# OP1dB, and +8 dB takes the model's limit. Each record runs 7 ns from the thermal and bias
+# state that a coarse run of the same drive settles to (large_start), so that the settling
+# windows at 1 to 2 and 6 to 7 ns see only what that estimate missed.
 set large_offsets {-2.0 0.0 3.0 8.0}
 
 proc large_grid {gain_db offsets} {
@@ -55,9 +56,10 @@ proc large_ac_record {folder status} {
 
 # thermal and bias start
 
-# Every npn13G2 below the fixture's xdut as {thermal node, base net}, from the subcircuits of
-# the netlist and of the top level. A subcircuit's first definition holds, as in ngspice. A net
-# is named as ngspice names it, by the instance path of the subcircuit where it is internal.
+# Every npn13G2 below the fixture's xdut as {thermal node, base, collector, emitter}, from the
+# subcircuits of the netlist and of the top level. A subcircuit's first definition holds, as in
+# ngspice. A net is named as ngspice names it, by the instance path of the subcircuit where it
+# is internal, and the top level's gnd is 0, where the fixture ties it.
 proc large_devices {paths} {
     set subckts [dict create]
     set current ""
@@ -103,7 +105,7 @@ proc large_devices {paths} {
     }
     set ports [dict create]
     foreach port [dict get $subckts slokara_pa ports] {
-        dict set ports $port $port
+        dict set ports $port [expr {$port eq "gnd" ? 0 : $port}]
     }
     set devices [large_walk $subckts xdut slokara_pa $ports]
     if {![llength $devices]} {
@@ -120,7 +122,7 @@ proc large_walk {subckts path cell ports} {
             expr {[dict exists $ports $node] ? [dict get $ports $node] : $node in {0 gnd} ? 0 : "$path.$node"}
         }]
         if {$child eq "npn13g2"} {
-            lappend devices [list $path.$name.t [lindex $nets 1]]
+            lappend devices [list $path.$name.t [lindex $nets 1] [lindex $nets 0] [lindex $nets 2]]
         } elseif {[dict exists $subckts $child]} {
             set map [dict create]
             foreach port [dict get $subckts $child ports] net $nets {
@@ -141,6 +143,46 @@ proc large_thermal_nodes {paths} {
 proc large_base_nodes {paths} {
     set nets [lmap device [large_devices $paths] {lindex $device 1}]
     lsort -unique [lsearch -all -inline -glob $nets xdut.*]
+}
+
+# The devices under xdut in the groups of the device stress, each as {name collector base
+# emitter}. A reference has its collector on a bias line and a cascode its emitter on another
+# device's collector, and the driver's devices lie under xdut.xdriver. A dummy, whose collector,
+# base and emitter share one net, is left out.
+proc large_stress_groups {paths} {
+    set devices {}
+    foreach device [large_devices $paths] {
+        lassign $device thermal base collector emitter
+        if {$collector ne $base || $base ne $emitter} {
+            lappend devices [list [string range $thermal 0 end-2] $collector $base $emitter]
+        }
+    }
+    set collectors [dict create]
+    foreach device $devices {
+        dict lappend collectors [lindex $device 1] [lindex $device 0]
+    }
+    set groups [dict create]
+    foreach group [dict keys $::stress_groups] {
+        dict set groups $group {}
+    }
+    foreach device $devices {
+        lassign $device name collector base emitter
+        set below [expr {[dict exists $collectors $emitter] ? [dict get $collectors $emitter] : {}}]
+        if {$collector in {xdut.ibc xdut.ibd}} {
+            set group reference
+        } else {
+            set stage [expr {[string match xdut.xdriver.* $name] ? "driver" : "cell"}]
+            set cascode [expr {$emitter ne "0" && [llength [lsearch -all -not -exact $below $name]]}]
+            set group ${stage}_[expr {$cascode ? "cascode" : "ce"}]
+        }
+        dict lappend groups $group $device
+    }
+    dict for {group members} $groups {
+        if {![llength $members]} {
+            error "no npn13G2 of the [stress_title $group] group under xdut"
+        }
+    }
+    return $groups
 }
 
 # A coarse run of the drive (reltol 1e-3, twice the record's step limit) for 4 ns that keeps the
@@ -251,22 +293,32 @@ proc large_start {plot thermal bias} {
 
 # KLU takes about a quarter off these transients, where it slows the AC analyses of the benches.
 # Cell 1's output is kept beside the pins, because a mode of the cells against one another does
-# not reach the pins.
-proc large_drive_deck {header netlist drive starts} {
+# not reach the pins, and the devices' terminal nets (stress_nets) for their junction voltages.
+proc large_drive_deck {header netlist drive starts nets} {
     dict with drive {}
     set ic [lmap {node level} $starts {format ".ic v(%s)=%.6g" $node $level}]
     lappend ic ".options klu"
+    set saved {v(sp) v(sn) v(outp) v(outn) v(vcc) vcc#branch v(xdut.o1p) v(xdut.o1n)}
+
+    # vcc is written already, and a vector written twice makes the record unreadable
+    set written [lmap net [lsearch -all -inline -not -exact $nets vcc] {format v(%s) $net}]
+    foreach vector $written {
+        if {$vector ni $saved} {
+            lappend saved $vector
+        }
+    }
     ngspice_deck [format "large-signal drive %d at %.4f dBm available" $index $pin_dbm] $header $netlist [list \
-        {save v(sp) v(sn) v(outp) v(outn) v(vcc) vcc#branch v(xdut.o1p) v(xdut.o1n)} \
+        "save [join $saved]" \
         [format {alter @vsp[sin] = [ 0 %.9e 45e9 0 0 0 ]} $amplitude] \
         [format {alter @vsn[sin] = [ 0 %.9e 45e9 0 0 180 ]} $amplitude] \
         [format {tran 0.25p %gn %gn 0.25p} [expr {$stop * 1e9}] [expr {$start * 1e9}]] \
         linearize {let vin = v(sp) - v(sn)} {let vout = v(outp) - v(outn)} {let icc = -i(vcc)} \
         {let vcell = v(xdut.o1p) - v(xdut.o1n)} \
-        {set filetype=ascii} "write large_$index.raw vin vout icc vcc vcell"] $ic
+        {set filetype=ascii} "write large_$index.raw [join [concat {vin vout icc vcc vcell} $written]]"] $ic
 }
 
-proc large_drive_record {folder drive status} {
+# the record's powers and spurs, and its device stress over the settled span
+proc large_drive_record {folder drive groups status} {
     ngspice_log $folder $status
     set plot [raw_read [file join $folder large_[dict get $drive index].raw]]
     set stop [lindex [raw_vector $plot time] end]
@@ -274,7 +326,8 @@ proc large_drive_record {folder drive status} {
         error [format "%s: record ends at %.4f ns, not at %.4f ns" [file tail $folder] \
             [expr {$stop * 1e9}] [expr {[dict get $drive stop] * 1e9}]]
     }
-    large_record $plot
+    set record [large_record $plot]
+    dict set record stress [stress_peaks $plot $groups [large_settled_from $stop]]
 }
 
 # Runs the folders, at most count at once, and reads each with reader. Returns for each folder
@@ -297,55 +350,88 @@ proc large_thermal_read {thermal bias folder status} {
     return $result
 }
 
+# Each drive's coarse start and then its record, the highest drives first because they take
+# longest. devices holds the thermal nodes, base nets and stress groups. Returns each drive's
+# outcome by index and every run folder.
+proc large_drives {folder header netlist count drives devices} {
+    dict with devices {}
+    set thermal [lmap drive $drives {
+        ngspice_write [file join $folder large_[dict get $drive index] thermal] \
+            [large_thermal_deck $header $netlist $drive [concat $thermal_nodes $bias_nodes]]
+    }]
+    set starts [large_batch $thermal $count [list large_thermal_read $thermal_nodes $bias_nodes]]
+    set records {}
+    set runs [dict create]
+    set outcomes [dict create]
+    foreach drive $drives start $starts {
+        lassign $start ok result
+        if {$ok} {
+            set run [ngspice_write [file join $folder large_[dict get $drive index]] \
+                [large_drive_deck $header $netlist $drive $result [stress_nets $groups]]]
+            lappend records $run
+            dict set runs $run $drive
+        } else {
+            dict set outcomes [dict get $drive index] $start
+        }
+    }
+    set reader [list apply {{runs groups folder status} {
+        large_drive_record $folder [dict get $runs $folder] $groups $status
+    }}]
+    foreach run $records outcome [large_batch $records $count [list {*}$reader $runs $groups]] {
+        dict set outcomes [dict get [dict get $runs $run] index] $outcome
+    }
+    list $outcomes [concat $thermal $records]
+}
+
+# drives that may be added under the grid
+set large_extra_drives 3
+
 # The small-signal sweep and the drives at offsets from the grid centre. Returns the sweep's
 # record, the grid, each drive's outcome ({1 record} or {0 message}) and the CPU minutes of
-# every run.
+# every run. Where the gain expands more than the lowest offset, the lowest drive already gives
+# 11 dBm or more and no two drives bracket it, so a drive 2 dB under the lowest is added, one
+# at a time, until a settled record comes under 11 dBm. The grid then holds them too.
 proc large_transistors {folder header netlist count offsets} {
     if {![string is integer -strict $count] || $count < 1 || $count > 8} {
         error "the number of parallel runs must be 1 to 8, not '$count'"
     }
     set paths [list $netlist [file join [file dirname $::large_here] circuit slokara_pa.sp]]
-    set thermal_nodes [large_thermal_nodes $paths]
-    set bias_nodes [large_base_nodes $paths]
+    set devices [dict create thermal_nodes [large_thermal_nodes $paths] bias_nodes [large_base_nodes $paths] \
+        groups [large_stress_groups $paths]]
 
     set ac [ngspice_write [file join $folder ac] [large_ac_deck $header $netlist]]
     lassign [lindex [large_batch [list $ac] 1 large_ac_record] 0] ok ac_record
     if {!$ok} {
         error $ac_record
     }
-    set grid [large_grid [expr {20.0 * log10([dict get $ac_record gain45])}] $offsets]
+    set gain_db [expr {20.0 * log10([dict get $ac_record gain45])}]
+    set grid [large_grid $gain_db $offsets]
+    lassign [large_drives $folder $header $netlist $count [lreverse $grid] $devices] outcomes runs
 
-    # highest drives first, because they take longest
-    set order [lreverse $grid]
-    set thermal [lmap drive $order {
-        ngspice_write [file join $folder large_[dict get $drive index] thermal] \
-            [large_thermal_deck $header $netlist $drive [concat $thermal_nodes $bias_nodes]]
-    }]
-    set starts [large_batch $thermal $count [list large_thermal_read $thermal_nodes $bias_nodes]]
-    set drives {}
-    set runs [dict create]
-    set outcomes [dict create]
-    foreach drive $order start $starts {
-        lassign $start ok result
-        if {$ok} {
-            set run [ngspice_write [file join $folder large_[dict get $drive index]] \
-                [large_drive_deck $header $netlist $drive $result]]
-            lappend drives $run
-            dict set runs $run $drive
-        } else {
-            dict set outcomes [dict get $drive index] $start
+    # Drives under the grid. A lowest drive that failed adds none, because the bench fails on it.
+    set lowest [tcl::mathfunc::min {*}$offsets]
+    for {set extra 0} {$extra <= $::large_extra_drives} {incr extra} {
+        set bottom [lindex [lsort -real -index 1 [lmap drive $grid {list [dict get $drive index] [dict get $drive pin_dbm]}]] 0 0]
+        lassign [dict get $outcomes $bottom] ok record
+        if {!$ok || [dict get $record pout_dbm] < 11.0} {
+            break
         }
-    }
-    set reader [list apply {{runs folder status} {
-        large_drive_record $folder [dict get $runs $folder] $status
-    }}]
-    foreach run $drives outcome [large_batch $drives $count [list {*}$reader $runs]] {
-        dict set outcomes [dict get [dict get $runs $run] index] $outcome
+        if {$extra == $::large_extra_drives} {
+            error [format "no two drives bracket 11 dBm: with %d drives added under the grid, the lowest, %.3f dBm in, still gives %.3f dBm out" \
+                $extra [dict get $record pin_dbm] [dict get $record pout_dbm]]
+        }
+        set lowest [expr {$lowest - 2.0}]
+        set drive [lindex [large_grid $gain_db [list $lowest]] 0]
+        dict set drive index [expr {[llength $grid] + 1}]
+        lappend grid $drive
+        lassign [large_drives $folder $header $netlist $count [list $drive] $devices] more folders
+        set outcomes [dict merge $outcomes $more]
+        lappend runs {*}$folders
     }
 
     # left empty when a run has no CPU time, which only a failed run may lack
     set cpu 0.0
-    foreach run [concat [list $ac] $thermal $drives] {
+    foreach run [concat [list $ac] $runs] {
         if {[catch {expr {$cpu + [ngspice_cpu $run]}} cpu]} {
             set cpu ""
             break
@@ -372,7 +458,7 @@ proc large_bench {folder header netlist vdd count} {
     }
     set ac [dict get $transistors ac]
     set lines [large_figures [expr {20.0 * log10([dict get $ac gain45])}] $records]
-    lappend lines {*}[large_spurs $records]
+    lappend lines {*}[large_spurs $records] {*}[stress_figures $records]
     foreach record $records {
         lappend lines [format "transistors, %s: %.3f dBm in, %.3f dBm out, %.3f dB, PAE %.3f%%, %.3f mA, spur %.1f dBc at %.2f GHz in cell 1 and %.1f dBc at %.2f GHz at the pins" \
             [dict get $record name] [dict get $record pin_dbm] [dict get $record pout_dbm] \

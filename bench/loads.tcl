@@ -96,6 +96,24 @@ proc loads_deck {deck fixture} {
         [lsearch -exact $lines ".include $::ngspice_here/fixture.sp"] ".include $fixture"] \n
 }
 
+# A row a load and drive, in the order of the loads and then of the input. vce_casc is the peak
+# VCE of the cascodes over the settled span, the higher of the cells' and the driver's.
+proc loads_table {loads records} {
+    set lines [list [format "%-9s %8s %8s %7s %7s %8s %7s %8s %9s %9s" load pin_dbm pout_dbm gain_db pae_pct icc_ma cell_v \
+        vce_casc spur_cell spur_pins]]
+    foreach load $loads {
+        set name [lindex $load 0]
+        foreach record [large_by_input [expr {[dict exists $records $name] ? [dict get $records $name] : {}}]] {
+            set cascode [expr {max([dict get $record stress cell_cascode vce_v], [dict get $record stress driver_cascode vce_v])}]
+            lappend lines [format "%-9s %8.3f %8.3f %7.3f %7.3f %8.2f %7.3f %8.3f %9.1f %9.1f" $name \
+                [dict get $record pin_dbm] [dict get $record pout_dbm] [dict get $record gain_db] \
+                [dict get $record pae_pct] [expr {1e3 * [dict get $record icc_a]}] [dict get $record cell_v] \
+                $cascode [dict get $record spur_cell_dbc] [dict get $record spur_pins_dbc]]
+        }
+    }
+    return $lines
+}
+
 proc loads_bench {folder header netlist count set} {
     if {![dict exists $::loads_sets $set]} {
         error "no set of loads '$set', expected one of [join [dict keys $::loads_sets] {, }]"
@@ -108,6 +126,7 @@ proc loads_bench {folder header netlist count set} {
     set paths [list $netlist [file join [file dirname $::loads_here] circuit slokara_pa.sp]]
     set nodes [large_thermal_nodes $paths]
     set bias [large_base_nodes $paths]
+    set groups [large_stress_groups $paths]
     foreach name {fixture drive} {
         set channel [open [file join $::ngspice_here $name.sp]]
         set ${name}_text [read $channel]
@@ -166,13 +185,13 @@ proc loads_bench {folder header netlist count set} {
             continue
         }
         set here [file join $folder load_[lindex $load 0] large_[dict get $drive index]]
-        dict set runs [ngspice_write $here [loads_deck [large_drive_deck $header $netlist $drive $result] \
-            [dict get $fixtures [lindex $load 0]]]] $job
+        dict set runs [ngspice_write $here [loads_deck [large_drive_deck $header $netlist $drive $result \
+            [stress_nets $groups]] [dict get $fixtures [lindex $load 0]]]] $job
     }
-    set reader [list apply {{runs folder status} {
-        large_drive_record $folder [lindex [dict get $runs $folder] 1] $status
+    set reader [list apply {{runs groups folder status} {
+        large_drive_record $folder [lindex [dict get $runs $folder] 1] $groups $status
     }}]
-    foreach run [dict keys $runs] outcome [large_batch [dict keys $runs] $count [list {*}$reader $runs]] {
+    foreach run [dict keys $runs] outcome [large_batch [dict keys $runs] $count [list {*}$reader $runs $groups]] {
         lassign [dict get $runs $run] load drive
         lassign $outcome ok result
         if {$ok} {
@@ -184,19 +203,7 @@ proc loads_bench {folder header netlist count set} {
     }
 
     # a table a load and drive, then each load's figures against its own small-signal gain
-    set lines [list [format "%-9s %8s %8s %7s %7s %8s %7s %9s %9s" load pin_dbm pout_dbm gain_db pae_pct icc_ma cell_v \
-        spur_cell spur_pins]]
-    foreach load $loads {
-        set name [lindex $load 0]
-        foreach record [lsort -real -index 1 [lmap record [expr {[dict exists $records $name] ? [dict get $records $name] : {}}] {
-            list $record [dict get $record pin_dbm]}]] {
-            set record [lindex $record 0]
-            lappend lines [format "%-9s %8.3f %8.3f %7.3f %7.3f %8.2f %7.3f %9.1f %9.1f" $name \
-                [dict get $record pin_dbm] [dict get $record pout_dbm] [dict get $record gain_db] \
-                [dict get $record pae_pct] [expr {1e3 * [dict get $record icc_a]}] [dict get $record cell_v] \
-                [dict get $record spur_cell_dbc] [dict get $record spur_pins_dbc]]
-        }
-    }
+    set lines [loads_table $loads $records]
     foreach load $loads {
         set name [lindex $load 0]
         if {![dict exists $records $name] || [llength [dict get $records $name]] < 2} {

@@ -1,5 +1,5 @@
 # Transistors driven to saturation at 45 GHz, outside CI (make saturation). The CI bench large
-# takes only four drives, up to 8 dB over the drive that its small-signal gain puts at 11 dBm,
+# takes four drives (more only where its lowest drive already gives 11 dBm), up to 8 dB over the drive that its small-signal gain puts at 11 dBm,
 # so its OP1dB is a lower bound. This sweep takes twelve, up to 13 dB over.
 set saturation_here [file dirname [file normalize [info script]]]
 source [file join $saturation_here large.tcl]

@@ -4,6 +4,7 @@ source [file join $here complex.tcl]
 source [file join $here tone.tcl]
 source [file join $here report.tcl]
 source [file join $here spur.tcl]
+source [file join $here stress.tcl]
 
 proc large_window {times step vectors stop {frequency 45e9}} {
     lassign [window_span $times $step [expr {$stop - 1e-9}] $stop] begin end
@@ -17,6 +18,11 @@ proc large_window {times step vectors stop {frequency 45e9}} {
             [lindex $times $begin] [lindex $times $end]]
     }
     return $window
+}
+
+# the settled span of a record, from its first settling window to its end
+proc large_settled_from {stop} {
+    expr {$stop - 5e-9 - 1e-9}
 }
 
 proc large_record {plot} {
@@ -93,6 +99,26 @@ proc large_powers {label window} {
         icc_a [dict get $window icc] vcc_v [dict get $window vcc]
 }
 
+proc large_by_input {records} {
+    lmap entry [lsort -real -index 1 [lmap record $records {list $record [dict get $record pin_dbm]}]] {
+        lindex $entry 0
+    }
+}
+
+# the first two neighbouring drives, in order of input, whose output rises through 11 dBm, or
+# none
+proc large_bracket {records} {
+    set grid [large_by_input $records]
+    for {set index 1} {$index < [llength $grid]} {incr index} {
+        set previous [lindex $grid $index-1]
+        set record [lindex $grid $index]
+        if {[dict get $previous pout_dbm] < 11.0 && [dict get $record pout_dbm] >= 11.0} {
+            return [list $previous $record]
+        }
+    }
+    return {}
+}
+
 proc large_between {record next key fraction} {
     set low [dict get $record $key]
     expr {$low + $fraction * ([dict get $next $key] - $low)}
@@ -108,8 +134,7 @@ proc large_figures {small records} {
     if {[llength $records] < 2} {
         error "the figures need at least two drives, not [llength $records]"
     }
-    set grid [lsort -real -index 1 [lmap record $records {list $record [dict get $record pin_dbm]}]]
-    set grid [lmap entry $grid {lindex $entry 0}]
+    set grid [large_by_input $records]
     set lines [list [report_line gain_ss_db $small]]
 
     # output 1 dB compression
@@ -137,23 +162,16 @@ proc large_figures {small records} {
     }
 
     # at 11 dBm output
-    set found 0
-    for {set index 1} {$index < [llength $grid]} {incr index} {
-        set previous [lindex $grid [expr {$index - 1}]]
-        set record [lindex $grid $index]
+    set pair [large_bracket $grid]
+    if {[llength $pair]} {
+        lassign $pair previous record
         set low [dict get $previous pout_dbm]
-        set high [dict get $record pout_dbm]
-        if {$low < 11.0 && $high >= 11.0} {
-            set fraction [expr {(11.0 - $low) / ($high - $low)}]
-            set gain [large_between $previous $record gain_db $fraction]
-            lappend lines [report_line compression_db [expr {$small - $gain}]]
-            lappend lines [report_line pae_pct [large_between $previous $record pae_pct $fraction]]
-            lappend lines [report_line pin_11_dbm [large_between $previous $record pin_dbm $fraction]]
-            set found 1
-            break
-        }
-    }
-    if {!$found} {
+        set fraction [expr {(11.0 - $low) / ([dict get $record pout_dbm] - $low)}]
+        set gain [large_between $previous $record gain_db $fraction]
+        lappend lines [report_line compression_db [expr {$small - $gain}]]
+        lappend lines [report_line pae_pct [large_between $previous $record pae_pct $fraction]]
+        lappend lines [report_line pin_11_dbm [large_between $previous $record pin_dbm $fraction]]
+    } else {
         set powers [lmap record $grid {dict get $record pout_dbm}]
         lappend lines [format "compression_db, pae_pct and pin_11_dbm are not measured because the output power of the drives (%.2f to %.2f dBm) does not rise through 11 dBm." \
             [tcl::mathfunc::min {*}$powers] [tcl::mathfunc::max {*}$powers]]

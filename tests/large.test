@@ -228,14 +228,16 @@ test large-grid "the drives lie 2 dB under, at, and 3 and 8 dB over the 11 dBm i
         [lmap drive [large_grid 35.0 $large_offsets] {format %.4f [dict get $drive pin_dbm]}]
 } -result {{-15.0000 -13.0000 -10.0000 -5.0000} 0.100119 {7 7 7 7} {0.5 0.5 0.5 0.5} {-26.0000 -24.0000 -21.0000 -16.0000}}
 
-test large-deck "a drive's deck starts its thermal nodes and base nets, runs 7 ns, keeps 6.5 ns with cell 1 and writes its record" -body {
+test large-deck "a drive's deck starts its thermal nodes and base nets, runs 7 ns, keeps 6.5 ns with cell 1 and the terminal nets and writes its record" -body {
     set deck [large_drive_deck /h.spice /n.spice [lindex [large_grid 24.0 $large_offsets] 2] \
-        {xdut.xq1.t 3.5 xdut.xq2.t 12.25 xdut.xcell.basep 0.8125}]
+        {xdut.xq1.t 3.5 xdut.xq2.t 12.25 xdut.xcell.basep 0.8125} {xdut.o1p xdut.xcell.collp vcc}]
     list [lindex [split $deck \n] 0] [regexp -all {alter @vs[pn]\[sin\] = \[ 0 1.414213562e-01 45e9} $deck] \
-        [regexp -line -all {^tran 0.25p 7n 0.5n 0.25p$} $deck] [regexp -line -all {^write large_3.raw vin vout icc vcc vcell$} $deck] \
+        [regexp -line -all {^tran 0.25p 7n 0.5n 0.25p$} $deck] \
+        [regexp -line -all {^write large_3.raw vin vout icc vcc vcell v\(xdut.o1p\) v\(xdut.xcell.collp\)$} $deck] \
         [regexp -line -all {^\.ic v\(xdut.xq1.t\)=3.5$|^\.ic v\(xdut.xq2.t\)=12.25$|^\.ic v\(xdut.xcell.basep\)=0.8125$} $deck] \
         [expr {[string first .ic $deck] < [string first .control $deck]}] [regexp -line -all {^\.options klu$} $deck] \
-        [regexp -line -all {^save .* v\(xdut.o1p\) v\(xdut.o1n\)$} $deck] [regexp -line -all {^let vcell = v\(xdut.o1p\) - v\(xdut.o1n\)$} $deck]
+        [regexp -line -all {^save v\(sp\) v\(sn\) v\(outp\) v\(outn\) v\(vcc\) vcc#branch v\(xdut.o1p\) v\(xdut.o1n\) v\(xdut.xcell.collp\)$} $deck] \
+        [regexp -line -all {^let vcell = v\(xdut.o1p\) - v\(xdut.o1n\)$} $deck]
 } -result {{* large-signal drive 3 at -10.0000 dBm available} 2 1 1 3 1 1 1 1}
 
 test large-thermal-deck "the thermal run is coarse, 4 ns long and keeps every node of its last 1.6 ns" -body {
@@ -319,6 +321,42 @@ test large-thermal-nodes-missing "no top level or no npn13G2 fails" -body {
         [catch {large_thermal_nodes [list $plain $top]} message] $message
 } -result {1 {no subcircuit slokara_pa in */plain.sp} 1 {no npn13G2 in slokara_pa}} -match glob
 
+test large-stress-groups "references on a bias line, cascodes on another device's collector, the driver apart, dummies left out" -body {
+    set top3 [spice_file top3.sp {
+.subckt slokara_pa inp inn outp outn en iref vcc gnd
+xdriver inp inn drv drvn ibd driver3
+xarray drv drvn outp ibc gnd pa_array
+.ends slokara_pa
+}]
+    # the array as extracted: flat, with generated names and a dummy on ground
+    set netlist [spice_file cells3.sp {
+.subckt driver3 a b y yn bias
+xqref1 bias base1 GND GND npn13G2 Nx=1
+xq1p emitp a GND GND npn13G2 Nx=2
+xq9p y cascode emitp GND npn13G2 Nx=8
+.ends driver3
+.subckt pa_array I1P I1N O1P IBC GND
+X0 xcell1_collp xcell1_basep E1P GND npn13g2 nx=1
+X1 O1P xcell1_cascode xcell1_collp GND npn13g2 nx=4
+X2 GND GND GND GND npn13g2 nx=1
+X3 IBC well_48_985_79_24 GND GND npn13g2 nx=1
+X4 xcell1_colln I1N GND GND npn13g2 nx=1
+.ends pa_array
+}]
+    set groups [large_stress_groups [list $netlist $top3]]
+    list [dict keys $groups] {*}[dict values $groups]
+} -result {{cell_ce cell_cascode driver_ce driver_cascode reference} {{xdut.xarray.x0 xdut.xarray.xcell1_collp xdut.xarray.xcell1_basep xdut.xarray.e1p} {xdut.xarray.x4 xdut.xarray.xcell1_colln xdut.drvn 0}} {{xdut.xarray.x1 outp xdut.xarray.xcell1_cascode xdut.xarray.xcell1_collp}} {{xdut.xdriver.xq1p xdut.xdriver.emitp inp 0}} {{xdut.xdriver.xq9p xdut.drv xdut.xdriver.cascode xdut.xdriver.emitp}} {{xdut.xdriver.xqref1 xdut.ibd xdut.xdriver.base1 0} {xdut.xarray.x3 xdut.ibc xdut.xarray.well_48_985_79_24 0}}}
+
+test large-stress-groups-empty "a group without a device fails before any run" -body {
+    set netlist [spice_file cells4.sp {
+.subckt driver a b c d ibd
+xq1 e a 0 0 npn13G2 Nx=2
+xq9 c k e 0 npn13G2 Nx=8
+.ends driver
+}]
+    list [catch {large_stress_groups [list $netlist [file join $root circuit slokara_pa.sp]]} message] $message
+} -result {1 {no npn13G2 of the cell common-emitter group under xdut}}
+
 # thermal start from a warming record
 proc warming_plot {name nodes finals starts args} {
     set options [dict merge {-tau 5e-9 -from 2.5e-9 -to 4e-9 -step 0.5e-12 -ripple 0.005 -carrier 0.0} $args]
@@ -401,8 +439,9 @@ test large-bias-start-garbled "a record shorter than twelve periods or a wild le
 
 # A fake ngspice answers the sweep deck with the quiescent current and a band-pass of 19 dB at
 # 45 GHz, each thermal deck with a flat record of its nodes at 3 K, and each drive's deck with
-# the record from the records folder, unless LARGE_FAKE names that run and what goes wrong in
-# it. It ends each log with a CPU line, as time(1) does.
+# the record of the records folder, unless LARGE_FAKE names that run and what goes wrong in it.
+# The record's vectors must be those that the deck's write line names, as ngspice would write
+# them. It ends each log with a CPU line, as time(1) does.
 set fake [file join $scratch fake.tcl]
 set channel [open $fake w]
 puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
@@ -420,7 +459,7 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
         puts $trace -
         close $trace
     }
-    if {[regexp {write (large_[0-9])\.raw} $deck -> name]} {
+    if {[regexp -line {^write (large_[0-9]+)\.raw (.*)$} $deck -> name wanted]} {
         set kind drive
     } elseif {[regexp -line {^write (thermal_[0-9])\.raw$} $deck -> name]} {
         set kind thermal
@@ -454,6 +493,14 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
             puts "cpu 30.0 0.0"
             exit 0
         }
+        nonet {
+            set plot [raw_read [file join $env(LARGE_RECORDS) $name.raw]]
+            set names [lsearch -all -inline -not -exact [dict get $plot names] v(xdut.o1p)]
+            raw_write $name.raw synthetic {Transient Analysis (linearized)} $names \
+                [lmap vector $names {dict get $plot vectors $vector}]
+            puts "cpu 30.0 0.0"
+            exit 0
+        }
     }
     switch -- $kind {
         ac {
@@ -471,7 +518,18 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
                 [concat [list $times] [lmap node $saved {lrepeat [llength $times] 3.0}]]
         }
         drive {
-            file copy [file join $env(LARGE_RECORDS) $name.raw] $name.raw
+            set path [file join $env(LARGE_RECORDS) $name.raw]
+            set channel [open $path]
+            set header [read $channel 4000]
+            close $channel
+            set found [regexp -all -line -inline {^\t[0-9]+\t(\S+)\t} [string range $header 0 [string first Values: $header]]]
+            set names [lmap {line vector} $found {string map {v( "" i( "" ) ""} $vector}]
+            set wanted [lmap vector $wanted {string map {v( "" ) ""} $vector}]
+            if {[lsort $names] ne [lsort [concat time $wanted]]} {
+                puts "Error: the deck writes [lsort $wanted], the record holds [lsort $names]"
+            } else {
+                file copy $path $name.raw
+            }
         }
     }
     puts "cpu 30.0 0.0"
@@ -479,27 +537,92 @@ puts $channel [string map [list @RAW@ [file join $root meas raw.tcl]] {
 close $channel
 set ngspice_command [list [info nameofexecutable] $fake]
 
+# the test netlist's terminal nets as a level and a carrier in phase with the output, whose
+# amplitude on o1p is a quarter of the output's: the cell cascode reaches 0.9 V plus that
+set levels {
+    xdut.ibd {0.86 0.0} xdut.xdriver.bref {0.84 0.0} xdut.xdriver.emit {0.50 0.10} xdut.base_p {0.85 -0.05}
+    xdut.drive_p {1.50 0.40} xdut.xdriver.casc {1.30 0.0} xdut.xarray.coll {0.60 0.0} xdut.in1p {0.90 -0.05}
+    xdut.ge1p {0.02 0.0} xdut.xarray.casc {1.35 0.0} xdut.ibc {0.86 0.0} xdut.xarray.bref {0.84 0.0}
+}
+
+# A step of 1.5625 ps still gives the spur search its 4096 samples and puts every window edge on
+# a sample, with fewer points to read.
+proc record_write {folder name pin compression current args} {
+    lassign [drive_columns $pin $compression $current -start 0.5e-9 -stop 7e-9 -step 1.5625e-12 {*}$args] times vin vout icc vcc vcell
+    set names {time vin vout i(icc) v(vcc) vcell}
+    set columns [list $times $vin $vout $icc $vcc $vcell]
+    set output [expr {sqrt(2.0 * 100.0 * 1e-3 * 10 ** (($pin + 19.0 - $compression) / 10.0))}]
+    set omega [expr {2.0 * acos(-1.0) * 45e9}]
+    dict for {net wave} [dict merge $::levels [list xdut.o1p [list 1.50 [expr {0.25 * $output}]]]] {
+        lassign $wave level amplitude
+        lappend names v($net)
+        lappend columns [lmap time $times {expr {$level + $amplitude * cos($omega * $time - 2.0)}}]
+    }
+    record_raw [file join $folder $name] $names $columns
+}
+
+# raw_write's output, faster, for records of many points
+proc record_raw {path names columns} {
+    set text "Title: synthetic\nDate: none\nPlotname: Transient Analysis (linearized)\nFlags: real\n"
+    append text "No. Variables: [llength $names]\nNo. Points: [llength [lindex $columns 0]]\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append text "\t$index\t$name\t[expr {$name eq "time" ? "time" : "voltage"}]\n"
+        incr index
+    }
+    append text "Values:\n"
+    set rows [llength [lindex $columns 0]]
+    for {set point 0} {$point < $rows} {incr point} {
+        append text " $point\t[join [lmap column $columns {lindex $column $point}] \n\t]\n\n"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 set records [file join $scratch records]
 file mkdir $records
 foreach index {1 2 3 4} {
-    raw_write [file join $records large_$index.raw] synthetic {Transient Analysis (linearized)} \
-        {time vin vout i(icc) v(vcc) vcell} [drive_columns [lindex $drives $index-1] [lindex $nominal $index-1] \
-        [lindex $currents $index-1] -start 0.5e-9 -stop 7e-9]
+    record_write $records large_$index.raw [lindex $drives $index-1] [lindex $nominal $index-1] [lindex $currents $index-1]
 }
-raw_write [file join $records short.raw] synthetic {Transient Analysis (linearized)} \
-    {time vin vout i(icc) v(vcc) vcell} [drive_columns -10 0.0 52 -start 0.5e-9 -stop 6e-9]
-raw_write [file join $records drift.raw] synthetic {Transient Analysis (linearized)} \
-    {time vin vout i(icc) v(vcc) vcell} [drive_columns -5 0.5 72 -start 0.5e-9 -stop 7e-9 -drift_db 0.2]
+record_write $records short.raw -10 0.0 52 -stop 6e-9
+record_write $records drift.raw -5 0.5 72 -drift_db 0.2
+
+# Drives of a gain that expands by 2.5, 4.5 or 9 dB at every drive, so that the grid's -10 dBm
+# gives 11.5, 13.5 or 18 dBm out, and drives added 2 dB apart under it.
+foreach {name expansion count} {over 2.5 5 twice 4.5 6 never 9.0 7} {
+    set folder [file join $scratch records_$name]
+    file mkdir $folder
+    foreach index [lrange {1 2 3 4 5 6 7} 0 $count-1] pin [lrange {-10 -8 -5 0 -12 -14 -16} 0 $count-1] {
+        record_write $folder large_$index.raw $pin -$expansion 60
+    }
+}
+
 set env(LARGE_RECORDS) $records
 set env(LARGE_CASES) [file join $root tests cases]
-set netlist [spice_file netlist.sp ".subckt driver a b\nxq1 a b 0 0 npn13G2 Nx=1\n.ends driver"]
+set netlist [spice_file netlist.sp {
+.subckt driver inp inn outp outn ibd
+xqref1 ibd bref 0 0 npn13G2 Nx=1
+xq1 emit inp 0 0 npn13G2 Nx=2
+xq9 outp casc emit 0 npn13G2 Nx=8
+.ends driver
+.subckt pa_array i1p i1n i2p i2n i3p i3n i4p i4n o1p o1n o2p o2n o3p o3n o4p o4n ibc ena enb vcc e1p
+xq1 coll i1p e1p 0 npn13G2 Nx=1
+xq17 o1p casc coll 0 npn13G2 Nx=4
+xqref ibc bref 0 0 npn13G2 Nx=1
+.ends pa_array
+}]
 
-proc bench_run {name {fault {}} {count 4}} {
+proc bench_run {name {fault {}} {count 4} {records {}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set ::env(LARGE_FAKE) $fault
+    if {$records ne ""} {
+        set ::env(LARGE_RECORDS) $records
+    }
     set code [catch {large_transistors $folder /h.spice $::netlist $count $::large_offsets} result]
     unset ::env(LARGE_FAKE)
+    set ::env(LARGE_RECORDS) $::records
     list $code $result
 }
 
@@ -509,7 +632,7 @@ proc failures {result} {
     }
 }
 
-test large-bench "a good run gives the sweep, four records in grid order and the CPU of nine runs" -body {
+test large-bench "a good run gives the sweep, four records in grid order and the CPU of nine runs, and no drive under the grid" -body {
     lassign [bench_run good] code result
     set thermal [file join $scratch good large_4 thermal run.sp]
     set channel [open [file join $scratch good large_4 run.sp]]
@@ -518,8 +641,63 @@ test large-bench "a good run gives the sweep, four records in grid order and the
     list $code [format %.4f [expr {20.0 * log10([dict get $result ac gain45])}]] [dict get $result ac icc_q] \
         [lmap outcome [dict get $result outcomes] {dict get [lindex $outcome 1] name}] \
         [format %.2f [dict get $result cpu_min]] [file exists $thermal] \
-        [regexp -all -line {^\.ic v\(xdut\.xdriver\.xq1\.t\)=3$} $deck]
-} -result {0 19.0000 3.4000000000e-02 {large_1.raw large_2.raw large_3.raw large_4.raw} 4.50 1 1}
+        [regexp -all -line {^\.ic v\(xdut\.xdriver\.xq1\.t\)=3$} $deck] \
+        [llength [dict get $result grid]] [file exists [file join $scratch good large_5]]
+} -result {0 19.0000 3.4000000000e-02 {large_1.raw large_2.raw large_3.raw large_4.raw} 4.50 1 1 4 0}
+
+test large-bench-stress "each record holds the peaks of its groups over the settled span" -body {
+    # the top drive gives 17 dBm, 3.166 V across 100 ohm, so the cell cascode reaches
+    # 0.9 + 3.166 / 4 = 1.692 V and the driver's 1.00 + 0.30 = 1.30 V; each crest may fall
+    # between samples 0.22 rad from a sample
+    lassign [bench_run stress] code result
+    set stress [dict get [lindex [dict get $result outcomes] 3 1] stress]
+    list [expr {abs([dict get $stress cell_cascode vce_v] - 1.692) < 0.02}] \
+        [expr {abs([dict get $stress driver_cascode vce_v] - 1.30) < 0.01}] \
+        [dict get $stress cell_cascode vce_device] [dict get $stress reference devices] \
+        [lindex [stress_worst $stress] 0]
+} -result {1 1 xdut.xarray.xq17 2 cell_cascode}
+
+test large-bench-net "a record without a device's net fails its drive" -body {
+    lindex [failures [lindex [bench_run nonet {large_2 nonet}] 1]] 1
+} -result {large_2.raw: no vector v(xdut.o1p) for the device stress}
+
+# drives under the grid
+proc extension_run {name} {
+    bench_run $name {} 4 [file join $::scratch records_$name]
+}
+
+proc extension_figures {result} {
+    figures [large_figures 19.0 [lmap outcome [dict get $result outcomes] {lindex $outcome 1}]]
+}
+
+test large-bench-under "a grid whose lowest drive gives 11.5 dBm gets one drive 2 dB under it, started and tested as the others" -body {
+    # at 2.5 dB of expansion, -12 dBm gives 9.5 dBm out, so 11 dBm lies at -10.5 dBm in
+    lassign [extension_run over] code result
+    set channel [open [file join $scratch over large_5 run.sp]]
+    set deck [read $channel]
+    close $channel
+    set figures [extension_figures $result]
+    list $code [lmap drive [dict get $result grid] {format %.1f [dict get $drive pin_dbm]}] [failures $result] \
+        [lindex [split $deck \n] 0] [regexp -all -line {^\.ic v\(xdut\.xdriver\.xq1\.t\)=3$} $deck] \
+        [file exists [file join $scratch over large_5 thermal run.sp]] [format %.2f [dict get $result cpu_min]] \
+        [near $figures pin_11_dbm -10.5 0.01] [near $figures compression_db -2.5 0.01]
+} -result {0 {-10.0 -8.0 -5.0 0.0 -12.0} {ok ok ok ok ok} {* large-signal drive 5 at -12.0000 dBm available} 1 1 5.50 ok ok}
+
+test large-bench-under-twice "a grid whose lowest drive gives 13.5 dBm gets two drives under it" -body {
+    lassign [extension_run twice] code result
+    list $code [lmap drive [dict get $result grid] {format %.1f [dict get $drive pin_dbm]}] \
+        [near [extension_figures $result] pin_11_dbm -12.5 0.01] [file exists [file join $scratch twice large_7]]
+} -result {0 {-10.0 -8.0 -5.0 0.0 -12.0 -14.0} ok 0}
+
+test large-bench-under-never "a gain that keeps 11 dBm under the lowest of three added drives fails" -body {
+    lassign [extension_run never] code result
+    list $code $result [file exists [file join $scratch never large_7 run.sp]] [file exists [file join $scratch never large_8]]
+} -result {1 {no two drives bracket 11 dBm: with 3 drives added under the grid, the lowest, -16.000 dBm in, still gives 12.000 dBm out} 1 0}
+
+test large-bench-under-failed "a lowest drive that fails adds no drive under the grid" -body {
+    lassign [bench_run failed {large_1 status} 4 [file join $scratch records_over]] code result
+    list $code [failures $result] [file exists [file join $scratch failed large_5]]
+} -result {0 {{large_1: ngspice exited with status 3} ok ok ok} 0}
 
 test large-bench-count "no more runs than the count are ever under way" -body {
     set trace [file join $scratch trace.txt]

@@ -75,6 +75,28 @@ test loads-deck "the load's fixture takes the place of fixture.sp and drive.sp, 
         [catch {loads_deck [string map [list fixture.sp other.sp] $deck] /x.sp}]
 } -result {0 1 1 1 1}
 
+# a record of a load's table with the given peak VCE of the cell and driver cascodes
+proc table_record {name pin pout cell driver} {
+    set stress [dict create]
+    foreach {key title} $::stress_groups {
+        dict set stress $key [dict create vce_v 0.5 vce_device x vcb_v 0.3 vcb_device x vbe_v 0.9 vbe_device x devices 1]
+    }
+    dict set stress cell_cascode vce_v $cell
+    dict set stress driver_cascode vce_v $driver
+    dict create name $name pin_dbm $pin pout_dbm $pout gain_db [expr {$pout - $pin}] pae_pct 12.5 icc_a 0.08 \
+        cell_v 1.25 spur_cell_dbc -70.0 spur_pins_dbc -90.0 stress $stress
+}
+
+test loads-table "a row a load and drive in order of input, with the higher peak VCE of either cascode" -body {
+    set records [dict create 200 [list [table_record b -8 13.1 2.104 1.2] [table_record a -10 11.4 1.874 1.2]] \
+        100 [list [table_record c -10 10.9 1.50 1.62]]]
+    loads_table {{100 100 0} {200 200 0} {50 50 0}} $records
+} -result {{load       pin_dbm pout_dbm gain_db pae_pct   icc_ma  cell_v vce_casc spur_cell spur_pins} {100        -10.000   10.900  20.900  12.500    80.00   1.250    1.620     -70.0     -90.0} {200        -10.000   11.400  21.400  12.500    80.00   1.250    1.874     -70.0     -90.0} {200         -8.000   13.100  21.100  12.500    80.00   1.250    2.104     -70.0     -90.0}}
+
+test loads-table-garbled "a record without its stress fails" -body {
+    catch {loads_table {{100 100 0}} [dict create 100 [list [dict remove [table_record c -10 10.9 1.5 1.2] stress]]]}
+} -result 1
+
 test loads-set-unknown "an unknown set of loads fails" -body {
     list [catch {loads_bench /nowhere h n 4 nokit} message] $message
 } -result {1 {no set of loads 'nokit', expected one of pull, vswr, match}}
