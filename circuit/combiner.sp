@@ -170,17 +170,18 @@ kab4n lsa4n lsb4n {kab}
 * modes ring on the primaries alone (72.6 GHz, Q near 740, cells 1 and 4 against each other on
 * the extracted array at fast_cold). A resistor between like ends of neighbours damps them and
 * carries only the cells' difference current at 45 GHz. Under drive the carrier pumps them:
-* with 1 kohm the extracted amplifier oscillated at 64.5 GHz against 25.5 GHz at fast_cold and
-* at 2.5 GHz from the carrier at fast_hot, and with 330 ohm the outer and inner cells still
-* split to 2.46 and 1.51 V of swing at fast_cold 8 dB over the 11 dBm drive. 150 ohm (checked
-* by hand as an ideal resistor) holds them within 2%; the rppd below is 152 ohm with its contacts. Each 100 um link's wiring is lumped half at each end.
+* 1 kohm let a parametric pair at 25.5 and 64.5 GHz grow at fast_cold, and 150 ohm, which
+* stopped it, still let the cells beat against one another at 0.45 GHz, cell 1 against cell 4,
+* into 3:1 at slow_cold and 100 + j100 ohm at tt 3 dB over the 11 dBm drive, while the sum
+* held. 50 ohm damps that pattern too and costs no PAE at 11 dBm. The rppd is 50.6 ohm with its
+* contacts at tt. Each 100 um link's wiring is lumped half at each end.
 .param cisolation=2f
-xiso12p P1P P2P GND rppd w=2u l=0.9u
-xiso23p P2P P3P GND rppd w=2u l=0.9u
-xiso34p P3P P4P GND rppd w=2u l=0.9u
-xiso12n P1N P2N GND rppd w=2u l=0.9u
-xiso23n P2N P3N GND rppd w=2u l=0.9u
-xiso34n P3N P4N GND rppd w=2u l=0.9u
+xiso12p P1P P2P GND rppd w=6u l=0.9u
+xiso23p P2P P3P GND rppd w=6u l=0.9u
+xiso34p P3P P4P GND rppd w=6u l=0.9u
+xiso12n P1N P2N GND rppd w=6u l=0.9u
+xiso23n P2N P3N GND rppd w=6u l=0.9u
+xiso34n P3N P4N GND rppd w=6u l=0.9u
 xwi1p P1P GND cparasitic c={cisolation}
 xwi1n P1N GND cparasitic c={cisolation}
 xwi2p P2P GND cparasitic c={2*cisolation}
