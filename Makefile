@@ -21,8 +21,11 @@ SATURATION_CORNERS := tt slow_hot
 LOADPULL_CORNERS := tt slow_hot
 VSWR_CORNERS := tt fast_cold
 MATCH_CORNERS := slow_cold slow_hot fast_hot
+# kicked envelope records into 100 ohm, 2:1 and 3:1 at four phases and 100 + j100 ohm, outside CI
+ENVELOPE_CORNERS := tt slow_cold slow_hot fast_hot fast_cold
+ENVELOPE_CORNER ?= fast_cold
 
-.PHONY: all blocks crossings model-sweeps saturation loadpull stability plots test layout check pending clean
+.PHONY: all blocks crossings model-sweeps saturation loadpull stability envelope plots test layout check pending clean
 
 # large runs its four drives side by side when it runs alone
 all: layout
@@ -86,6 +89,18 @@ loadpull: layout
 stability: layout
 	$(call loads_run,vswr,$(VSWR_CORNERS),4)
 	$(call loads_run,match,$(MATCH_CORNERS),2)
+
+# the +3 dB drive at every corner, and the 0 and +5 dB drives as well at ENVELOPE_CORNER, each
+# corner LARGE_RUNS runs at a time
+envelope: layout
+	@mkdir -p build/sweeps
+	@ENVELOPE_LOADS=sweep ENVELOPE_CORNER=$(ENVELOPE_CORNER) LARGE_RUNS=$${LARGE_RUNS:-2} \
+	  signoff sim bench/sweeps.toml envelope_loads --corner $(subst $(space),$(comma),$(ENVELOPE_CORNERS)) \
+	  --samples 0 --out build/sweeps/envelope_run > build/sweeps/envelope.log 2>&1 || status=1; \
+	cat build/sweeps/envelope.log; \
+	for corner in $(ENVELOPE_CORNERS); do \
+	  cat build/sweeps/envelope_run/spec/envelope_loads/$$corner/command.log || status=1; \
+	done; exit $${status:-0}
 
 # datasheet plots from runs at tt and the sweeps above
 plots: layout
