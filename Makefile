@@ -1,6 +1,6 @@
 CONFIG := signoff/slokara.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam large quiescent ports powerdown wakeup kick model_wakeup
+BENCHES := sparam large quiescent ports powerdown wakeup kick envelope model_wakeup
 BLOCKS := block_input_match block_interstage block_combiner block_cell block_bias
 # block decks, outside CI
 BLOCK_CONFIG := bench/blocks.toml

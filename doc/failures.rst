@@ -796,3 +796,59 @@ OP1dB of 15.13 dBm (14.16 before) and PAE at 11 dBm of 10.84% (9.22%). The combi
 27 pH and 8.2 um in commit 4d4be05. Landing E needs ``large`` to bracket 11 dBm where the gain
 expands more than 2 dB, for example a lower first drive, held against the present bench on the
 same commit; that is open in signoff/pending.
+
+Cells beating against one another under drive
+---------------------------------------------
+
+With 150 ohm between like ends of neighbouring primaries, and 3 dB over the drive that the
+small-signal gain puts at 11 dBm into 100 ohm, the cells' swings beat against one another while
+the delivered power barely moves in three loads: into 100 + j100 ohm at tt, into 2 x (30 + j40) ohm (3:1) at
+slow_cold, and, after 15 ns, into 2 x 150 ohm at fast_cold. Scratch transients of the whole
+amplifier with the extracted array (netlists of commit a1a1796, thermal start of ``large``, 12 ns
+records at a 0.25 ps step, every cell's output and bias nodes kept, the envelope taken over
+windows of nine carrier periods) show one pattern in both of the first two cases. Cell 1 and
+cell 4 swing in opposite phase (1.70 to 2.24 V at slow_cold, 1.72 to 2.69 V at tt) and cells 2
+and 3 follow at about half that depth, with a period near 2.2 ns. The output moves 2% at
+slow_cold and 6% at tt. Each cell's cascode base follows its swing by about 5 mV, low when the
+swing is high, while the cell's base level moves about 1 mV and the shared bias line and the
+primaries' centre taps hold.
+
+The pattern sums to zero, so the series secondary does not load it, and only the resistors
+between the primaries damp it. Under drive into these loads the cells give it negative damping,
+and each cell's cascode base network (16 ohm and the switch into 8 pF, about 1.2 ns) holds its
+slow state. The same record with the changes below (slow_cold, 2 x (30 + j40) ohm, +3 dB, spread of each envelope over the last 5 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Cells 1 and 4
+     - Cells 2 and 3
+     - Output
+   * - none (150 ohm)
+     - 27.8 and 27.9%
+     - 11.0 and 11.4%
+     - 2.1%
+   * - the four cascode base nets tied by 1 ohm links
+     - 0.3%, but held apart at 2.12 and 1.83 V
+     - 0.2%
+     - 0.1%
+   * - 100 ohm between primaries
+     - 10.6 and 10.3%
+     - 4.3 and 3.8%
+     - 0.4%
+   * - 75 ohm between primaries
+     - 0.0%, all four cells within 1.98 to 1.99 V
+     - 0.0%
+     - 0.0%
+
+Tying the cascode bases stops the beat but leaves the cells split by 0.3 V, so the cascode bases
+carry the beat without causing it, and the cause is the weak damping of the pattern itself. 75 ohm also held
+100 + j100 ohm at tt (every envelope within 0.3%, against 44% before; 100 ohm left 30%) and
+2 x 150 ohm at fast_cold for 20 ns (no beat). The resistors are now 50 ohm (rppd, 6 um by
+0.9 um), which adds margin at no cost: ``large`` at tt (scratch runs of the present bench on the
+same circuit otherwise) gave PAE at 11 dBm of 10.873% with 75 ohm and 10.872% with 50 ohm against
+10.874% with 150 ohm, compression -1.096 and -1.097 dB against -1.093 dB, and spurs of at most
+-75.5 dBc in cell 1 and -82.6 dBc at the pins with 50 ohm. ``ports`` over thirty seeds at
+slow_hot fell from 6.79% to 6.19% (75 ohm) and 5.62% (50 ohm), because the resistors also share
+a cell's current error with its neighbours.

@@ -112,12 +112,24 @@ rise of every device and the level of every base net that a 4 ns coarse run of t
 settles to, and each record must pass the settling test (output fundamental within 0.05 dB and
 supply current within 1% between windows 5 ns apart); a refused record fails the bench. Each
 record keeps cell 1's output beside the pins, and the bench prints the largest tone that is not a
-harmonic of 45 GHz at each against its carrier. The bench then fits the behavioural model on the
-same records, runs it, and prints both sets of figures and its CPU time. The environment variable
+harmonic of 45 GHz at each against its carrier. It also keeps every npn13G2 terminal net and
+prints the peak collector-to-emitter, collector-to-base and base-to-emitter voltage of each device
+group (cell common-emitter and cascode, driver common-emitter and cascode, references) over the
+settled record. Where the gain expands so far that the lowest drive already gives 11 dBm, it runs
+a drive 2 dB under the lowest, up to three times, so that two drives always bracket 11 dBm. The
+bench then fits the behavioural model on the same records, runs it, and prints both sets of
+figures and its CPU time.
+
+The `envelope` bench runs the drive 3 dB over the 11 dBm drive twice from the same start, once
+quiet and once with a 5 mA, 4 ps kick into cell 1's output at 3 ns, each 9.1 ns long at a fixed
+0.25 ps step. The difference of the two records is the kick's response; its 45 GHz envelope in
+each cell is fitted 1 to 6 ns after the kick, and the least decay rate over the cells, in dB/ns,
+is its figure. The cells' beat against one another sums to zero at the pins, so no other bench
+sees it. The environment variable
 LARGE_RUNS sets how many of its ngspice runs go at once: one by default, two in `make check` and so
 in CI, where the five corners run side by side, and four in `make` and the sweep targets.
 
-Five targets make the records that CI leaves out, because they take an hour or more of CPU:
+Six targets make the records that CI leaves out, because they take an hour or more of CPU:
 
 | Target | Runs | Writes |
 |---|---|---|
@@ -125,9 +137,10 @@ Five targets make the records that CI leaves out, because they take an hour or m
 | `make saturation` | the extracted transistors at tt and slow_hot, twelve drives at 45 GHz from 3 dB under to 13 dB over the 11 dBm drive (bench/saturation.tcl, configuration bench/sweeps.toml) | build/sweeps/saturation_CORNER.csv, with logs |
 | `make loadpull` | the extracted transistors at tt and slow_hot into seven loads around 100 ohm (100, 100 + j35, + j71, + j100, 100 - j71, 200 and 50 ohm), the four drives of `large` each (bench/loads.tcl) | build/sweeps/loads_pull.log and the table of each corner |
 | `make stability` | the 11 dBm drive and the top drive of `large`, 20 ns each, into 100 ohm and 2:1 at four phases at tt and fast_cold, and into 100 ohm at the other corners, with the largest tone off the carrier's harmonics | build/sweeps/loads_vswr.log and loads_match.log |
+| `make envelope` | the `envelope` bench's kicked pair into 100 ohm, 2:1 at four phases (200, 80 + j60, 50, 80 - j60 ohm), 3:1 at four phases (300, 60 + j80, 33.3, 60 - j80 ohm) and 100 + j100 ohm, at the +3 dB drive at every corner and at the 0 and +5 dB drives as well at ENVELOPE_CORNER (fast_cold), 70 pairs of about 8 min of CPU each (bench/envelope.tcl) | build/sweeps/envelope.log and the table of each corner |
 | `make plots` | `sparam` and `wakeup` at tt, then doc/plots.tcl on those runs and build/sweeps | the PNG plots of the datasheet in doc/ |
 
-SWEEP_CORNERS, SATURATION_CORNERS, LOADPULL_CORNERS, VSWR_CORNERS and MATCH_CORNERS select the
+SWEEP_CORNERS, SATURATION_CORNERS, LOADPULL_CORNERS, VSWR_CORNERS, MATCH_CORNERS and ENVELOPE_CORNERS select the
 corners. Each sweep prints the CPU time of its
 runs, and a refused or failed drive is printed as such and makes the target fail. The results are
 recorded in doc/sweeps.rst.
