@@ -21,11 +21,13 @@ SATURATION_CORNERS := tt slow_hot
 LOADPULL_CORNERS := tt slow_hot
 VSWR_CORNERS := tt fast_cold
 MATCH_CORNERS := slow_cold slow_hot fast_hot
+# the cascodes' peak VCE at the 11 dBm drive into 2:1 and 3:1, outside CI
+STRESS_CORNERS := fast_cold
 # kicked envelope records into 100 ohm, 2:1 and 3:1 at four phases and 100 + j100 ohm, outside CI
 ENVELOPE_CORNERS := tt slow_cold slow_hot fast_hot fast_cold
 ENVELOPE_CORNER ?= fast_cold
 
-.PHONY: all blocks crossings model-sweeps saturation loadpull stability envelope plots test layout check pending clean
+.PHONY: all blocks crossings model-sweeps saturation loadpull stability load-stress envelope plots test layout check pending clean
 
 # large runs its four drives side by side when it runs alone
 all: layout
@@ -89,6 +91,10 @@ loadpull: layout
 stability: layout
 	$(call loads_run,vswr,$(VSWR_CORNERS),4)
 	$(call loads_run,match,$(MATCH_CORNERS),2)
+
+# the 11 dBm drive into 100 ohm, 2:1 and 3:1 at four phases: nine runs of 7 ns a corner
+load-stress: layout
+	$(call loads_run,stress,$(STRESS_CORNERS),2)
 
 # the +3 dB drive at every corner, and the 0 and +5 dB drives as well at ENVELOPE_CORNER, each
 # corner LARGE_RUNS runs at a time

@@ -11,11 +11,13 @@ source [file join $loads_here large.tcl]
 # pull, a few loads around 100 ohm: the series inductances of 62.5, 125 and 177 pH a side and
 # the capacitance of 100 fF a side, and 2:1 in either direction along the real axis;
 # vswr, 100 ohm and 2:1 (|gamma| = 1/3 against 100 ohm) at the phases 0, 90, 180 and 270 degrees;
-# match, 100 ohm alone.
+# match, 100 ohm alone;
+# stress, 100 ohm, 2:1 and 3:1 (|gamma| = 1/2) at the four phases, for the cascodes' peak VCE.
 set loads_sets {
     pull {{100 100 0} {100+j35 100 35.343} {100+j71 100 70.686} {100+j100 100 100.0} {100-j71 100 -70.736} {200 200 0} {50 50 0}}
     vswr {{100 100 0} {200 200 0} {80+j60 80 60} {50 50 0} {80-j60 80 -60}}
     match {{100 100 0}}
+    stress {{100 100 0} {200 200 0} {80+j60 80 60} {50 50 0} {80-j60 80 -60} {300 300 0} {60+j80 60 80} {33 33.333 0} {60-j80 60 -80}}
 }
 # Drives, against the one that the small-signal gain into 100 ohm puts at 11 dBm, and the
 # length of each record. The load pull takes the grid of large; the stability runs take the
@@ -25,6 +27,7 @@ set loads_drives {
     pull {offsets {-2.0 0.0 3.0 8.0} stop 7e-9}
     vswr {offsets {0.0 8.0} stop 20e-9}
     match {offsets {0.0 8.0} stop 20e-9}
+    stress {offsets {0.0} stop 7e-9}
 }
 
 # the series element and resistor of one side, from node to ground through the load node

@@ -99,6 +99,6 @@ test loads-table-garbled "a record without its stress fails" -body {
 
 test loads-set-unknown "an unknown set of loads fails" -body {
     list [catch {loads_bench /nowhere h n 4 nokit} message] $message
-} -result {1 {no set of loads 'nokit', expected one of pull, vswr, match}}
+} -result {1 {no set of loads 'nokit', expected one of pull, vswr, match, stress}}
 
 cleanupTests
