@@ -306,7 +306,9 @@ of that design after the review. Each is answered here as the design takes it up
        the load-line retune (commit 9ca2554): 15 of 300 seeds over 6%, 1 over 8% (8.06%, seed
        91), median 3.19%. With it (commit ca690ac, since returned): 12 over 6%, 1 over 8% (8.22%,
        seed 91), median 2.93%, the thirty seeds of the row at 7.17%. One seed in 300 lies over 8%, under
-       the one in a hundred at which margin must be won back in the design.
+       the one in a hundred at which margin must be won back in the design. With 50 ohm between
+       primaries (commit 8a46e3f): 2 over 6%, none over 8% (6.94%, seed 91), median 2.27%, the
+       thirty seeds of the row at 5.62%.
      - Open for the driver drawn; the two runs above were made with ``signoff sim`` outside CI.
    * - V5
      - The driver's feed and output lines are in no bench and cost about 1 dB at slow_hot.
@@ -330,12 +332,48 @@ of that design after the review. Each is answered here as the design takes it up
    * - W2
      - Into 100 + j100 ohm (2.6:1) at tt the +3 dB drive of the former output (commit 9ca2554)
        carries sidebands 0.75 to 1.25 GHz from the carrier, -18 dBc in cell 1 and -34 dBc at the
-       pins, found by ``make loadpull``. The retuned output presents the cells a load nearer
-       that one from a plain 100 ohm.
+       pins, found by ``make loadpull``.
      - medium
-     - Not yet found. Outside the 2:1 of ``make stability``, which was clean on the former output.
-       On the retuned output (commit 1b4d3d2) the +3 dB drive at tt into 100, 100 + j71 and
-       80 + j60 ohm, 7 ns each, is clean (at most -72 dBc in cell 1, -78 dBc at the pins, the
-       carrier found in every record), but the 2:1 set and 100 + j100 ohm were not rerun, and
-       that output was returned (doc/failures.rst, Load line of the cells).
-     - Open (signoff/pending, load_beat_2p6).
+     - The same mode as W3, and the same fix: 50 ohm between like ends of neighbouring
+       primaries. A 12 ns scratch record at tt into 100 + j100 ohm at +3 dB (doc/failures.rst,
+       Cells beating against one another under drive) beat by 44% in cells 1 and 4 with 150 ohm
+       and holds every cell's envelope within 0.1% with 50 ohm.
+     - ``make envelope`` (100 + j100 ohm at every corner, @@W2@@).
+   * - W3
+     - Into 2 x 150 ohm (3:1) at fast_cold and 2 x (30 + j40) ohm (3:1) at slow_cold, 3 dB over
+       the 11 dBm drive, cell 1 beats against the others at 0.4 to 0.5 GHz while the output
+       holds; no 7 ns record can see the first.
+     - high
+     - Cells 1 and 4 beat in opposite phase with cells 2 and 3 at half depth, a pattern that the
+       series secondary does not load, held only by the resistors between primaries. Tying the
+       cells' cascode bases stops the beat but leaves the cells 0.3 V apart, so those bases carry
+       it without causing it. 100 ohm between primaries halves it, 75 ohm stops it in both loads
+       and at 100 + j100 ohm, and 50 ohm is taken (no PAE cost at tt, port spread over thirty
+       seeds 6.79 to 5.62%) (doc/failures.rst, Cells beating against one another under drive).
+     - Row envelope_decay (``envelope`` at tt and fast_cold, at least 0.5 dB/ns) and ``make
+       envelope`` (doc/sweeps.rst). The envelope bench read -1.07 dB/ns with 150 ohm and
+       10.4 dB/ns with 50 ohm in the slow_cold case.
+   * - W4
+     - Under the +8 dB drive into 100 ohm the cascodes reach 2.54 V collector to emitter at
+       fast_cold and 2.55 V at fast_hot, past the card's 1.6 V and its fitted 2.0 V.
+     - high
+     - ``large`` prints the peak VCE, VCB and VBE of every device group at every drive. The
+       acceptance at 11 dBm is held within 2.0 V (X3), and the datasheet rates the input power
+       and load mismatch that stay within it and marks the figures of higher drives.
+     - Row stress_vce; the datasheet's ratings (@@W4@@).
+   * - X3
+     - The cascodes pass 1.6 V on the nominal load, and past 2.0 V the card's figures are an
+       extrapolation; a bound at the +3 dB drive would fail today's design.
+     - high
+     - A project row holds the peak VCE at the two drives of ``large`` that bracket 11 dBm within
+       2.0 V at every corner into 100 ohm. ``make load-stress`` gives the cascodes' peak at the
+       11 dBm drive into 2:1 and 3:1 at four phases, which rates the load mismatch.
+     - Row stress_vce (@@X3@@); ``make load-stress`` at fast_cold (doc/sweeps.rst).
+   * - X4
+     - A 30 ns record cannot show that an envelope mode is damped, and W2's load is on no
+       four-phase grid.
+     - medium
+     - The ``envelope`` bench kicks cell 1 once a driven record has settled and fits the decay
+       of the cells' envelope from its difference with a quiet record of the same start.
+       ``make envelope`` sweeps 2:1 and 3:1 at four phases and 100 + j100 ohm at every corner.
+     - Row envelope_decay; ``make envelope`` (@@X4@@).

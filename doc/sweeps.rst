@@ -15,8 +15,9 @@ steps from 3 dB under to 3 dB over the drive that the small-signal gain puts at 
 steps on to 13 dB over. OP1dB is taken where the gain falls 1 dB under the AC gain at 45 GHz, Psat
 and the peak PAE are the highest of the drives, and the gain expansion is the largest rise of the
 gain over the AC gain below 11 dBm out, the 11 dBm point included. The figures below are of
-``make saturation`` of commit 91f1674 (the present combiner, 150 ohm between the primaries), both
-corners side by side, four drives at a time each.
+``make saturation`` of commit 91f1674 (150 ohm between the primaries), both corners side by
+side, four drives at a time each. They were not run again with the 50 ohm of commit 8a46e3f,
+which moved the figures of ``large`` at tt by under 0.01 dB and 0.01 points.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +222,9 @@ the drives of ``large``, each from the thermal and bias state of a coarse run, i
 R + jX differential at 45 GHz, made of R/2 a side behind a series inductor or capacitor. Power,
 gain and PAE are those delivered to the resistors, cell_v is cell 1's differential output swing at
 the carrier, and each spur is the largest tone off the carrier's harmonics against the carrier, in
-cell 1's output and across the load. The drives are those of 100 ohm at every load. The runs below
+cell 1's output and across the load. vce_casc, printed since commit 9f7e512, is the peak
+collector-to-emitter voltage of the cell and driver cascodes over the settled record. The drives are
+those of 100 ohm at every load. The runs below
 are of commit 9ca2554 (the combiner of commit 7fb42d1, before the load-line retune). That version
 of the bench printed its tables but no line that signoff reads, so signoff marked each corner
 failed; the next commit prints the worst spurs as its figures.
