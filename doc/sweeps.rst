@@ -486,3 +486,81 @@ into 100 ohm puts at 11 dBm (-12.01 dBm, so -9.02 dBm available):
 The carrier was found clean in every record, where the former output into 100 + j100 ohm beat.
 ``make stability`` itself was not rerun on the retuned output, which was returned after it failed
 CI at fast_hot (doc/failures.rst, Load line of the cells).
+
+Cascode stress into mismatched loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make load-stress``: the 11 dBm drive of ``large`` (the input that the small-signal gain into
+100 ohm puts at 11 dBm, -19.59 dBm available at fast_cold) into 100 ohm and into 2:1 and 3:1 at
+four phases, 7 ns each, at fast_cold, where the cascodes swing furthest. vce_casc is the peak
+collector-to-emitter voltage of any cascode device over the settled record. Run of commit 1669ed1
+(extracted array, 50 ohm between the primaries), beside other runs, 26.4 min of CPU in 27 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, ohm
+     - Mismatch
+     - Output (dBm)
+     - PAE (%)
+     - Cell 1 swing (V)
+     - vce_casc (V)
+   * - 100
+     - 1:1
+     - 12.24
+     - 13.07
+     - 1.05
+     - 1.725
+   * - 200
+     - 2:1, 0 degrees
+     - 13.20
+     - 17.62
+     - 1.45
+     - 1.844
+   * - 80 + j60
+     - 2:1, 90 degrees
+     - 12.18
+     - 12.58
+     - 1.38
+     - 2.031
+   * - 50
+     - 2:1, 180 degrees
+     - 10.02
+     - 7.64
+     - 0.77
+     - 1.640
+   * - 80 - j60
+     - 2:1, 270 degrees
+     - 10.91
+     - 9.68
+     - 0.73
+     - 1.448
+   * - 300
+     - 3:1, 0 degrees
+     - 13.35
+     - 19.28
+     - 1.75
+     - 1.844
+   * - 60 + j80
+     - 3:1, 90 degrees
+     - 11.52
+     - 10.60
+     - 1.54
+     - 2.146
+   * - 33.3
+     - 3:1, 180 degrees
+     - 8.47
+     - 5.32
+     - 0.68
+     - 1.600
+   * - 60 - j80
+     - 3:1, 270 degrees
+     - 9.66
+     - 7.27
+     - 0.60
+     - 1.364
+
+The cascodes stay within the card's fitted 2.0 V at every phase of 2:1 but the inductive one
+(80 + j60 ohm, 2.03 V), and reach 2.15 V at 3:1 inductive. The real loads raise the swing less,
+because the cells' current then limits first. Every spur stayed under -71 dBc in cell 1 and
+-77 dBc at the pins. Only fast_cold was run.
