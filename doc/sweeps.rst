@@ -561,6 +561,5 @@ collector-to-emitter voltage of any cascode device over the settled record. Run 
      - 1.364
 
 The cascodes stay within the card's fitted 2.0 V at every phase of 2:1 but the inductive one
-(80 + j60 ohm, 2.03 V), and reach 2.15 V at 3:1 inductive. The real loads raise the swing less,
-because the cells' current then limits first. Every spur stayed under -71 dBc in cell 1 and
+(80 + j60 ohm, 2.03 V), and reach 2.15 V at 3:1 inductive (60 + j80 ohm). Every spur stayed under -71 dBc in cell 1 and
 -77 dBc at the pins. Only fast_cold was run.
