@@ -340,6 +340,75 @@ so ``large`` prints the output of the drive 3 dB over as a lower bound of OP1dB.
 11 dBm is negative, because the gain rises with drive before it compresses. Compression is taken
 against the AC gain at 45 GHz, which a transient tends to as its time step shrinks.
 
+Device stress
+-------------
+
+The kit's npn13G2 card rates the collector-to-emitter voltage at 1.6 V and fits the model up to
+2.0 V. The cascode devices of the cells swing furthest. Their bases sit on a low impedance at
+every frequency (16 ohm to the switch, and 8 pF of bypass in two halves, each through 16 ohm), so holes that
+avalanche multiplication makes at the collector leave through the base instead of being amplified
+by the device's beta, and a cascode stands more than its open-base rating. The card's avalanche
+terms put open-base breakdown near 1.85 V, and the card models no wear, so the figures past 2.0 V
+are an extrapolation and no lifetime is rated there. The acceptance at 11 dBm is held within
+2.0 V by a row of the project's own at every corner (stress_vce, run B).
+
+Peak collector-to-emitter voltage of any device over the settled record of each drive of
+``large``, into 100 ohm (extracted, run B). It is set by a cell cascode everywhere but at the top
+drive at slow_hot, where a driver cascode sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive against the 11 dBm input
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+     - Unit
+   * - -2 dB
+     - 1.261
+     - 1.216
+     - 1.118
+     - 1.407
+     - 1.503
+     - V
+   * - 0 dB
+     - 1.444
+     - 1.348
+     - 1.230
+     - 1.652
+     - 1.725
+     - V
+   * - +3 dB
+     - 1.690
+     - 1.497
+     - 1.314
+     - 2.011
+     - 2.096
+     - V
+   * - +8 dB
+     - 1.973
+     - 1.542
+     - 1.379
+     - 2.611
+     - 2.582
+     - V
+
+At the drives that bracket 11 dBm the cascodes run up to 1.73 V (fast_cold), 0.13 V past the
+card's 1.6 V rating and within its fitted range. Ratings within 2.0 V:
+
+- Available input power: at most -17.4 dBm at fast_cold and -9.7 dBm at fast_hot, 3.3 and
+  4.8 dB over the input that gives 11 dBm there. At tt, slow_cold and slow_hot every drive of
+  ``large`` stays within 2.0 V, up to -3.2, -1.7 and +5.3 dBm.
+- Load mismatch at the 11 dBm drive: up to 2:1 at fast_cold, the corner of highest stress, except
+  at its inductive phase (80 + j60 ohm, 2.03 V); 3:1 reaches 2.15 V at 60 + j80 ohm (``make
+  load-stress``, doc/sweeps.rst). The other corners were not run into mismatched loads.
+
+Figures of drives past these ratings lie outside the card's fitted range: at fast_hot and
+fast_cold the +3 dB and +8 dB drives of ``large``, which give its OP1dB lower bound there, and the
+top drive that the model's limit is fitted to at those corners.
+
 Curves
 ------
 

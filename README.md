@@ -59,29 +59,32 @@ model fitted at each corner.
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Small-signal gain at 45 GHz | at least 11 dB | 22.22 dB | 13.74 dB (slow_hot) | A |
-| The same, thirty mismatch seeds | at least 11 dB | | 13.14 dB (slow_hot) | A |
-| OP1dB | at least 11 dBm | above 15.58 dBm | above 14.08 dBm (slow_cold, slow_hot) | A |
+| Small-signal gain at 45 GHz | at least 11 dB | 22.21 dB | 13.72 dB (slow_hot) | A |
+| The same, thirty mismatch seeds | at least 11 dB | | 13.13 dB (slow_hot) | A |
+| OP1dB | at least 11 dBm | above 15.59 dBm | above 14.07 dBm (slow_hot) | A |
 | OP1dB, driven to saturation | at least 11 dBm | 17.51 dBm | 14.16 dBm (slow_hot) | D |
-| Compression at 11 dBm out | at most 1 dB | -1.09 dB | -0.30 dB (slow_cold) | A |
+| Compression at 11 dBm out | at most 1 dB | -1.10 dB | -0.31 dB (slow_cold) | A |
 | PAE at 11 dBm out | at least 10% (tt) | 10.87% | | A |
 | Quiescent supply power | at most 130 mW (tt) | 52.3 mW | | A |
-| Spread of the port resistances | at most 8% | 0.56% | 1.01% (fast_cold) | A |
-| The same, thirty mismatch seeds | at most 8% | | 6.87% | A |
+| Spread of the port resistances | at most 8% | 0.74% | 1.24% (fast_hot) | A |
+| The same, thirty mismatch seeds | at most 8% | | 6.42% (fast_hot) | A |
 | Supply current, powered down | at most 20 uA | 0.15 nA | 12.1 nA (fast_hot) | A |
-| Wake-up, every cell current within 3% | at most 100 ns | 34.74 ns | 36.99 ns (slow_hot) | A |
-| Least mu, differential, 1 to 100 GHz | above 1 | 1.0298 | 1.0276 (fast_cold) | A |
+| Wake-up, every cell current within 3% | at most 100 ns | 34.73 ns | 36.99 ns (slow_hot) | A |
+| Least mu, differential, 1 to 100 GHz | above 1 | 1.0297 | 1.0275 (fast_cold) | A |
 | Least mu, common mode (project) | above 1 | 1.0082 | 1.0074 (slow_hot) | A |
-| Decay of kicked internal modes (project) | at least 40 dB | 70.2 dB | 69.2 dB (fast_cold) | A |
-| Largest spur under drive, cell 1 (project) | at most -50 dBc | -72.6 dBc | -70.6 dBc (slow_hot) | A |
-| Largest spur under drive, at the pins (project) | at most -60 dBc | -79.8 dBc | -77.8 dBc (slow_hot) | A |
-| Model against transistors at the 11 dBm drive | at most 1 dB | 0.012 dB | 0.106 dB (slow_hot) | A |
+| Decay of kicked internal modes (project) | at least 40 dB | 70.3 dB | 69.1 dB (fast_cold) | A |
+| Largest spur under drive, cell 1 (project) | at most -50 dBc | -75.5 dBc | -71.2 dBc (slow_hot) | A |
+| Largest spur under drive, at the pins (project) | at most -60 dBc | -82.6 dBc | -76.3 dBc (slow_cold) | A |
+| Peak VCE at the drives that bracket 11 dBm (project) | at most 2.0 V | 1.444 V | 1.725 V (fast_cold) | A |
+| Decay of the cells' envelope after a kick under drive, +3 dB (project, tt and fast_cold) | at least 0.5 dB/ns | 4.72 dB/ns | 1.01 dB/ns (fast_cold) | A |
+| Model against transistors at the 11 dBm drive | at most 1 dB | 0.012 dB | 0.107 dB (slow_hot) | A |
 | Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | A |
-| Model peak PAE (stretch) | at least 18% (tt) | 20.67% | | A |
+| Model peak PAE (stretch) | at least 18% (tt) | 20.65% | | A |
 
-The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 3a57d07
-(green, both configurations SIGNOFF PASS); D is `make saturation` of commit 91f1674, on the
-present combiner (doc/sweeps.rst).
+The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit 1403949
+(green, both configurations SIGNOFF PASS, 50 ohm between the combiner's primaries); D is `make
+saturation` of commit 91f1674, with 150 ohm between the primaries (doc/sweeps.rst), not run again
+since.
 
 The cells are biased deep in class AB, so the gain rises with drive before it compresses (by
 1.1 to 1.4 dB at tt and slow_hot, `make saturation`), and the compression at 11 dBm is negative. The
@@ -173,19 +176,31 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-A `.ci/run` on a clean clone of commit 4d4be05 (../shared beside it, empty HOME, 8 cores,
-`/usr/bin/time -v`) passed in 28 min 10 s of wall time and used 11690 s, 195 min, of CPU. The run of commit 3a57d07
-passed in 28 min 2 s and used 201 min. The run of
-commit a099a7d, before the difference modes were damped, needed about 300 min, most of it the
-20 ns reruns of the top drive at the fast corners. CPU of `large` a corner in the run of commit
-3a57d07, as the bench prints it (cpu_min, two runs at a time, five corners side by side):
+A `.ci/run` on a clean clone of commit 1403949 (../shared beside it, empty HOME, 8 cores,
+`/usr/bin/time -v`) passed in 28 min 59 s of wall time and used 7210 s, 120 min, of CPU (7154 s
+user, 57 s system). The machine was not alone: `make envelope` and `make load-stress` ran beside
+it on the same cores, so its wall time is longer than alone, and its CPU is its own. The run of
+commit a1a1796, alone on the machine, took 20 min 31 s and 141 min of CPU; that of commit 4d4be05
+took 28 min 10 s and 195 min. CPU of the two large-signal benches a corner in the run of commit
+1403949, as the benches print it (cpu_min, two runs at a time, five corners side by side):
 
 | Corner | tt | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| `large` | 28.7 min | 30.4 min | 25.1 min | 30.2 min | 31.1 min |
+| `large` | 14.2 min | 14.1 min | 12.9 min | 14.5 min | 15.2 min |
+| `envelope` | 8.5 min | | | | 8.5 min |
 
-The other 55 min are `kick` (about 7 min a corner), 155 runs each of `sparam` and `ports` (about
-6 s each alone), the short benches, the tests and the array's DRC, LVS and extraction.
+`large` printed 25 to 31 min a corner in the run of commit 3a57d07, for the same drives and
+record lengths; the difference has not been traced. The device stress adds 69 kept nets to each record (about 45 MB of ASCII raw file a
+drive, 10 s to read). The rest of the CPU is `kick` (about 7 min a corner), 155 runs each of
+`sparam` and `ports`, the short benches, the tests and the array's DRC, LVS and extraction.
+
+`large` with the device stress and the bracket of 11 dBm was held against the former bench on the
+circuit of commit a1a1796 at tt, with `signoff sim` outside CI: OP1dB above 15.5824 dBm,
+compression -1.0934 dB, PAE 10.8737% and model agreement 0.0119 dB, the former bench's figures
+to every printed digit, because the drives are the same and only the kept nets differ. No extra
+drive ran at any corner of the CI run, because every grid already brackets 11 dBm (the lowest
+drive at fast_hot gives 10.88 dBm). The bracket itself is shown by the tests of tests/large.test
+on a fake simulator whose lowest drives give more than 11 dBm.
 
 The cheaper `large` was held against the former bench on the same circuit at tt: OP1dB above
 15.582 against 15.571 dBm, compression -1.093 against -1.079 dB, PAE 10.874 against 10.880%,
