@@ -157,9 +157,12 @@ At 45 GHz, into 100 ohm differential from a 100 ohm differential source, over th
 Min and max are the least and greatest over the corners, and over the thirty fixed mismatch seeds
 at each corner where the row says so. The runs are these:
 
-- A: ``.ci/run`` on a clean clone of commit 3a57d07 (green), figures read from its run folders;
-- D: ``make saturation`` of commit 91f1674, twelve drives at tt and at slow_hot
-  (doc/sweeps.rst).
+- A: ``.ci/run`` on a clean clone of commit 1403949 (green, 50 ohm between the combiner's
+  primaries), figures read from its run folders;
+- C: ``.ci/run`` on a clean clone of commit 3a57d07 (green, 150 ohm between the primaries), for
+  the model parameters below;
+- D: ``make saturation`` of commit 91f1674 (150 ohm between the primaries), twelve drives at tt
+  and at slow_hot (doc/sweeps.rst).
 
 .. list-table::
    :header-rows: 1
@@ -174,16 +177,16 @@ at each corner where the row says so. The runs are these:
      - Source, run
    * - Small-signal gain |S21dd|
      - at least 11
-     - 13.74
-     - 22.22
-     - 30.58
+     - 13.72
+     - 22.21
+     - 30.59
      - dB
      - extracted, A
    * - The same, thirty mismatch seeds a corner
      - at least 11
-     - 13.14
+     - 13.13
      -
-     - 31.25
+     - 31.26
      - dB
      - extracted, A
    * - Input reflection |S11dd|
@@ -196,14 +199,14 @@ at each corner where the row says so. The runs are these:
    * - Output reflection |S22dd|
      -
      - -1.75
-     - -1.72
-     - -1.39
+     - -1.71
+     - -1.38
      - dB
      - extracted, A
    * - OP1dB, from the four drives of ``large``
      - at least 11
-     - above 14.08
-     - above 15.58
+     - above 14.07
+     - above 15.59
      - above 18.83
      - dBm
      - extracted, A (lower bounds)
@@ -224,8 +227,8 @@ at each corner where the row says so. The runs are these:
    * - Gain compression at 11 dBm out
      - at most 1
      - -1.91
-     - -1.09
-     - -0.30
+     - -1.10
+     - -0.31
      - dB
      - extracted, A
    * - Largest gain expansion below 11 dBm out (tt and slow_hot only)
@@ -237,9 +240,9 @@ at each corner where the row says so. The runs are these:
      - extracted, D
    * - PAE at 11 dBm out
      - at least 10 (tt)
-     - 9.24
+     - 9.23
      - 10.87
-     - 11.09
+     - 11.11
      - %
      - extracted, A
    * - Peak PAE (tt and slow_hot only)
@@ -258,16 +261,16 @@ at each corner where the row says so. The runs are these:
      - extracted, A
    * - Spread of the four port resistances, all cells driven
      - at most 8
-     - 0.503
-     - 0.555
-     - 1.01
+     - 0.203
+     - 0.736
+     - 1.24
      - %
      - extracted, A
    * - The same, thirty mismatch seeds a corner
      - at most 8
-     - 0.564
+     - 0.529
      -
-     - 6.87
+     - 6.42
      - %
      - extracted, A
    * - Supply current, powered down
@@ -279,15 +282,15 @@ at each corner where the row says so. The runs are these:
      - extracted, A
    * - Wake-up, every cell current within 3%
      - at most 100
-     - 32.56
-     - 34.72
+     - 32.58
+     - 34.73
      - 36.99
      - ns
      - extracted, A
    * - Least mu, differential, 1 to 100 GHz
      - above 1
-     - 1.0276
-     - 1.0298
+     - 1.0275
+     - 1.0297
      - 1.0337
      -
      - extracted, A
@@ -300,35 +303,49 @@ at each corner where the row says so. The runs are these:
      - extracted, A
    * - Decay of kicked internal modes in 10 ns
      - at least 40 (project)
-     - 69.2
-     - 70.2
-     - 70.6
+     - 69.1
+     - 70.3
+     - 70.7
      - dB
+     - extracted, A
+   * - Decay of the cells' envelope after a kick, 3 dB over the 11 dBm drive (tt and fast_cold)
+     - at least 0.5 (project)
+     - 1.01
+     - 4.72
+     -
+     - dB/ns
+     - extracted, A
+   * - Peak VCE at the two drives that bracket 11 dBm out
+     - at most 2.0 (project)
+     - 1.230
+     - 1.444
+     - 1.725
+     - V
      - extracted, A
    * - Model output against transistors at the 11 dBm drive
      - at most 1
-     - 0.0095
-     - 0.0119
-     - 0.1059
+     - 0.0084
+     - 0.0118
+     - 0.1072
      - dB
      - model, A
    * - Model Psat (highest output to 15 dB over the 11 dBm drive)
      - at least 17 (tt, stretch)
-     - 14.59
+     - 14.58
      - 18.02
      - 19.46
      - dBm
      - model, A
    * - Model peak PAE
      - at least 18 (tt, stretch)
-     - 12.57
-     - 20.67
-     - 23.14
+     - 12.54
+     - 20.65
+     - 23.17
      - %
      - model, A
    * - Model wake-up
      - at most 100 (project)
-     - 32.55
+     - 32.57
      - 34.71
      - 36.97
      - ns
@@ -350,10 +367,10 @@ avalanche multiplication makes at the collector leave through the base instead o
 by the device's beta, and a cascode stands more than its open-base rating. The card's avalanche
 terms put open-base breakdown near 1.85 V, and the card models no wear, so the figures past 2.0 V
 are an extrapolation and no lifetime is rated there. The acceptance at 11 dBm is held within
-2.0 V by a row of the project's own at every corner (stress_vce, run B).
+2.0 V by a row of the project's own at every corner (stress_vce, run A).
 
 Peak collector-to-emitter voltage of any device over the settled record of each drive of
-``large``, into 100 ohm (extracted, run B). It is set by a cell cascode everywhere but at the top
+``large``, into 100 ohm (extracted, run A). It is set by a cell cascode everywhere but at the top
 drive at slow_hot, where a driver cascode sets it.
 
 .. list-table::
@@ -421,7 +438,7 @@ tt, because the output is sized for power, not for a match to 100 ohm.
 
 Output power, gain and PAE against available input power at 45 GHz, at tt and slow_hot: the
 transistors (extracted, ``make saturation``, run D) as points and the fitted model (``make
-model-sweeps`` of commit 3a57d07, the present combiner and supply law) as lines, drawn by ``make
+model-sweeps`` of commit 3a57d07, 150 ohm between the primaries) as lines, drawn by ``make
 plots`` of commit 91f1674.
 
 .. image:: pout_pae.png
@@ -498,7 +515,7 @@ transistors (row model_agreement) and over a drive sweep from 10 dB under to 15 
 gives Psat (the highest output of the sweep) and the peak PAE. The ``model_wakeup`` bench runs the
 model's own wake-up, which the project's row model_wakeup holds to 100 ns.
 
-The fitted parameters are these, from run A of the table of characteristics (tau from
+The fitted parameters are these, from run C (tau from
 ``model_wakeup``). ipd is the power-down
 current of the table above. The ``large`` bench prints them at every corner as a model card, ready
 for a ``.model`` line.
