@@ -238,8 +238,9 @@ proc envelope_sweep {folder header netlist count corner wide} {
         }
         set rescaled [loads_rescale $record [lindex $load 1]]
         set rate [dict get $record decay_db_per_ns]
-        lappend lines [format "%-9s %8.3f %8.3f %8.2f %4d %+9.3f %9.3f %8.1f" $name [dict get $record pin_dbm] \
-            [dict get $rescaled pout_dbm] $rate [dict get $record least_cell] \
+        lappend lines [format "%-9s %8.3f %8.3f %1s%7.2f %4d %+9.3f %9.3f %8.1f" $name [dict get $record pin_dbm] \
+            [dict get $rescaled pout_dbm] [expr {[dict get $record decay_lower_bound] ? ">" : ""}] $rate \
+            [dict get $record least_cell] \
             [expr {1e-9 * [dict get $record sideband_hz]}] [expr {1e6 * [dict get $record floor_v]}] $minutes]
         if {$least eq "" || $rate < [lindex $least 0]} {
             set least [list $rate $name [dict get $record pin_dbm] [dict get $record least_cell]]

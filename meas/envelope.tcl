@@ -155,6 +155,37 @@ proc envelope_decay {phasors kick floor} {
         lappend points [expr {$time * 1e9}] [expr {20.0 * log10($magnitude)}]
     }
     set used [expr {[llength $points] / 2}]
+
+    # A perturbation that falls under the floor's margin within too few windows to fit decays at
+    # least as fast as a line from the first window's peak to that margin at the end of the
+    # window where it fell, which is taken as a lower bound. Where even the first window lies
+    # under the margin, the peak of the last half ns before the fit stands in for it, the kick's
+    # own ring included.
+    set from $begin
+    if {$used == 0} {
+        set before {}
+        foreach phasor $phasors {
+            lassign $phasor centre real imaginary
+            if {$centre > $begin - $::envelope_window && $centre <= $begin} {
+                set magnitude [expr {hypot($real, $imaginary)}]
+                if {$before eq "" || $magnitude > [lindex $before 1]} {
+                    set before [list $centre $magnitude]
+                }
+            }
+        }
+        if {$before ne "" && [lindex $before 1] > $::envelope_margin * $floor} {
+            set points [list [expr {[lindex $before 0] * 1e9}] [expr {20.0 * log10([lindex $before 1])}]]
+            set from [expr {$begin - $::envelope_window}]
+        }
+    }
+    if {[llength $points] && [llength $points] / 2 < $::envelope_fewest} {
+        set start [lindex $points 0]
+        set end [expr {($begin + ($used + 1) * $::envelope_window) * 1e9}]
+        set rate [expr {([lindex $points 1] - 20.0 * log10($::envelope_margin * $floor)) / ($end - $start)}]
+        return [dict create rate $rate lower_bound 1 used_floor $floor windows $used kept $used \
+            first [expr {10.0 ** ([lindex $points 1] / 20.0)}] \
+            from $from until [expr {$begin + max($used, 1) * $::envelope_window}]]
+    }
     if {$used < $::envelope_fewest} {
         error [format "%d windows of %.1f ns stand %.0f dB over the floor of %.3g V from %.1f ns after the kick, fewer than %d" \
             $used [expr {$::envelope_window * 1e9}] [expr {20.0 * log10($::envelope_margin)}] $floor \
@@ -181,7 +212,7 @@ proc envelope_decay {phasors kick floor} {
     if {![string is double -strict $rate] || abs($rate) > 1e6} {
         error "decay rate '$rate' is not a finite number"
     }
-    dict create rate $rate used_floor $floor windows $used kept [expr {[llength $kept] / 2}] \
+    dict create rate $rate lower_bound 0 used_floor $floor windows $used kept [expr {[llength $kept] / 2}] \
         first [expr {10.0 ** ([lindex $points 1] / 20.0)}] \
         from $begin until [expr {$begin + $used * $::envelope_window}]
 }
@@ -307,6 +338,7 @@ proc envelope_figures {times quiet kicked} {
     lassign $least cell rate
     set floor [tcl::mathfunc::max {*}[lmap name $::envelope_cells {dict get $result $name floor}]]
     dict merge $result [dict create decay_db_per_ns $rate least_cell [string range $cell 4 end] \
+        decay_lower_bound [dict get $result $cell lower_bound] \
         sideband_hz [dict get $result $cell sideband] floor_v $floor \
         pin_dbm [expr {10.0 * log10($available / 1e-3)}] pout_dbm [expr {10.0 * log10($output / 1e-3)}] \
         gain_db [expr {10.0 * log10($output / $available)}] icc_a $icc vcc_v $vcc \
@@ -346,6 +378,7 @@ proc envelope_lines {result} {
     set decay [dict get $result $cell]
     lappend lines [report_line decay_db_per_ns [dict get $result decay_db_per_ns] 3] \
         [report_line least_cell [dict get $result least_cell] 0] \
+        [report_line decay_lower_bound [dict get $result decay_lower_bound] 0] \
         [report_line sideband_ghz [expr {1e-9 * [dict get $result sideband_hz]}] 3] \
         [report_line floor_uv [expr {1e6 * [dict get $result floor_v]}] 4] \
         [report_line pin_dbm [dict get $result pin_dbm] 3] \
@@ -354,6 +387,10 @@ proc envelope_lines {result} {
             $cell [dict get $decay kept] [dict get $decay windows] [expr {$::envelope_window * 1e9}] \
             [expr {$::envelope_skip * 1e9}] [dict get $decay used_floor] [dict get $decay first] \
             [expr {1e-9 * abs([dict get $decay sideband])}] [expr {[dict get $decay sideband] >= 0 ? "above" : "below"}]]
+    if {[dict get $result decay_lower_bound]} {
+        lappend lines "decay_db_per_ns is a lower bound, because $cell's envelope falls under the floor's margin within fewer than $::envelope_fewest windows"
+    }
+    return $lines
 }
 
 if {[report_is_main]} {

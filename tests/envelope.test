@@ -177,10 +177,40 @@ test envelope-powers "drive and output come from the quiet record into 100 ohm" 
 
 # refused records
 
-test envelope-too-fast "a perturbation that reaches the floor in the second window fails" -body {
-    # -100, -120 and -140 dBV in the first three windows
-    envelope_figures $times $quiet [kicked {{5.0 10e-3 0} {40.0 1e-3 0} {5.0 10e-3 0} {5.0 10e-3 0}}]
-} -returnCodes error -match glob -result {cell2: 2 windows of 0.5 ns stand 20 dB over the floor of * V from 1.0 ns after the kick, fewer than 4}
+test envelope-too-fast "a perturbation that reaches the floor in the third window gives a lower bound" -body {
+    # cell 2 at -100, -120 and -140 dBV in the first three windows, 40 dB/ns, under the margin
+    # of 5e-7 V over the least floor (-126.02 dBV) by the end of the third; the other cells
+    # decay at 5 dB/ns and set the least
+    set result [envelope_figures $times $quiet [kicked {{5.0 10e-3 0} {40.0 1e-3 0} {5.0 10e-3 0} {5.0 10e-3 0}}]]
+    list [dict get $result least_cell] [dict get $result decay_lower_bound] [dict get $result cell2 lower_bound] \
+        [dict get $result cell2 windows] \
+        [expr {[dict get $result cell2 rate] > 15.0 && [dict get $result cell2 rate] < 40.0}]
+} -result {1 0 1 2 1}
+
+test envelope-too-fast-least "the least rate is printed as a lower bound when every cell falls that fast" -body {
+    set result [envelope_figures $times $quiet [kicked [lrepeat 4 {40.0 1e-3 0}]]]
+    list [dict get $result decay_lower_bound] [expr {[dict get $result decay_db_per_ns] > 15.0}] \
+        [string match "decay_db_per_ns is a lower bound, because cell?'s envelope falls under the floor's margin within fewer than 4 windows" \
+        [lindex [envelope_lines $result] end]]
+} -result {1 1 1}
+
+test envelope-too-fast-first "a perturbation under the margin from the first window takes the half ns before it" -body {
+    # 80 dB/ns from 1 mV: -100 dBV half a ns after the kick, -140 dBV at the fit's first window
+    set result [envelope_figures $times $quiet [kicked [lrepeat 4 {80.0 1e-3 0}]]]
+    list [dict get $result decay_lower_bound] [dict get $result cell1 windows] \
+        [expr {[dict get $result decay_db_per_ns] > 15.0 && [dict get $result decay_db_per_ns] < 80.0}]
+} -result {1 0 1}
+
+test envelope-too-fast-bound "the lower bound runs from the first peak to the floor's margin" -body {
+    set result [envelope_figures $times $quiet [kicked {{5.0 10e-3 0} {40.0 1e-3 0} {5.0 10e-3 0} {5.0 10e-3 0}}]]
+    set first [expr {20.0 * log10([dict get $result cell2 first])}]
+    set margin [expr {20.0 * log10($::envelope_margin * [dict get $result cell2 used_floor])}]
+    set end [expr {1e9 * ([dict get $result cell2 from] + 3.0 * $::envelope_window)}]
+    # the first peak lies within the first window
+    set low [expr {($first - $margin) / ($end - 1e9 * [dict get $result cell2 from])}]
+    set high [expr {($first - $margin) / ($end - 1e9 * ([dict get $result cell2 from] + $::envelope_window))}]
+    expr {[dict get $result cell2 rate] >= $low - 1e-9 && [dict get $result cell2 rate] <= $high + 1e-9}
+} -result 1
 
 test envelope-unreached "a cell that the kick leaves at rest fails" -body {
     set record [kicked [lrepeat 4 {3.0 10e-3 0}]]
