@@ -852,3 +852,12 @@ same circuit otherwise) gave PAE at 11 dBm of 10.873% with 75 ohm and 10.872% wi
 -75.5 dBc in cell 1 and -82.6 dBc at the pins with 50 ohm. ``ports`` over thirty seeds at
 slow_hot fell from 6.79% to 6.19% (75 ohm) and 5.62% (50 ohm), because the resistors also share
 a cell's current error with its neighbours.
+
+With 50 ohm the same 12 ns records at slow_cold into 2 x (30 + j40) ohm and at tt into
+100 + j100 ohm, and a 20 ns record at fast_cold into 2 x 150 ohm, hold every cell's envelope
+within 0.05% over their last 5 ns. The ``envelope`` bench, which kicks cell 1 once the drive has
+settled and fits the decay of the cells' envelope, reads -1.07 dB/ns (growing) in the slow_cold
+case with 150 ohm and 10.4 dB/ns with 50 ohm. Its first version ran both records at the default
+tolerances, and at fast_cold their steps parted after the kick and left about 1 mV of solver
+error over a perturbation of about 1 uV, which read as -2.0 dB/ns into 100 ohm. Both records now
+take every step at the 0.25 ps limit with reltol 1e-6, so they agree exactly up to the kick.
