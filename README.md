@@ -132,7 +132,7 @@ sees it. The environment variable
 LARGE_RUNS sets how many of its ngspice runs go at once: one by default, two in `make check` and so
 in CI, where the five corners run side by side, and four in `make` and the sweep targets.
 
-Six targets make the records that CI leaves out, because they take an hour or more of CPU:
+Seven targets make the records that CI leaves out, because they take long or gate nothing:
 
 | Target | Runs | Writes |
 |---|---|---|
@@ -140,10 +140,12 @@ Six targets make the records that CI leaves out, because they take an hour or mo
 | `make saturation` | the extracted transistors at tt and slow_hot, twelve drives at 45 GHz from 3 dB under to 13 dB over the 11 dBm drive (bench/saturation.tcl, configuration bench/sweeps.toml) | build/sweeps/saturation_CORNER.csv, with logs |
 | `make loadpull` | the extracted transistors at tt and slow_hot into seven loads around 100 ohm (100, 100 + j35, + j71, + j100, 100 - j71, 200 and 50 ohm), the four drives of `large` each (bench/loads.tcl) | build/sweeps/loads_pull.log and the table of each corner |
 | `make stability` | the 11 dBm drive and the top drive of `large`, 20 ns each, into 100 ohm and 2:1 at four phases at tt and fast_cold, and into 100 ohm at the other corners, with the largest tone off the carrier's harmonics | build/sweeps/loads_vswr.log and loads_match.log |
+| `make load-stress` | the 11 dBm drive of `large` into 100 ohm and 2:1 and 3:1 at four phases, 7 ns each, at fast_cold, with the cascodes' peak VCE (bench/loads.tcl, about 26 min of CPU) | build/sweeps/loads_stress.log and the table |
 | `make envelope` | the `envelope` bench's kicked pair into 100 ohm, 2:1 at four phases (200, 80 + j60, 50, 80 - j60 ohm), 3:1 at four phases (300, 60 + j80, 33.3, 60 - j80 ohm) and 100 + j100 ohm, at the +3 dB drive at every corner and at the 0 and +5 dB drives as well at ENVELOPE_CORNER (fast_cold), 70 pairs of about 8 min of CPU each (bench/envelope.tcl) | build/sweeps/envelope.log and the table of each corner |
 | `make plots` | `sparam` and `wakeup` at tt, then doc/plots.tcl on those runs and build/sweeps | the PNG plots of the datasheet in doc/ |
 
-SWEEP_CORNERS, SATURATION_CORNERS, LOADPULL_CORNERS, VSWR_CORNERS, MATCH_CORNERS and ENVELOPE_CORNERS select the
+SWEEP_CORNERS, SATURATION_CORNERS, LOADPULL_CORNERS, VSWR_CORNERS, MATCH_CORNERS, STRESS_CORNERS and
+ENVELOPE_CORNERS select the
 corners. Each sweep prints the CPU time of its
 runs, and a refused or failed drive is printed as such and makes the target fail. The results are
 recorded in doc/sweeps.rst.
