@@ -199,22 +199,8 @@ proc large_thermal_deck {header netlist drive nodes} {
 
 # value and slope at the middle of a set of points, by least squares
 proc large_line {points} {
-    set n [expr {[llength $points] / 2}]
-    set st 0.0
-    set sv 0.0
-    foreach {time value} $points {
-        set st [expr {$st + $time}]
-        set sv [expr {$sv + $value}]
-    }
-    set middle [expr {$st / $n}]
-    set mean [expr {$sv / $n}]
-    set stt 0.0
-    set stv 0.0
-    foreach {time value} $points {
-        set stt [expr {$stt + ($time - $middle) ** 2}]
-        set stv [expr {$stv + ($time - $middle) * ($value - $mean)}]
-    }
-    list $mean [expr {$stv / $stt}]
+    lassign [least_squares $points] middle mean slope
+    list $mean $slope
 }
 
 # Each device heats with rth cth near 5 ns, but its current rises with its temperature, so the

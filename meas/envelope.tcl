@@ -103,25 +103,10 @@ proc envelope_floor {phasors kick} {
 
 # least-squares line, as {slope intercept}, through x y pairs
 proc envelope_line {points} {
-    set n [expr {[llength $points] / 2}]
-    set sx 0.0
-    set sy 0.0
-    foreach {x y} $points {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-    }
-    set mx [expr {$sx / $n}]
-    set my [expr {$sy / $n}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach {x y} $points {
-        set sxx [expr {$sxx + ($x - $mx) ** 2}]
-        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
-    }
-    if {$sxx <= 0.0} {
+    if {[catch {least_squares $points} line]} {
         error "the windows' peaks fall at one time"
     }
-    set slope [expr {$sxy / $sxx}]
+    lassign $line mx my slope
     list $slope [expr {$my - $slope * $mx}]
 }
 

@@ -117,3 +117,29 @@ proc window_mean {times values start stop} {
     }
     expr {$area / ($stop - $start)}
 }
+
+# least-squares line through x y pairs, as {mean x, mean y, slope}
+proc least_squares {points} {
+    set n [expr {[llength $points] / 2}]
+    if {$n < 2} {
+        error "a line needs at least two points"
+    }
+    set sx 0.0
+    set sy 0.0
+    foreach {x y} $points {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach {x y} $points {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx <= 0.0} {
+        error "every point lies at one x"
+    }
+    list $mx $my [expr {$sxy / $sxx}]
+}

@@ -60,4 +60,12 @@ test tone-uneven "an uneven time step fails" -body {
     uniform_step {0 1e-12 2e-12 3.5e-12 4e-12}
 } -returnCodes error -match glob -result {time step is not uniform*}
 
+test least-squares "a line through three points on y = 2x + 1, in either order" -body {
+    list [least_squares {0 1 1 3 2 5}] [least_squares {2 5 0 1 1 3}]
+} -result {{1.0 3.0 2.0} {1.0 3.0 2.0}}
+
+test least-squares-garbled "one point, or every point at one x, fails" -body {
+    list [catch {least_squares {1 2}}] [catch {least_squares {1 2 1 3}}]
+} -result {1 1}
+
 cleanupTests
