@@ -360,7 +360,8 @@ of that design after the review. Each is answered here as the design takes it up
      - ``large`` prints the peak VCE, VCB and VBE of every device group at every drive. The
        acceptance at 11 dBm is held within 2.0 V (X3), and the datasheet rates the input power
        and load mismatch that stay within it and marks the figures of higher drives.
-     - Row stress_vce; the datasheet's ratings (@@W4@@).
+     - Row stress_vce; the datasheet's ratings. In the CI run of commit 1403949 the top drive
+       gives 2.58 V at fast_cold and 2.61 V at fast_hot, the +3 dB drive 2.10 and 2.01 V.
    * - X3
      - The cascodes pass 1.6 V on the nominal load, and past 2.0 V the card's figures are an
        extrapolation; a bound at the +3 dB drive would fail today's design.
@@ -368,7 +369,9 @@ of that design after the review. Each is answered here as the design takes it up
      - A project row holds the peak VCE at the two drives of ``large`` that bracket 11 dBm within
        2.0 V at every corner into 100 ohm. ``make load-stress`` gives the cascodes' peak at the
        11 dBm drive into 2:1 and 3:1 at four phases, which rates the load mismatch.
-     - Row stress_vce (@@X3@@); ``make load-stress`` at fast_cold (doc/sweeps.rst).
+     - Row stress_vce (1.23 to 1.73 V over the corners, fast_cold highest, CI run of commit
+       1403949); ``make load-stress`` at fast_cold (1.73 V into 100 ohm, 2.03 V at 80 + j60 ohm,
+       2.15 V at 60 + j80 ohm, doc/sweeps.rst).
    * - X4
      - A 30 ns record cannot show that an envelope mode is damped, and W2's load is on no
        four-phase grid.
