@@ -297,9 +297,15 @@ proc envelope_figures {times quiet kicked} {
         set difference [lmap a [dict get $kicked $cell] b [dict get $quiet $cell] {expr {$a - $b}}]
         set phasors [envelope_phasors $times $difference $::envelope_carrier $::envelope_periods]
         set floor [envelope_floor $phasors $kick]
+        # a cell that the kick leaves under the floor's margin from half a ns on is not judged
         if {[catch {envelope_decay $phasors $kick [expr {max($floor, $::envelope_least_floor)}]} decay]} {
+            if {[string match "0 windows of *" $decay]} {
+                dict set result $cell [dict create unreached 1 floor $floor message $decay]
+                continue
+            }
             error "$cell: $decay"
         }
+        dict set decay unreached 0
         dict set decay floor $floor
         dict set decay sideband [envelope_sideband $phasors [dict get $decay from] [dict get $decay until] \
             [dict get $decay rate]]
@@ -307,6 +313,10 @@ proc envelope_figures {times quiet kicked} {
         if {$least eq "" || [dict get $decay rate] < [lindex $least 1]} {
             set least [list $cell [dict get $decay rate]]
         }
+    }
+
+    if {$least eq ""} {
+        error "the kick reaches no cell: [join [lmap cell $::envelope_cells {format "%s: %s" $cell [dict get $result $cell message]}] {; }]"
     }
 
     set from [expr {$kick - 1e-9}]
@@ -357,7 +367,11 @@ proc envelope_pair {quiet_path kicked_path} {
 proc envelope_lines {result} {
     set lines {}
     foreach cell $::envelope_cells {
-        lappend lines [report_line ${cell}_db_per_ns [dict get $result $cell rate] 3]
+        if {[dict get $result $cell unreached]} {
+            lappend lines "$cell is not judged: [dict get $result $cell message]"
+        } else {
+            lappend lines [report_line ${cell}_db_per_ns [dict get $result $cell rate] 3]
+        }
     }
     set cell cell[dict get $result least_cell]
     set decay [dict get $result $cell]

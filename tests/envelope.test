@@ -212,11 +212,21 @@ test envelope-too-fast-bound "the lower bound runs from the first peak to the fl
     expr {[dict get $result cell2 rate] >= $low - 1e-9 && [dict get $result cell2 rate] <= $high + 1e-9}
 } -result 1
 
-test envelope-unreached "a cell that the kick leaves at rest fails" -body {
-    set record [kicked [lrepeat 4 {3.0 10e-3 0}]]
+test envelope-unreached "a cell that the kick leaves at rest is printed and not judged" -body {
+    set record [kicked [list {3.0 10e-3 0} {3.0 10e-3 0} {1.0 10e-3 0} {3.0 10e-3 0}]]
     dict set record cell3 [add [dict get $quiet cell3] [noise $times 1e-7 3]]
+    set result [envelope_figures $times $quiet $record]
+    list [dict get $result cell3 unreached] [expr {abs([dict get $result decay_db_per_ns] - 3.0) < 0.1}] \
+        [string match "cell3 is not judged: 0 windows of 0.5 ns *" [lindex [envelope_lines $result] 2]]
+} -result {1 1 1}
+
+test envelope-unreached-all "a kick that reaches no cell fails" -body {
+    set record $quiet
+    foreach k {1 2 3 4} {
+        dict set record cell$k [add [dict get $quiet cell$k] [noise $times 1e-7 $k]]
+    }
     envelope_figures $times $quiet $record
-} -returnCodes error -match glob -result {cell3: 0 windows of 0.5 ns *}
+} -returnCodes error -match glob -result {the kick reaches no cell: cell1: 0 windows of 0.5 ns *}
 
 test envelope-short "a record that ends before the fit does fails" -body {
     set end [expr {int(6.5e-9 / $step)}]
