@@ -563,3 +563,33 @@ collector-to-emitter voltage of any cascode device over the settled record. Run 
 The cascodes stay within the card's fitted 2.0 V at every phase of 2:1 but the inductive one
 (80 + j60 ohm, 2.03 V), and reach 2.15 V at 3:1 inductive (60 + j80 ohm). Every spur stayed under -71 dBc in cell 1 and
 -77 dBc at the pins. Only fast_cold was run.
+
+Envelope decay into mismatched loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make envelope`` runs the pair of the ``envelope`` bench (a quiet and a kicked 9.1 ns record
+from the same coarse start, 5 mA for 4 ps into cell 1's output at 3 ns) into each load, at the
+drive that the small-signal gain into 100 ohm puts 3 dB over 11 dBm at every corner, and at 0 and
++5 dB as well at fast_cold. The figure is the least decay rate over the four cells of the
+envelope that the kick leaves, fitted 1 to 6 ns after the kick; positive decays. "At least" marks
+a lower bound, where a cell's envelope falls under the floor's margin within fewer than four
+windows of 0.5 ns. A cell that the kick leaves under that margin from half a ns on is printed and
+not judged.
+
+The records are those of commit 8f25fa4 (extracted array, 50 ohm between the primaries), run as
+two ``signoff sim bench/sweeps.toml envelope_loads`` calls side by side (fast_cold four runs at a
+time, the other four corners one run at a time each) and beside the CI runs of commits 1403949
+and badfa47. The figures below were read from those records by meas/envelope.tcl of commit
+badfa47, which gives the lower bounds and leaves out the unreached cells; the version that made
+the records failed those pairs in place of printing them. One pair took 6.5 to 8 min of CPU, so
+the 70 pairs take about 9 CPU-hours.
+
+@@ENVTABLE@@
+
+Every load decays at every corner that was run. The slowest decays are at fast_cold, where the
+cells have the most gain: 0.05 dB/ns into 300 ohm (3:1) at the 11 dBm drive, 0.13 dB/ns into
+80 - j60 ohm (2:1) and 0.32 dB/ns into 100 + j100 ohm at +3 dB, under the 0.5 dB/ns that the row
+envelope_decay holds into 100 ohm. Their strongest sidebands lie within 0.06 GHz of the carrier.
+The loads that beat with 150 ohm between the primaries (W2 and W3 in doc/design_review.rst) all
+decay: 100 + j100 ohm at tt at 11.46 dB/ns, 60 + j80 ohm at slow_cold at 10.40 dB/ns and 300 ohm at
+fast_cold at 8.03 dB/ns (+3 dB).
