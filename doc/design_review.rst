@@ -338,7 +338,9 @@ of that design after the review. Each is answered here as the design takes it up
        primaries. A 12 ns scratch record at tt into 100 + j100 ohm at +3 dB (doc/failures.rst,
        Cells beating against one another under drive) beat by 44% in cells 1 and 4 with 150 ohm
        and holds every cell's envelope within 0.1% with 50 ohm.
-     - ``make envelope`` (100 + j100 ohm at every corner, @@W2@@).
+     - ``make envelope`` (doc/sweeps.rst): at +3 dB into 100 + j100 ohm the kicked envelope
+       decays 11.46 dB/ns at tt, 7.45 at slow_hot, 9.27 at fast_hot and 0.32 at fast_cold
+       and 7.33 at slow_cold).
    * - W3
      - Into 2 x 150 ohm (3:1) at fast_cold and 2 x (30 + j40) ohm (3:1) at slow_cold, 3 dB over
        the 11 dBm drive, cell 1 beats against the others at 0.4 to 0.5 GHz while the output
@@ -379,4 +381,7 @@ of that design after the review. Each is answered here as the design takes it up
      - The ``envelope`` bench kicks cell 1 once a driven record has settled and fits the decay
        of the cells' envelope from its difference with a quiet record of the same start.
        ``make envelope`` sweeps 2:1 and 3:1 at four phases and 100 + j100 ohm at every corner.
-     - Row envelope_decay; ``make envelope`` (@@X4@@).
+     - Row envelope_decay (4.72 dB/ns at tt, 1.01 at fast_cold, CI run of commit badfa47);
+       ``make envelope``, 70 pairs of commit 8f25fa4: every load decays at every corner, the
+       slowest 0.05 dB/ns into 300 ohm at fast_cold at the 11 dBm drive, and three loads at
+       fast_cold under 0.5 dB/ns stand in signoff/pending (envelope_slow_fast_cold).

@@ -581,10 +581,112 @@ two ``signoff sim bench/sweeps.toml envelope_loads`` calls side by side (fast_co
 time, the other four corners one run at a time each) and beside the CI runs of commits 1403949
 and badfa47. The figures below were read from those records by meas/envelope.tcl of commit
 badfa47, which gives the lower bounds and leaves out the unreached cells; the version that made
-the records failed those pairs in place of printing them. One pair took 6.5 to 8 min of CPU, so
-the 70 pairs take about 9 CPU-hours.
+the records failed those pairs in place of printing them, so both calls ended in failure after
+writing every record. The 215 runs (small-signal sweeps, coarse starts and records) took 541 min
+of CPU, 6.5 to 9 min a pair. Figures are in dB/ns.
 
-@@ENVTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Load, ohm
+     - Mismatch
+     - tt, +3 dB
+     - slow_cold, +3 dB
+     - slow_hot, +3 dB
+     - fast_hot, +3 dB
+     - fast_cold, +3 dB
+     - fast_cold, 0 dB
+     - fast_cold, +5 dB
+   * - 100
+     - 1:1
+     - 4.72
+     - at least 4.10
+     - 5.11
+     - 7.76
+     - 1.00
+     - 1.33
+     - 2.41
+   * - 200
+     - 2:1, 0 deg
+     - 5.53
+     - at least 0.93
+     - 5.62
+     - 11.85
+     - 0.89
+     - 1.12
+     - 7.69
+   * - 80+j60
+     - 2:1, 90 deg
+     - 9.91
+     - 4.77
+     - 6.97
+     - 9.17
+     - 0.99
+     - 1.48
+     - 6.73
+   * - 50
+     - 2:1, 180 deg
+     - 2.75
+     - at least 1.53
+     - 4.39
+     - 3.64
+     - 2.23
+     - at least 0.97
+     - 1.69
+   * - 80-j60
+     - 2:1, 270 deg
+     - 2.77
+     - at least 2.54
+     - 3.37
+     - 5.21
+     - 0.13
+     - at least 0.76
+     - 1.87
+   * - 300
+     - 3:1, 0 deg
+     - 8.62
+     - at least 1.94
+     - 6.17
+     - 11.16
+     - 8.03
+     - 0.05
+     - 4.21
+   * - 60+j80
+     - 3:1, 90 deg
+     - 10.31
+     - 10.40
+     - 7.48
+     - 8.80
+     - 3.38
+     - 1.56
+     - 3.79
+   * - 33.3
+     - 3:1, 180 deg
+     - 2.80
+     - at least 3.67
+     - 4.06
+     - 1.65
+     - at least 0.75
+     - at least 0.72
+     - 1.41
+   * - 60-j80
+     - 3:1, 270 deg
+     - at least 3.28
+     - at least 2.30
+     - 3.46
+     - at least 3.43
+     - at least 1.31
+     - at least 0.90
+     - 1.94
+   * - 100+j100
+     - 2.6:1
+     - 11.46
+     - 7.33
+     - 7.45
+     - 9.27
+     - 0.32
+     - 1.17
+     - 8.40
 
 Every load decays at every corner that was run. The slowest decays are at fast_cold, where the
 cells have the most gain: 0.05 dB/ns into 300 ohm (3:1) at the 11 dBm drive, 0.13 dB/ns into
