@@ -688,7 +688,7 @@ of CPU, 6.5 to 9 min a pair. Figures are in dB/ns.
      - 1.17
      - 8.40
 
-Every load decays at every corner that was run. The slowest decays are at fast_cold, where the
+Every load decays at every corner. The slowest decays are at fast_cold, where the
 cells have the most gain: 0.05 dB/ns into 300 ohm (3:1) at the 11 dBm drive, 0.13 dB/ns into
 80 - j60 ohm (2:1) and 0.32 dB/ns into 100 + j100 ohm at +3 dB, under the 0.5 dB/ns that the row
 envelope_decay holds into 100 ohm. Their strongest sidebands lie within 0.06 GHz of the carrier.
