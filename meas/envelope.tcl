@@ -27,6 +27,10 @@ set envelope_least_floor 5e-8
 # A window whose peak lies more than envelope_trough dB under the line is taken for a trough of a
 # beat between sidebands and left out of the next fit, at most envelope_passes times.
 set envelope_trough 1.0
+
+# the settling test of large, applied to the quiet record
+set envelope_settled_db 0.05
+set envelope_settled_pct 1.0
 set envelope_passes 5
 
 # The envelope is taken over two carrier periods, stepping by one. A window of one period passes
@@ -326,6 +330,22 @@ proc envelope_figures {times quiet kicked} {
     set vcc [window_mean $times [dict get $quiet vcc] $from $kick]
     if {!($vin > 0.0) || !($vout > 0.0) || !($icc > 0.0) || !($vcc > 0.0)} {
         error "no drive, output or supply in the quiet record"
+    }
+
+    # the drive must have settled, as large requires: the quiet record's last ns against the ns
+    # before the kick
+    set end [lindex $times end]
+    set late_vout [envelope_amplitude $times [dict get $quiet vout] [expr {$end - 1e-9}] $end]
+    set late_icc [window_mean $times [dict get $quiet icc] [expr {$end - 1e-9}] $end]
+    set moved [expr {20.0 * log10($late_vout / $vout)}]
+    if {abs($moved) > $::envelope_settled_db} {
+        error [format "the quiet record's output moved %.3f dB from the ns before the kick to its last ns (limit %.2f dB)" \
+            $moved $::envelope_settled_db]
+    }
+    set moved [expr {100.0 * ($late_icc / $icc - 1.0)}]
+    if {abs($moved) > $::envelope_settled_pct} {
+        error [format "the quiet record's supply current moved %.2f%% from the ns before the kick to its last ns (limit %.0f%%)" \
+            $moved $::envelope_settled_pct]
     }
     set available [expr {$vin ** 2 / (8.0 * 100.0)}]
     set output [expr {$vout ** 2 / (2.0 * 100.0)}]

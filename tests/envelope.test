@@ -228,6 +228,22 @@ test envelope-unreached-all "a kick that reaches no cell fails" -body {
     envelope_figures $times $quiet $record
 } -returnCodes error -match glob -result {the kick reaches no cell: cell1: 0 windows of 0.5 ns *}
 
+test envelope-unsettled "a quiet record whose output moves 0.2 dB after the kick is refused, 0.02 dB is not" -body {
+    set result {}
+    foreach db {0.2 0.02} {
+        set end [lindex $times end]
+        set drifted $quiet
+        dict set drifted vout [lmap time $times value [dict get $quiet vout] {
+            expr {$value * 10 ** ($db / 20.0 * max(0.0, ($time - $::envelope_kick_time) / ($end - $::envelope_kick_time)))}
+        }]
+        lappend result [catch {envelope_figures $times $drifted [kicked [lrepeat 4 {3.0 10e-3 0}]]} message]
+        if {$db == 0.2} {
+            lappend result [string match "the quiet record's output moved 0.1* dB*" $message]
+        }
+    }
+    set result
+} -result {1 1 0}
+
 test envelope-short "a record that ends before the fit does fails" -body {
     set end [expr {int(6.5e-9 / $step)}]
     set short [dict map {name values} $quiet {lrange $values 0 $end}]
