@@ -582,7 +582,10 @@ time, the other four corners one run at a time each) and beside the CI runs of c
 and badfa47. The figures below were read from those records by meas/envelope.tcl of commit
 badfa47, which gives the lower bounds and leaves out the unreached cells; the version that made
 the records failed those pairs in place of printing them, so both calls ended in failure after
-writing every record. The 215 runs (small-signal sweeps, coarse starts and records) took 541 min
+writing every record. The same meas/envelope.tcl now also requires the quiet record to have
+settled as ``large`` does (output within 0.05 dB and supply current within 1% between the ns
+before the kick and its last ns): 71 of the 72 pairs (the two of the CI run included) pass, and
+300 ohm at fast_cold +5 dB, whose output moved 0.143 dB, is refused. The 215 runs (small-signal sweeps, coarse starts and records) took 541 min
 of CPU, 6.5 to 9 min a pair. Figures are in dB/ns.
 
 .. list-table::
@@ -650,7 +653,7 @@ of CPU, 6.5 to 9 min a pair. Figures are in dB/ns.
      - 11.16
      - 8.03
      - 0.05
-     - 4.21
+     - refused, unsettled
    * - 60+j80
      - 3:1, 90 deg
      - 10.31
