@@ -580,7 +580,7 @@ The records are those of commit 8f25fa4 (extracted array, 50 ohm between the pri
 two ``signoff sim bench/sweeps.toml envelope_loads`` calls side by side (fast_cold four runs at a
 time, the other four corners one run at a time each) and beside the CI runs of commits 1403949
 and badfa47. The figures below were read from those records by meas/envelope.tcl of commit
-badfa47, which gives the lower bounds and leaves out the unreached cells; the version that made
+b70a547, which gives the lower bounds, leaves out the unreached cells and refuses an unsettled pair; the version that made
 the records failed those pairs in place of printing them, so both calls ended in failure after
 writing every record. The same meas/envelope.tcl now also requires the quiet record to have
 settled as ``large`` does (output within 0.05 dB and supply current within 1% between the ns
