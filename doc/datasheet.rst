@@ -157,8 +157,8 @@ At 45 GHz, into 100 ohm differential from a 100 ohm differential source, over th
 Min and max are the least and greatest over the corners, and over the thirty fixed mismatch seeds
 at each corner where the row says so. The runs are these:
 
-- A: ``.ci/run`` on a clean clone of commit badfa47 (green, 50 ohm between the combiner's
-  primaries), figures read from its run folders, alike in the run of commit 1403949;
+- A: ``.ci/run`` on a clean clone of commit b70a547 (green, 50 ohm between the combiner's
+  primaries), figures read from its run folders, alike in the runs of commits 1403949 and badfa47;
 - C: ``.ci/run`` on a clean clone of commit 3a57d07 (green, 150 ohm between the primaries), for
   the model parameters below;
 - D: ``make saturation`` of commit 91f1674 (150 ohm between the primaries), twelve drives at tt

@@ -381,7 +381,7 @@ of that design after the review. Each is answered here as the design takes it up
      - The ``envelope`` bench kicks cell 1 once a driven record has settled and fits the decay
        of the cells' envelope from its difference with a quiet record of the same start.
        ``make envelope`` sweeps 2:1 and 3:1 at four phases and 100 + j100 ohm at every corner.
-     - Row envelope_decay (4.72 dB/ns at tt, 1.01 at fast_cold, CI run of commit badfa47);
+     - Row envelope_decay (4.72 dB/ns at tt, 1.01 at fast_cold, CI run of commit b70a547);
        ``make envelope``, 70 pairs of commit 8f25fa4: every load decays at every corner, the
        slowest 0.05 dB/ns into 300 ohm at fast_cold at the 11 dBm drive, and three loads at
        fast_cold under 0.5 dB/ns stand in signoff/pending (envelope_slow_fast_cold).

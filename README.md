@@ -81,9 +81,9 @@ model fitted at each corner.
 | Model Psat (stretch) | at least 17 dBm (tt) | 18.02 dBm | | A |
 | Model peak PAE (stretch) | at least 18% (tt) | 20.65% | | A |
 
-The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit badfa47
+The sources are the runs of the datasheet: A is `.ci/run` on a clean clone of commit b70a547
 (green, both configurations SIGNOFF PASS, 50 ohm between the combiner's primaries; the run of
-commit 1403949, on the same circuits, gave every figure alike); D is `make
+commits 1403949 and badfa47, on the same circuits, gave every figure alike); D is `make
 saturation` of commit 91f1674, with 150 ohm between the primaries (doc/sweeps.rst), not run again
 since.
 
@@ -179,18 +179,18 @@ come. No release is cut while a row stands there.
 
 ## Run times
 
-A `.ci/run` on a clean clone of commit badfa47 (../shared beside it, empty HOME, 8 cores,
-`/usr/bin/time -v`) passed in 22 min 40 s of wall time and used 7360 s, 123 min, of CPU (7304 s
-user, 56 s system), with one to four runs of `make envelope` beside it on the same cores. The run
-of commit 1403949 passed in 28 min 59 s and 120 min of CPU, beside eight ngspice runs of the sweeps. The run of
-commit a1a1796, alone on the machine, took 20 min 31 s and 141 min of CPU; that of commit 4d4be05
-took 28 min 10 s and 195 min. CPU of the two large-signal benches a corner in the run of commit
-badfa47, as the benches print it (cpu_min, two runs at a time, five corners side by side):
+A `.ci/run` on a clean clone of commit b70a547 (../shared beside it, empty HOME, 8 cores, alone
+on the machine, `/usr/bin/time -v`) passed in 18 min 52 s of wall time and used 7804 s, 130 min,
+of CPU (7745 s user, 60 s system). The runs of commits badfa47 and 1403949 passed in 22 min 40 s
+and 28 min 59 s with 123 and 120 min of CPU, beside runs of `make envelope`. The run of commit
+a1a1796 took 20 min 31 s and 141 min of CPU; that of commit 4d4be05 took 28 min 10 s and 195 min.
+CPU of the two large-signal benches a corner in the run of commit b70a547, as the benches print
+it (cpu_min, two runs at a time, five corners side by side):
 
 | Corner | tt | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| `large` | 14.4 min | 14.5 min | 13.1 min | 14.8 min | 15.6 min |
-| `envelope` | 9.0 min | | | | 9.0 min |
+| `large` | 15.0 min | 15.2 min | 13.7 min | 15.6 min | 16.5 min |
+| `envelope` | 10.1 min | | | | 9.9 min |
 
 `large` printed 25 to 31 min a corner in the run of commit 3a57d07, for the same drives and
 record lengths; the difference has not been traced. The device stress adds 69 kept nets to each record (about 45 MB of ASCII raw file a
