@@ -65,7 +65,8 @@ Pins
      - VCC runs the amplifier, 0 V powers it down
    * - IREF
      - analog in
-     - 100 uA sourced into the pin by the host; shunted to GND in power-down
+     - 100 uA sourced into the pin by the host; shunted to GND in power-down. The wake-up figures
+       are for a source with no added capacitance.
 
 Operating conditions
 --------------------
@@ -280,7 +281,7 @@ at each corner where the row says so. The runs are these:
      - 0.0121
      - uA
      - extracted, A
-   * - Wake-up, every cell current within 3%
+   * - Wake-up, every cell current within 3%, ideal source on IREF
      - at most 100
      - 32.58
      - 34.73
@@ -647,7 +648,10 @@ Power-down and wake-up
     cells' input DC blocks charge from the mirror. The cell currents stay near zero for about
     30 ns and then rise within about 6 ns, so the amplifier is ready (every cell current within 3%
     of its final value) 33 to 37 ns after the edge over the five corners. The wake-up was
-    simulated with IREF already flowing and VCC already up. A burst should start no earlier than 100 ns after EN rises.
+    simulated with IREF already flowing and VCC already up. IREF was fed from an ideal 100 uA
+    source. The same current charges any capacitance that the host adds on IREF before the cells
+    turn on, so that capacitance lengthens the wake-up, and with 5 pF on IREF the wake-up fails the
+    100 ns limit at slow_hot. A burst should start no earlier than 100 ns after EN rises.
 
 Bias reference
     IREF expects 100 uA sourced into it. The pin sits near 0.92 V while the amplifier runs at tt,

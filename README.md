@@ -43,7 +43,7 @@ the transistors' at the drive that gives 11 dBm, and the `model_wakeup` bench fi
 | VCC | supply | 1.425 to 1.575 V |
 | GND | supply | ground and substrate |
 | EN | in | VCC runs, 0 V powers down |
-| IREF | in | 100 uA sourced into the pin; about 0.92 V when running at tt, shunted to GND in power-down |
+| IREF | in | 100 uA sourced into the pin; about 0.92 V when running at tt, shunted to GND in power-down. The wake-up figures are for a source with no added capacitance. |
 
 ## Results
 
@@ -69,7 +69,7 @@ model fitted at each corner.
 | Spread of the port resistances | at most 8% | 0.74% | 1.24% (fast_hot) | A |
 | The same, thirty mismatch seeds | at most 8% | | 6.42% (fast_hot) | A |
 | Supply current, powered down | at most 20 uA | 0.15 nA | 12.1 nA (fast_hot) | A |
-| Wake-up, every cell current within 3% | at most 100 ns | 34.73 ns | 36.99 ns (slow_hot) | A |
+| Wake-up, every cell current within 3%, ideal source on IREF | at most 100 ns | 34.73 ns | 36.99 ns (slow_hot) | A |
 | Least mu, differential, 1 to 100 GHz | above 1 | 1.0297 | 1.0275 (fast_cold) | A |
 | Least mu, common mode (project) | above 1 | 1.0082 | 1.0074 (slow_hot) | A |
 | Decay of kicked internal modes (project) | at least 40 dB | 70.3 dB | 69.1 dB (fast_cold) | A |
