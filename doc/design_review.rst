@@ -386,8 +386,8 @@ of that design after the review. Each is answered here as the design takes it up
        slowest 0.05 dB/ns into 300 ohm at fast_cold at the 11 dBm drive, and three loads at
        fast_cold under 0.5 dB/ns stand in signoff/pending (envelope_slow_fast_cold).
    * - Y1
-     - Wake-up was simulated from an ideal source on IREF; capacitance there lengthens it, and
-       5 pF fails 100 ns at slow_hot.
+     - Wake-up was simulated from an ideal source on IREF; capacitance there lengthens it:
+       5 pF fails 100 ns at slow_hot (extracted, a run outside CI).
      - low
      - The datasheet and README name the source and warn of it.
      - No bench.

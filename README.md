@@ -184,6 +184,10 @@ on the machine, `/usr/bin/time -v`) passed in 18 min 52 s of wall time and used 
 of CPU (7745 s user, 60 s system). The runs of commits badfa47 and 1403949 passed in 22 min 40 s
 and 28 min 59 s with 123 and 120 min of CPU, beside runs of `make envelope`. The run of commit
 a1a1796 took 20 min 31 s and 141 min of CPU; that of commit 4d4be05 took 28 min 10 s and 195 min.
+The run of commit 108555f, which changed only documents, passed the same way on another machine
+of the same kind (8 cores, nothing else run beside it) in 21 min 24 s and 8914 s, 149 min, of CPU
+(8845 s user, 69 s system); its `large` printed 16.5 to 19.0 min a corner and its `envelope`
+10.9 and 11.0 min, so every bench ran slower, and the cause has not been traced.
 CPU of the two large-signal benches a corner in the run of commit b70a547, as the benches print
 it (cpu_min, two runs at a time, five corners side by side):
 
